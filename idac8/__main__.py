@@ -1,0 +1,46 @@
+"""idac8 bench scripts"""
+
+import argparse
+import os
+import sys
+
+from idac8 import analysis, commands, stimulus
+from idac8.measure import MeasureError
+from idac8.trim import TrimError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m idac8")
+    sub = parser.add_subparsers(dest="action", required=True)
+    sub.add_parser("stimulus", help="write the PWL stimulus files")
+    post = sub.add_parser("post", help="figures from a deck's output in $SIGNOFF_DIR")
+    post.add_argument("bench", choices=["top", "sine", "static", "loop", "bias", "startup"])
+    run = sub.add_parser("run", help="a command bench")
+    run.add_argument("bench", choices=["compliance", "trim", "drift"])
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.action == "stimulus":
+            for path in stimulus.write():
+                print(f"wrote {path}")
+            return 0
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        if arguments.action == "post":
+            if arguments.bench == "loop":
+                analysis.loop(folder, ["loop255", "loop127"])
+            elif arguments.bench == "bias":
+                analysis.loop(folder, ["bias"])
+            else:
+                getattr(analysis, arguments.bench)(folder)
+        else:
+            {"compliance": commands.compliance, "trim": commands.trim_bench, "drift": commands.drift}[arguments.bench](folder)
+    except (MeasureError, TrimError, commands.SimulationError) as error:
+        print(f"failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,193 @@
+"""idac8 bench figures from simulation output"""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from idac8 import measure, stimulus
+from idac8.measure import MeasureError
+
+LOAD_OHMS = 500.0
+SEGMENTS = 19
+STATIC_PERIODS = 5
+SETTLE_PROBE = 10e-9
+
+
+def _report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def _columns(path, expected):
+    names, table = measure.read_table(path, len(expected))
+    wanted = [name.lower() if name else None for name in expected]
+    if any(want and want != name.lower() for want, name in zip(wanted, names)):
+        raise MeasureError(f"{path} has columns {names}, expected {expected}")
+    return table
+
+
+def _vdd():
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is {text!r}, not a voltage") from None
+
+
+def clock_edges(time, clock, count, vdd):
+    """Times of the first count rising clock crossings of vdd/2, checked against the stimulus."""
+    above = clock > vdd / 2
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = []
+    for k in rising:
+        fraction = (vdd / 2 - clock[k]) / (clock[k + 1] - clock[k])
+        edges.append(time[k] + fraction * (time[k + 1] - time[k]))
+    if len(edges) < count:
+        raise MeasureError(f"{len(edges)} rising clock edges found, {count} expected")
+    edges = np.array(edges[:count])
+    nominal = np.array([stimulus.edge_time(k) for k in range(count)])
+    if np.max(np.abs(edges - nominal)) > 1e-9:
+        raise MeasureError("the clock edges are more than 1 ns from the stimulus")
+    return edges
+
+
+# top bench
+
+def top_columns():
+    return (["time", "v(clk)", "v(ioutp)", "v(ioutn)", "v(xdut.vg)"]
+            + [f"v(xdut.xanalog.c{k})" for k in range(SEGMENTS)])
+
+
+def top(folder):
+    codes = stimulus.top_codes()
+    table = _columns(Path(folder, "top.txt"), top_columns())
+    time, clock, outp, outn, vg = table[:, 0], table[:, 1], table[:, 2], table[:, 3], table[:, 4]
+    common = table[:, 5:]
+    edges = clock_edges(time, clock, len(codes), _vdd())
+    ends = np.append(edges[1:], edges[-1] + stimulus.PERIOD)
+    differential = outp - outn
+
+    # static levels at the end of each 1 us hold
+    hold_zero = stimulus.HOLD_PERIODS
+    hold_full = 2 * stimulus.HOLD_PERIODS
+
+    def static(wave, last):
+        return measure.window_mean(time, wave, edges[last - STATIC_PERIODS], ends[last - 1])
+
+    statics = {}
+    for name, wave in (("p", outp), ("n", outn), ("d", differential), ("g", vg)):
+        statics[name] = (static(wave, hold_zero), static(wave, hold_full))
+
+    # settled code error against the static line
+    dynamic = range(hold_full, len(codes))
+    settled = [measure.window_mean(time, differential, ends[k] - 0.2 * stimulus.PERIOD, ends[k]) for k in dynamic]
+    worst_error, _ = measure.code_error_lsb(np.array(settled), np.array([codes[k] for k in dynamic]), *statics["d"])
+
+    # full-scale steps on both outputs
+    settle, excursion = [], []
+    for k in dynamic:
+        if codes[k] not in (0, 255) or abs(codes[k] - codes[k - 1]) != 255:
+            continue
+        index = 0 if codes[k] == 0 else 1
+        for name, wave in (("p", outp), ("n", outn)):
+            lsb = abs(statics[name][1] - statics[name][0]) / 255
+            settle.append(measure.settle_time(time, wave, edges[k], ends[k], statics[name][index], 0.5 * lsb))
+        probe = float(np.interp(edges[k] + SETTLE_PROBE, time, vg))
+        excursion.append(abs(probe - statics["g"][index]))
+    if not settle:
+        raise MeasureError("the code sequence holds no full-scale step")
+
+    start = np.searchsorted(time, edges[hold_full])
+    full_scale = (statics["p"][1] - statics["p"][0]) / LOAD_OHMS
+    _report("code_error_lsb", worst_error)
+    _report("settle_ns", max(settle) * 1e9)
+    _report("c_peak_v", float(common[start:].max()))
+    _report("vg_excursion_uv", max(excursion) * 1e6)
+    _report("full_scale_ua", full_scale * 1e6)
+
+
+# sine bench
+
+def sine_columns():
+    return ["time", "v(clk)", "v(ioutp)", "v(ioutn)", "i(vdd)", "i(vddd)"]
+
+
+def sine(folder):
+    codes = stimulus.sine_bench_codes()
+    table = _columns(Path(folder, "sine.txt"), sine_columns())
+    time, clock, outp, outn, analog, digital = (table[:, k] for k in range(6))
+    vdd = _vdd()
+    edges = clock_edges(time, clock, len(codes), vdd)
+    ends = np.append(edges[1:], edges[-1] + stimulus.PERIOD)
+    record = range(stimulus.WARMUP_PERIODS, len(codes))
+    samples = [measure.window_mean(time, outp - outn, edges[k], ends[k]) for k in record]
+    power = measure.mean_power(time, [-analog, -digital], [vdd, vdd], edges[record[0]], ends[record[-1]])
+    _report("sfdr_db", measure.spectrum_sfdr(np.array(samples)))
+    _report("power_mw", power * 1e3)
+
+
+# static bench
+
+def static(folder):
+    table = _columns(Path(folder, "static.txt"), ["v-sweep", "v(ioutp)", "v(ioutn)"])
+    codes = table[:, 0]
+    if not np.array_equal(codes, np.arange(256)):
+        raise MeasureError("the static sweep does not hold codes 0 to 255 in order")
+    outputs = [table[:, 1], table[:, 2]]
+    worst, _ = measure.worst_inl(outputs)
+    dnl = max(float(np.max(np.abs(measure.endpoint_inl(levels)[1]))) for levels in outputs)
+    _report("inl_lsb", worst)
+    _report("dnl_lsb", dnl)
+    _report("full_scale_ua", (table[-1, 1] - table[0, 1]) / LOAD_OHMS * 1e6)
+
+
+# loop gain
+
+def loop_margin(folder, stem):
+    """Phase margin and crossover from the voltage run (forward, back) and the current run."""
+    voltage = _columns(Path(folder, f"{stem}_v.txt"), ["frequency", None, None, None, None])
+    current = _columns(Path(folder, f"{stem}_i.txt"), ["frequency", None, None])
+    if not np.array_equal(voltage[:, 0], current[:, 0]):
+        raise MeasureError(f"{stem}: the two runs have different frequencies")
+    forward = voltage[:, 1] + 1j * voltage[:, 2]
+    back = voltage[:, 3] + 1j * voltage[:, 4]
+    through = -(current[:, 1] + 1j * current[:, 2])
+    gain = measure.tian_loop_gain(forward, back, through)
+    return measure.phase_margin(voltage[:, 0], gain)
+
+
+def loop(folder, stems):
+    margins = []
+    for stem in stems:
+        margin, crossing = loop_margin(folder, stem)
+        _report(f"pm_{stem}_deg", margin)
+        _report(f"crossover_{stem}_mhz", crossing * 1e-6)
+        margins.append(margin)
+    _report("phase_margin_deg", min(margins))
+
+
+# start-up
+
+RUNNING_TAP = 0.3
+BALANCE = 0.02
+
+
+def startup(folder):
+    reference = _columns(Path(folder, "startup_ref.txt"), [None, "i(vmeas)", "v(xdut.c7)", "v(xdut.xcore.dr)"])
+    final, tap, drain = reference[0, 1], reference[0, 2], reference[0, 3]
+    if not (tap > RUNNING_TAP and abs(tap - drain) < BALANCE and 300e-6 < final < 1300e-6):
+        raise MeasureError(f"the reference operating point is not a running loop: {final * 1e6:.1f} uA, tap {tap:.3f} V, dr {drain:.3f} V")
+    band = 0.5 * final / 255
+    _report("reference_ua", final * 1e6)
+    times = []
+    for name, trigger in (("enable_high", stimulus_startup["enable_high"]), ("enable_low", stimulus_startup["enable_low"]),
+                          ("supply", stimulus_startup["supply"])):
+        table = _columns(Path(folder, f"startup_{name}.txt"), ["time", "i(vmeas)"])
+        settle = measure.startup_time(table[:, 0], table[:, 1], trigger, final, band)
+        _report(f"settle_{name}_us", settle * 1e6)
+        times.append(settle)
+    _report("settle_us", max(times) * 1e6)
+
+
+# Start-up triggers: vg preset to 0 V with en high at 0; en rising at 2 us; supply ramp ending at 10 us
+stimulus_startup = {"enable_high": 0.0, "enable_low": 2e-6, "supply": 10e-6}
