@@ -1,0 +1,111 @@
+* idac8 bias generator
+.subckt idac8_bias vdd vss en vref trim0 trim1 trim2 trim3 trim4 trim5 bvo bvg iref ibias vcas vsw
+
+* invert en
+XMEP enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMEN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* convert vref to I0 = vref / R0
+* bvo and bvg are joined only outside the cell, so a testbench can break the loop there.
+XR0 vr vss vss rppd w=0.5u l=29u b=3 ; 60 kOhm at tt, 0.6 V across it
+XMP0 vr bvg vdd vdd sg13_lv_pmos w=32u l=4u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u ; 16 fingers of 2u/4u at 0.63 uA, the unit of every bvg mirror
+
+* compare vr with vref, vr on the diode side
+XMN1 d1 vr tail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; W/L of 2 shares the headroom between tail and pair at ss_hot
+XMN2 bvo vref tail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP1 d1 d1 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one bvg finger, so d1 sits at bvg
+XMP2 bvo d1 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNT tail nb vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.25 uA tail, one nb unit
+
+* compensate the loop on bvg
+XMCC vdd bvg vdd vdd sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 100 um2 of gate sets the crossover near 3 MHz
+
+* bias the NMOS sinks
+* Cascode the trim reference sink and its diode alike, because this NMOS gains about 30 % of
+* current between 0.25 and 0.8 V of drain voltage (DIBL) and btrim moves with the corner.
+XMPI nc bvg vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; 1.25 uA, two bvg fingers
+XRSB nc nb vss rppd w=0.5u l=38u b=7 ; about 160 kOhm, its 0.2 V drop lifts the cascode gates above nb
+XMDC nb nc y1 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode, keeps y1 equal to y2
+XMND y1 nb vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 16 um2 keeps the mirror mismatch near 1 %
+XMMC btrim nc y2 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNM y2 nb vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.25 uA into the trim diode
+
+* clamp everything off while en is low
+XMK1 bvg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMK2 nc enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMK3 btrim en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* start the loop
+* Pull bvg down while vr is low and en is high. It never touches vr, so it adds no current to R0.
+XMS3 st enb vdd vdd sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-up, about 0.15 uA at tt
+XMS1 st vr vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sinks the pull-up long before vr reaches 0.6 V
+XMS4 st enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMS2 bvg st vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* source ibias
+XMPB ibias bvg vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; 2.5 uA, four bvg fingers
+
+* mirror iref in units of 0.5u/8u
+* iref = 1.25 uA x (126 + trim) / 79. The bits switch their gates, so no switch carries current.
+XMTD btrim btrim vdd vdd sg13_lv_pmos w=39.5u l=8u ng=79 as=13.43p ad=13.43p ps=132.7u pd=132.7u ; 79 units of 15.8 nA
+XMTB iref btrim vdd vdd sg13_lv_pmos w=63u l=8u ng=126 as=21.42p ad=21.42p ps=211.7u pd=211.7u ; 126 units
+XMT0 iref g0 vdd vdd sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 unit
+XMT1 iref g1 vdd vdd sg13_lv_pmos w=1u l=8u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u ; 2 units
+XMT2 iref g2 vdd vdd sg13_lv_pmos w=2u l=8u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u ; 4 units
+XMT3 iref g3 vdd vdd sg13_lv_pmos w=4u l=8u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; 8 units
+XMT4 iref g4 vdd vdd sg13_lv_pmos w=8u l=8u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u ; 16 units
+XMT5 iref g5 vdd vdd sg13_lv_pmos w=16u l=8u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u ; 32 units
+
+* switch the trim0 gate
+XMI0P tb0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI0N tb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG0N g0 trim0 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG0P g0 tb0 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMU0 g0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* switch the trim1 gate
+XMI1P tb1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI1N tb1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG1N g1 trim1 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG1P g1 tb1 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMU1 g1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* switch the trim2 gate
+XMI2P tb2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI2N tb2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG2N g2 trim2 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG2P g2 tb2 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMU2 g2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* switch the trim3 gate
+XMI3P tb3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI3N tb3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG3N g3 trim3 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG3P g3 tb3 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMU3 g3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* switch the trim4 gate
+XMI4P tb4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI4N tb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG4N g4 trim4 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG4P g4 tb4 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMU4 g4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* switch the trim5 gate
+XMI5P tb5 trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMI5N tb5 trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG5N g5 trim5 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMG5P g5 tb5 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMU5 g5 trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* set vcas from a copy of the unit stack
+XMR vc1 vcas vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; triode, its drop follows the unit M1 Vdsat over temperature
+XMCS vcas vcas vc1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of the unit cascode M2
+XMNV vcas nb vss vss sg13_lv_nmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; 2.5 uA, two nb units
+
+* hold vsw
+XMPS vsw bvg vdd vdd sg13_lv_pmos w=64u l=4u ng=32 as=21.76p ad=21.76p ps=149.8u pd=149.8u ; 20 uA, 32 bvg fingers
+XMPD vss vss vsw vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VSG about 0.7 V at 20 uA, tracks the switch VT
+XMCD vss vsw vss vss sg13_lv_nmos w=80u l=5u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u ; about 5 pF reservoir for the driver edges
+
+.ends idac8_bias
