@@ -4,7 +4,7 @@ PYTHON ?= python3
 YOSYS ?= yosys
 LOGIC := build/logic
 
-.PHONY: all logic clean
+.PHONY: all logic stimulus check-stimulus check-core test top clean
 
 all: logic
 
@@ -21,5 +21,29 @@ $(LOGIC)/idac8_logic.json: rtl/idac8_logic.sv scripts/synth_logic.tcl
 $(LOGIC)/idac8_logic.spice: $(LOGIC)/idac8_logic.json scripts/logic_netlist.py
 	$(PYTHON) scripts/logic_netlist.py $< $@
 
+# Regenerate the committed bench stimulus
+stimulus:
+	$(PYTHON) -m idac8 stimulus
+
+# Check that the committed stimulus matches its generator
+check-stimulus:
+	@rm -rf build/stimulus && mkdir -p build/stimulus
+	$(PYTHON) -c "from idac8 import stimulus; stimulus.write('build/stimulus')"
+	diff -r build/stimulus/benches/stimulus benches/stimulus
+
+# Check that the committed core netlist matches its writer
+check-core:
+	@mkdir -p build
+	$(PYTHON) scripts/write_core.py build/idac8_core.spice
+	diff build/idac8_core.spice cells/idac8_core.spice
+
+# Unit tests of the measurements and the trim procedure
+test:
+	$(PYTHON) -m pytest -v tests
+
+# Whole circuit at the typical corner
+top: all
+	signoff sim signoff/idac8.toml top --corner tt
+
 clean:
-	rm -rf $(LOGIC)
+	rm -rf $(LOGIC) build/stimulus

@@ -1,4 +1,5 @@
 * idac8 core array and monitoring loop
+* Written by scripts/write_core.py, which holds the sizes and their reasons; edit it, not this file.
 
 .subckt idac8_core vdd vss en vg vgo vcas iref ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18
 

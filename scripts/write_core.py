@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# idac8 core netlist writer
+
+import sys
+from pathlib import Path
+
+
+# Write one line per MOSFET with junction areas from its width
+def mos(name, d, g, s, b, w, l, typ='n'):
+    dev = 'sg13_lv_nmos' if typ == 'n' else 'sg13_lv_pmos'
+    area = '%gp' % round(w * 0.34, 4)
+    perim = '%gu' % round(2 * (w + 0.34), 4)
+    return f"{name} {d} {g} {s} {b} {dev} w={w:g}u l={l:g}u as={area} ad={area} ps={perim} pd={perim}"
+
+weights = [16] * 15 + [8, 4, 2, 1]
+L = ["* idac8 core array and monitoring loop",
+     "* Written by scripts/write_core.py, which holds the sizes and their reasons; edit it, not this file.", ""]
+L.append(".subckt idac8_core vdd vss en vg vgo vcas iref ibias " + " ".join(f"c{k}" for k in range(19)))
+L += ["", "* enable inverter, logic only",
+      mos("XM1", "enb", "en", "vdd", "vdd", 0.5, 0.13, 'p'),
+      mos("XM2", "enb", "en", "vss", "vss", 0.5, 0.13),
+      "", "* gate mesh to vdd while disabled, L=0.5u to keep its leakage low when off",
+      mos("XM3", "vg", "en", "vdd", "vdd", 2, 0.5, 'p'),
+      "", "* local bias, 1.25 uA copies of ibias",
+      mos("XM4", "pcore", "ibias", "vss", "vss", 2, 2),
+      mos("XM5", "pcore", "pcore", "vdd", "vdd", 2, 2, 'p'),
+      mos("XM6", "vcn", "pcore", "vdd", "vdd", 2, 2, 'p'),
+      "* long diode puts vcn where the sink's lower devices keep about 50 mV over saturation",
+      mos("XM7", "vcn", "vcn", "vss", "vss", 0.5, 8),
+      "", "* reference sink, pulls iref out of dr",
+      "* lower devices 4u/12u for matching, cascodes 8u/2u for output resistance (about 60 MOhm)",
+      mos("XM8", "sa", "iref", "vss", "vss", 4, 12),
+      mos("XM9", "iref", "vcn", "sa", "vss", 8, 2),
+      mos("XM10", "sb", "iref", "vss", "vss", 4, 12),
+      mos("XM11", "dr", "vcn", "sb", "vss", 8, 2),
+      "", "* sense resistor, 200 kOhm puts the dr pole near 10 MHz",
+      "XR1 dr c7 vss rppd w=0.5e-6 l=48e-6 b=7",
+      "", "* loop amplifier",
+      "XOTA vdd vss dr c7 vgo ibias en idac8_ota",
+      "", "* start-up",
+      "* Sinks up to 5 uA from vg while the tap is below about 0.4 V. It must stay off dr, where 5 nA moves full scale by half an LSB.",
+      "* The pull-down is a PMOS so that its gate sits at vdd, above vg, once started. An NMOS with 0 V on its gate leaks up to a few nA at 85 C.",
+      mos("XM12", "kick", "pcore", "vdd", "vdd", 1, 2, 'p'),
+      mos("XM13", "kick", "c7", "vss", "vss", 0.5, 4),
+      mos("XM14", "kick", "enb", "vss", "vss", 0.5, 0.13),
+      mos("XM15", "kickb", "kick", "vdd", "vdd", 0.5, 0.13, 'p'),
+      mos("XM16", "kickb", "kick", "vss", "vss", 0.5, 0.13),
+      mos("XM17", "pull", "kickb", "vg", "vdd", 2, 0.5, 'p'),
+      mos("XM18", "pull", "ibias", "vss", "vss", 8, 2),
+      "", "* tap load copies, same gates as XOTA.XM7 and XM13 on c7"]
+for k in range(19):
+    if k != 7:
+        L.append(mos(f"XMA{k}", "vdd", f"c{k}", "vdd", "vss", 8, 1))
+        L.append(mos(f"XMB{k}", "vss", f"c{k}", "vss", "vss", 0.5, 4))
+L += ["", "* replica", "XUR dr vg vcas vdd idac8_unit"]
+for k, w in enumerate(weights):
+    L += ["", f"* segment {k}, {w} unit" + ("s" if w > 1 else "")]
+    L += [f"XU{k}_{j} c{k} vg vcas vdd idac8_unit" for j in range(w)]
+L.append(".ends idac8_core")
+path = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "cells" / "idac8_core.spice"
+path.write_text("\n".join(L) + "\n")
+print(f"wrote {path}")
