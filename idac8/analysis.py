@@ -128,17 +128,22 @@ def sine(folder):
 
 # static bench
 
+STATIC_WINDOW = 30e-9
+
+
 def static(folder):
-    table = _columns(Path(folder, "static.txt"), ["v-sweep", "v(ioutp)", "v(ioutn)"])
-    codes = table[:, 0]
-    if not np.array_equal(codes, np.arange(256)):
-        raise MeasureError("the static sweep does not hold codes 0 to 255 in order")
-    outputs = [table[:, 1], table[:, 2]]
+    table = _columns(Path(folder, "static.txt"), ["time", "v(ioutp)", "v(ioutn)"])
+    time = table[:, 0]
+    outputs = []
+    for column in (1, 2):
+        levels = [measure.window_mean(time, table[:, column], stimulus.static_end(code) - STATIC_WINDOW,
+                                      stimulus.static_end(code)) for code in range(256)]
+        outputs.append(np.array(levels))
     worst, _ = measure.worst_inl(outputs)
     dnl = max(float(np.max(np.abs(measure.endpoint_inl(levels)[1]))) for levels in outputs)
     _report("inl_lsb", worst)
     _report("dnl_lsb", dnl)
-    _report("full_scale_ua", (table[-1, 1] - table[0, 1]) / LOAD_OHMS * 1e6)
+    _report("full_scale_ua", (outputs[0][-1] - outputs[0][0]) / LOAD_OHMS * 1e6)
 
 
 # loop gain

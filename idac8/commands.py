@@ -69,14 +69,6 @@ def code_inputs(code):
     return "\n".join(lines)
 
 
-def swept_trim():
-    """Trim pins decoded from the voltage of node trimcode, swept 0..63."""
-    lines = ["vtrim trimcode 0 0"]
-    for bit in range(6):
-        lines.append(f"btrim{bit} trim{bit} 0 v = v(vdd)*(floor(v(trimcode)/{2 ** bit}) - 2*floor(v(trimcode)/{2 ** (bit + 1)}) > 0.5)")
-    return "\n".join(lines)
-
-
 def fixed_trim(code):
     return "\n".join(f"vtrim{bit} trim{bit} {'vdd' if (code >> bit) & 1 else '0'} 0" for bit in range(6))
 
@@ -109,33 +101,40 @@ def _control(lines):
     return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", *lines, ".endc"])
 
 
-def trim_table(folder, name="trim_sweep"):
-    """Full-scale current in uA at code 255 for trim codes 0..63, at the header's corner."""
-    body = "\n".join([code_inputs(255), swept_trim(), loads(),
-                      _control(["dc vtrim 0 63 1", f"wrdata {name}.txt i(vmeas)"])])
-    simulate(folder, name, analog_deck("Full scale against trim code", body))
+def full_scale(folder, name, code, temp=None):
+    """Full-scale current in uA at output code 255 and the given trim code, from one operating point."""
+    setting = [] if temp is None else [f"option temp={temp:g}"]
+    body = "\n".join([code_inputs(255), fixed_trim(code), loads(),
+                      _control([*setting, "op", f"wrdata {name}.txt i(vmeas)"])])
+    simulate(folder, name, analog_deck(f"Full scale at trim code {code}", body))
     names, table = measure.read_table(Path(folder, f"{name}.txt"), 2)
-    if not np.array_equal(table[:, 0], np.arange(64)):
-        raise MeasureError(f"{name}: the sweep does not hold trim codes 0 to 63")
-    return table[:, 1] * 1e6
+    return float(table[0, 1]) * 1e6
 
 
-def tester(table):
-    """The tester trim procedure run against a simulated part."""
+def tester(folder, prefix, temp=None):
+    """The tester trim procedure run against the simulated part.
+
+    Each measurement is a separate ngspice run of the same netlist and seed, so
+    it draws the same mismatch sample.
+    """
     applied = []
-    result = trim.run(lambda: f"{table[applied[-1]]:.6f} uA", applied.append)
-    return result
+
+    def measure_part():
+        code = applied[-1]
+        return f"{full_scale(folder, f'{prefix}_{len(applied)}_code{code}', code, temp):.6f} uA"
+
+    return trim.run(measure_part, applied.append)
 
 
 def trim_bench(folder):
-    result = tester(trim_table(folder))
+    result = tester(folder, "trim")
     print(f"trim_code = {result.code}")
     print(f"untrimmed_error_pct = {result.untrimmed_error_pct:.6g}")
     print(f"trimmed_error_pct = {abs(result.trimmed_error_pct):.6g}")
 
 
 def compliance(folder):
-    result = tester(trim_table(folder))
+    result = tester(folder, "trim")
     steps = int(round(COMPLIANCE_VOLTS / COMPLIANCE_STEP))
     body = "\n".join([code_inputs(255), fixed_trim(result.code), loads(forced=True),
                       _control([f"dc vout 0 {COMPLIANCE_VOLTS} {COMPLIANCE_STEP}", "wrdata compliance.txt i(vout)"])])
@@ -154,32 +153,31 @@ def compliance(folder):
 
 def drift(folder):
     """One trim at 27 C and 1.2 V, then full scale at the temperature ends and the supply ends."""
-    points = [(TRIM_TEMP, TRIM_VDD)] + [(temp, TRIM_VDD) for temp in DRIFT_TEMPS]
-    points += [(temp, level) for temp in (TRIM_TEMP, *DRIFT_TEMPS) for level in SUPPLY_LEVELS]
-
-    # trim at 27 C, 1.2 V
-    sweep = ["option temp=27", "alter vsupply dc=1.2", "dc vtrim 0 63 1", "wrdata drift_trim.txt i(vmeas)"]
-    body = "\n".join([code_inputs(255), swept_trim(), loads(), _control(sweep)])
-    simulate(folder, "drift_trim", analog_deck("Full scale against trim code at 27 C", body))
-    names, table = measure.read_table(Path(folder, "drift_trim.txt"), 2)
-    result = tester(table[:, 1] * 1e6)
-
-    # keep the code, move temperature and supply
+    temps = (TRIM_TEMP, *DRIFT_TEMPS)
     lines = []
-    for index, (temp, level) in enumerate(points):
-        lines += [f"option temp={temp:g}", f"alter vsupply dc={level:g}", "op", f"let fs{index} = i(vmeas)"]
-    lines.append("wrdata drift.txt " + " ".join(f"fs{index}" for index in range(len(points))))
+    for index, temp in enumerate(temps):
+        lines += [f"option temp={temp:g}",
+                  f"dc vsupply {SUPPLY_LEVELS[0]:g} {SUPPLY_LEVELS[1]:g} {(SUPPLY_LEVELS[1] - SUPPLY_LEVELS[0]) / 2:g}",
+                  f"wrdata drift{index}.txt i(vmeas)"]
+
+    # trim at 27 C and 1.2 V, then keep the code
+    result = tester(folder, "trim", TRIM_TEMP)
     body = "\n".join([code_inputs(255), fixed_trim(result.code), loads(), _control(lines)])
     simulate(folder, "drift", analog_deck("Trimmed full scale against temperature and supply", body))
-    names, table = measure.read_table(Path(folder, "drift.txt"), len(points) + 1)
-    full = dict(zip(points, table[0, 1:] * 1e6))
+    full = {}
+    for index, temp in enumerate(temps):
+        names, table = measure.read_table(Path(folder, f"drift{index}.txt"), 2)
+        levels = (SUPPLY_LEVELS[0], TRIM_VDD, SUPPLY_LEVELS[1])
+        if table.shape[0] != 3 or not np.allclose(table[:, 0], levels):
+            raise MeasureError(f"drift{index}: the supply sweep does not hold {levels} V")
+        for level, current in zip(levels, table[:, 1]):
+            full[(temp, level)] = current * 1e6
     base = full[(TRIM_TEMP, TRIM_VDD)]
     drift_pct = max(abs(full[(temp, TRIM_VDD)] - base) / base * 100 for temp in DRIFT_TEMPS)
     supply_pct = max(abs(full[(temp, level)] - full[(temp, TRIM_VDD)]) / full[(temp, TRIM_VDD)] * 100
-                     for temp in (TRIM_TEMP, *DRIFT_TEMPS) for level in SUPPLY_LEVELS)
-    for (temp, level), value in full.items():
-        print(f"full scale {value:.3f} uA at {temp:g} C, {level:g} V")
+                     for temp in temps for level in SUPPLY_LEVELS)
+    for (temp, level), value in sorted(full.items()):
+        print(f"full scale {value:.3f} uA at {temp:g} C and {level:g} V")
     print(f"trim_code = {result.code}")
     print(f"fs_drift_pct = {drift_pct:.6g}")
     print(f"fs_supply_pct = {supply_pct:.6g}")
-

@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each entry is a failure met while building idac8, with its cause and the fix.
+They are kept so that the same slip is not made twice.
+
+Trim reference 34 % high
+------------------------
+
+The first trim mirror of idac8_bias gave an iref 34 % above its design value.
+The NMOS sink that feeds the trim diode was not cascoded, and this kit's
+sg13_lv NMOS gains about a third of its current between 0.25 and 0.8 V of drain
+voltage (DIBL). The sink and its own diode are now both cascoded, with the
+cascode gates lifted about 0.2 V above the mirror gate by a 160 kOhm rppd.
+
+V-to-I input pair in triode at ss_hot
+-------------------------------------
+
+A wide NMOS input pair in the V-to-I OTA left the pair about 0.1 V of
+drain-source voltage at ss_hot, so the loop gain fell to 24 to 32 dB. The pair
+is now W/L = 4u/2u, which shares the headroom between the pair and its tail.
+
+Junction areas given in square micrometres as metres
+----------------------------------------------------
+
+A draft unit cell had ``as=1.36u``, which ngspice reads as 1.36e-6 m2
+(1.36 mm2). The junction capacitance froze the common node c completely in a
+transient. Areas are now written with the ``p`` suffix (``as=1.564p`` is
+1.564 um2).
+
+Wide single-finger PMOS switch
+------------------------------
+
+A 32 um PMOS switch drawn as one finger put c at 0.669 V where the same width in
+1 um fingers gave 0.499 V. The kit's sg13_lv_pmos model goes wrong on single
+fingers much wider than 10 um. The switches now use one 1 um finger per unit of
+weight (``ng = weight``).
+
+Waiting switch gate pulled below vss
+------------------------------------
+
+In the first make-before-break driver the gate that waits to rise floated during
+the transition and was pulled 0.3 V below vss through the switch's gate to
+source capacitance, which doubled the dip of c. Each output is now driven by a
+NAND of its phase and a late copy of it, which holds the waiting gate low until
+the other gate has fallen.
+
+Static sweep off by one code
+----------------------------
+
+The first static deck decoded the thermometer bits as ``code/16 >= k``
+instead of ``code/16 > k``, so code 0 already steered one segment to ioutp
+(20 mV on ioutp, 40 uA). The operating point at code 0 showed it. The
+threshold is now between ``16 (k + 1) - 1`` and ``16 (k + 1)``.
+
+Static sweep stalls at every driver flip
+----------------------------------------
+
+A DC sweep of the analog part over the 256 codes needed gmin stepping at every
+point and took 5 to 13 s per code, because each code step flips a driver whose
+make-before-break feedback is bistable, so the solution jumps. An abrupt
+step also ended in a failed operating point. See the static bench notes in the
+README for how the bench now runs.
