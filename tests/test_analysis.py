@@ -1,0 +1,206 @@
+"""Bench figures from synthetic simulator output"""
+
+import math
+
+import numpy as np
+import pytest
+
+from idac8 import analysis, stimulus
+from idac8.measure import MeasureError
+
+LSB_VOLTS = 2.5e-6 * 500
+
+
+def write_table(path, names, columns):
+    lines = [" ".join(names)]
+    for row in np.column_stack(columns):
+        lines.append(" ".join(f"{value:.12e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+# top bench
+
+def top_waves(codes, tau_p, tau_n, points=60):
+    """Clock and outputs that settle exponentially after each clock edge."""
+    times, clock, outp, outn = [], [], [], []
+    level_p, level_n = 0.0, 255 * LSB_VOLTS
+    start_p, start_n = level_p, level_n
+    for period, code in enumerate(codes):
+        edge = stimulus.edge_time(period)
+        target_p, target_n = code * LSB_VOLTS, (255 - code) * LSB_VOLTS
+        start_p, start_n = level_p, level_n
+        stop = edge + stimulus.PERIOD
+        for t in np.linspace(edge, stop, points, endpoint=False):
+            age = t - edge
+            times.append(t)
+            clock.append(1.2 if age < stimulus.PERIOD / 2 else 0.0)
+            outp.append(target_p + (start_p - target_p) * math.exp(-age / tau_p))
+            outn.append(target_n + (start_n - target_n) * math.exp(-age / tau_n))
+        level_p, level_n = outp[-1], outn[-1]
+
+    # a clean clock edge just before each rising edge
+    time = np.array(times)
+    clock = np.array(clock)
+    before = np.searchsorted(time, [stimulus.edge_time(k) for k in range(len(codes))])
+    time = np.concatenate((time, time[before] - 1e-12))
+    order = np.argsort(time, kind="stable")
+    clock = np.concatenate((clock, np.zeros(len(before))))[order]
+    time = time[order]
+    outp = np.concatenate((outp, np.array(outp)[before - 1]))[order]
+    outn = np.concatenate((outn, np.array(outn)[before - 1]))[order]
+    start = np.array([stimulus.FIRST_EDGE - 1e-9])
+    time = np.concatenate((np.array([0.0]), start, time, [time[-1] + 1e-9]))
+    clock = np.concatenate(([0.0, 0.0], clock, [0.0]))
+    outp = np.concatenate(([0.0, 0.0], outp, [outp[-1]]))
+    outn = np.concatenate(([255 * LSB_VOLTS] * 2, outn, [outn[-1]]))
+    return time, clock, outp, outn
+
+
+def run_top(tmp_path, capsys, monkeypatch, tau_p, tau_n):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    codes = stimulus.top_codes()
+    time, clock, outp, outn = top_waves(codes, tau_p, tau_n)
+    vg = np.full_like(time, 0.65)
+    common = [np.full_like(time, 0.5)] * analysis.SEGMENTS
+    write_table(tmp_path / "top.txt", analysis.top_columns(), [time, clock, outp, outn, vg, *common])
+    analysis.top(tmp_path)
+    return figures(capsys)
+
+
+def test_top_settling_of_known_output_poles(tmp_path, capsys, monkeypatch):
+    tau = 1.15e-9
+    found = run_top(tmp_path, capsys, monkeypatch, tau, tau)
+    assert found["settle_ns"] == pytest.approx(tau * math.log(255 / 0.5) * 1e9, rel=0.05)
+    assert found["code_error_lsb"] < 0.01
+    assert found["full_scale_ua"] == pytest.approx(637.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("slow", ["p", "n"])
+def test_top_takes_the_slower_output(tmp_path, capsys, monkeypatch, slow):
+    fast, lag = 1.0e-9, 1.6e-9
+    tau_p, tau_n = (lag, fast) if slow == "p" else (fast, lag)
+    found = run_top(tmp_path, capsys, monkeypatch, tau_p, tau_n)
+    assert found["settle_ns"] == pytest.approx(lag * math.log(255 / 0.5) * 1e9, rel=0.05)
+
+
+def test_top_needs_its_columns(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_table(tmp_path / "top.txt", ["time", "v(clk)"], [np.arange(3.0), np.zeros(3)])
+    with pytest.raises(MeasureError):
+        analysis.top(tmp_path)
+
+
+# static bench
+
+def static_waves(bow):
+    time = np.linspace(0, stimulus.static_end(255), 40000)
+    changes = [stimulus.static_start(code) + 5e-9 for code in range(1, 256)]
+    codes = np.searchsorted(changes, time)
+    outp = codes * LSB_VOLTS + bow * LSB_VOLTS * np.sin(np.pi * codes / 255)
+    outn = (255 - codes) * LSB_VOLTS
+    return time, outp, outn
+
+
+def test_static_inl_of_a_known_bow(tmp_path, capsys):
+    time, outp, outn = static_waves(0.2)
+    write_table(tmp_path / "static.txt", ["time", "v(ioutp)", "v(ioutn)"], [time, outp, outn])
+    analysis.static(tmp_path)
+    found = figures(capsys)
+    assert found["inl_lsb"] == pytest.approx(0.2, rel=0.02)
+    assert found["full_scale_ua"] == pytest.approx(637.5, rel=1e-3)
+
+
+def test_static_takes_the_worse_output_in_either_order(tmp_path, capsys):
+    time, outp, outn = static_waves(0.3)
+    write_table(tmp_path / "static.txt", ["time", "v(ioutp)", "v(ioutn)"], [time, outn, outp])
+    analysis.static(tmp_path)
+    assert figures(capsys)["inl_lsb"] == pytest.approx(0.3, rel=0.02)
+
+
+# loop benches
+
+def write_loop(folder, stem, pole, gain=1e3, second=20e6):
+    """The two injection runs of a loop with a known gain, for a driver of 50 MOhm into a load."""
+    frequency = np.logspace(2, 10, 161)
+    s = 2j * np.pi * frequency
+    loop = gain / ((1 + s / (2 * np.pi * pole)) * (1 + s / (2 * np.pi * second)))
+    driver = 50e6
+
+    # a transconductance gm into driver || load reproduces the loop exactly
+    load_z = 1 / (s * 20e-12)
+    parallel = driver * load_z / (driver + load_z)
+    gm = loop / parallel
+    admittance = gm + 1 / driver + 1 / load_z
+    back = (1 / driver) / admittance
+    forward = back - 1
+    node = 1 / admittance
+    through = node / load_z
+    write_table(folder / f"{stem}_v.txt", ["frequency", "v(a)", "v(a)", "v(b)", "v(b)"],
+                [frequency, forward.real, forward.imag, back.real, back.imag])
+    write_table(folder / f"{stem}_i.txt", ["frequency", "i(vi)", "i(vi)"], [frequency, -through.real, -through.imag])
+
+
+@pytest.mark.parametrize("order", [("wide", "narrow"), ("narrow", "wide")])
+def test_loop_reports_the_smaller_margin(tmp_path, capsys, order):
+    poles = {"wide": 100.0, "narrow": 1e3}
+    for stem, name in zip(("loop255", "loop127"), order):
+        write_loop(tmp_path, stem, poles[name])
+    analysis.loop(tmp_path, ["loop255", "loop127"])
+    found = figures(capsys)
+    assert found["phase_margin_deg"] == pytest.approx(min(found["pm_loop255_deg"], found["pm_loop127_deg"]))
+    assert found["pm_loop255_deg"] != pytest.approx(found["pm_loop127_deg"], abs=1)
+    narrow = found["pm_loop255_deg"] if order[0] == "narrow" else found["pm_loop127_deg"]
+    assert found["phase_margin_deg"] == pytest.approx(narrow)
+
+
+def test_loop_margin_of_a_known_two_pole_loop(tmp_path, capsys):
+    write_loop(tmp_path, "bias", 100.0, gain=1e3, second=20e6)
+    analysis.loop(tmp_path, ["bias"])
+    found = figures(capsys)
+    unity = 1e5
+    expected = 180 - 90 - math.degrees(math.atan(unity / 20e6))
+    assert found["crossover_bias_mhz"] == pytest.approx(0.1, rel=0.02)
+    assert found["phase_margin_deg"] == pytest.approx(expected, abs=0.5)
+
+
+# start-up bench
+
+def write_startup(folder, taus, final=645e-6, reference=None):
+    write_table(folder / "startup_ref.txt", ["xdut.xbias.enb", "i(vmeas)", "v(xdut.c7)", "v(xdut.xcore.dr)"],
+                [np.array([0.0]), np.array([final if reference is None else reference]), np.array([0.5]), np.array([0.5])])
+    for name, tau in taus.items():
+        trigger = analysis.stimulus_startup[name]
+        time = np.linspace(0, trigger + 21e-6, 4001)
+        current = np.where(time < trigger, 0.0, final * (1 - np.exp(-(time - trigger) / tau)))
+        write_table(folder / f"startup_{name}.txt", ["time", "i(vmeas)"], [time, current])
+
+
+@pytest.mark.parametrize("slow", ["enable_high", "enable_low", "supply"])
+def test_startup_reports_the_slowest_run(tmp_path, capsys, slow):
+    taus = {"enable_high": 0.3e-6, "enable_low": 0.3e-6, "supply": 0.3e-6}
+    taus[slow] = 1e-6
+    write_startup(tmp_path, taus)
+    analysis.startup(tmp_path)
+    found = figures(capsys)
+    assert found["settle_us"] == pytest.approx(math.log(510), rel=0.02)
+    assert found[f"settle_{slow}_us"] == pytest.approx(found["settle_us"])
+
+
+def test_startup_against_a_dead_reference_fails(tmp_path):
+    write_startup(tmp_path, {"enable_high": 1e-6, "enable_low": 1e-6, "supply": 1e-6}, reference=1e-9)
+    with pytest.raises(MeasureError):
+        analysis.startup(tmp_path)
+
+
+def test_startup_of_a_dead_loop_reads_the_whole_window(tmp_path, capsys):
+    write_startup(tmp_path, {"enable_high": 0.3e-6, "enable_low": 1e3, "supply": 0.3e-6})
+    analysis.startup(tmp_path)
+    assert figures(capsys)["settle_us"] == pytest.approx(21.0, rel=1e-3)
