@@ -18,7 +18,7 @@ XMP2 bvo d1 vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNT tail nb vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.25 uA tail, one nb unit
 
 * compensate the loop on bvg
-XMCC vdd bvg vdd vdd sg13_lv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 100 um2 of gate sets the crossover near 3 MHz
+XMCC vdd bvg vdd vdd sg13_lv_pmos w=17.5u l=17.5u as=5.95p ad=5.95p ps=35.68u pd=35.68u ; 306 um2 of gate sets the crossover near 3 MHz
 
 * bias the NMOS sinks
 * Cascode the trim reference sink and its diode alike, because this NMOS gains about 30 % of
@@ -98,14 +98,35 @@ XMG5N g5 trim5 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XMG5P g5 tb5 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMU5 g5 trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* set vcas from a copy of the unit stack
-XMR vc1 vcas vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; triode, its drop follows the unit M1 Vdsat over temperature
-XMCS vcas vcas vc1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; copy of the unit cascode M2
-XMNV vcas nb vss vss sg13_lv_nmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; 2.5 uA, two nb units
+* set vcas from a resistor ratio
+* The unit stack allows only 0.73 V +- 0.02 V from vdd to vcas, less than a replica of M1 and M2 moves with VT
+* over the corners. The drop is I0 / 2 through 2.41 R0 instead, which holds 0.72 V at every corner.
+XRC vdd vcas vss rppd w=0.5u l=27.8u b=9 ; 144 kOhm, same width and segment pitch as R0 for the ratio
+XMVC vcas nc yv vss sg13_lv_nmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u ; cascode, vcas moves 0.24 V with vdd
+XMNV yv nb vss vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; 5 uA, four nb units, vcas settles in 5 us
 
-* hold vsw
-XMPS vsw bvg vdd vdd sg13_lv_pmos w=64u l=4u ng=32 as=21.76p ad=21.76p ps=149.8u pd=149.8u ; 20 uA, 32 bvg fingers
-XMPD vss vss vsw vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; VSG about 0.7 V at 20 uA, tracks the switch VT
-XMCD vss vsw vss vss sg13_lv_nmos w=80u l=5u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u ; about 5 pF reservoir for the driver edges
+* make the vsw reference
+XMPR vswref bvg vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; 2.5 uA, four bvg fingers
+XMPD vss vss vswref vdd sg13_lv_pmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; VSG 0.69 V at 2.5 uA, tracks the switch VT
+* Decouple the reference, because the drain of XMIB kicks it through its gate overlap when xy swings.
+XMCR vss vswref vss vss sg13_lv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 2.4 pF
+XMPN nsw bvg vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; 1.25 uA, two bvg fingers
+XMNS nsw nsw vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one 1.25 uA unit for the regulator sinks
+
+* regulate vsw
+* A full-scale step takes about 0.8 pC from vsw in 0.5 ns. XMCD carries the step (about 25 mV), then the
+* 20 to 30 MHz loop recharges it through XMPP within about 10 ns.
+XMIA xa vsw xt vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; weak inversion at 10 uA
+XMIB xy vswref xt vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XMIT xt nsw vss vss sg13_lv_nmos w=8u l=2u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u ; 20 uA, sixteen nsw units
+XMLA xa xa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; L 0.5 um keeps the load resistance in XRY
+XMLB xy xa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XRY xy xa vss rppd w=0.5u l=30u b=9 ; 156 kOhm, gain near 10 with the xy pole above the crossover
+XMPP vsw xy vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; pass device, weak inversion when idle for the most gm per uA
+XMSK vsw nsw vss vss sg13_lv_nmos w=4u l=2u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; 10 uA, keeps XMPP biased without a load
+XMCD1 vss vsw vss vss sg13_lv_nmos w=340u l=2u ng=34 as=115.6p ad=115.6p ps=748u pd=748u ; 680 um2, 8 pF, short L for a fast channel
+XMCD2 vss vsw vss vss sg13_lv_nmos w=340u l=2u ng=34 as=115.6p ad=115.6p ps=748u pd=748u
+XMCD3 vss vsw vss vss sg13_lv_nmos w=340u l=2u ng=34 as=115.6p ad=115.6p ps=748u pd=748u
+XMCD4 vss vsw vss vss sg13_lv_nmos w=340u l=2u ng=34 as=115.6p ad=115.6p ps=748u pd=748u
 
 .ends idac8_bias
