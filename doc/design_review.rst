@@ -28,8 +28,13 @@ Findings of the first review
        and lets go once the tap is up. It never touches dr.
      - startup bench (en rising with vg at vdd, en high with vg at 0 V, supply
        ramp) at every corner. The planted fault ``no_vg_startup`` removes the
-       start-up and must fail the startup row. The 100-sample start-up runs at
-       ss_cold and ff_cold are still open.
+       start-up's pull-down. Run by hand on a copy at each corner, the loop
+       without it never started at ss_cold (the whole 21 us window) but still
+       escaped in 9.8 to 11 us at tt, ss_hot and ff_cold, because a nominal run
+       leaves the OTA's folding branches exactly balanced. The fault is
+       therefore caught at ss_cold only. The 100-sample start-up runs at
+       ss_cold and ff_cold, which would show the mismatch cases, are still
+       open.
    * - R2
      - high
      - With the switch gates crossing at 0.3 V both PMOS switches are nearly
