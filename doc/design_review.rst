@@ -27,12 +27,12 @@ Findings of the first review
      - A start-up in the core pulls vg down while en is high and the tap is low,
        and lets go once the tap is up. It never touches dr.
      - startup bench (en rising with vg at vdd, en high with vg at 0 V, supply
-       ramp) at every corner. The planted fault ``no_vg_startup`` removes the
-       start-up's pull-down. Run by hand on a copy at each corner, the loop
-       without it never started at ss_cold (the whole 21 us window) but still
-       escaped in 9.8 to 11 us at tt, ss_hot and ff_cold, because a nominal run
-       leaves the OTA's folding branches exactly balanced. The fault is
-       therefore caught at ss_cold only. The 100-sample start-up runs at
+       ramp) at every corner, at most 9.8 us. The planted fault
+       ``no_vg_startup`` removes the start-up's pull-down and is caught by the
+       startup row at ss_cold, where the loop never starts (the whole 21 us
+       window). At tt, ss_hot and ff_cold the loop without it still escaped in
+       9.8 to 11 us in runs on a copy, because a nominal run leaves the OTA's
+       folding branches exactly balanced. The 100-sample start-up runs at
        ss_cold and ff_cold, which would show the mismatch cases, are still
        open.
    * - R2
@@ -43,8 +43,11 @@ Findings of the first review
      - The driver makes before it breaks, so c dips during a transition.
        c stays at or below 0.68 V, and vg moves at most 98 uV 10 ns after a
        full-scale step.
-     - top bench prints ``c_peak_v`` and ``vg_excursion_uv``; settling row.
-       Only tt has been run; the other corners are open.
+     - top bench at every corner: the peak of c is at most 0.576 V (ss_cold)
+       and the vg excursion 10 ns after a full-scale step at most 35 uV
+       (ff_cold); settling row at every corner (at most 8.2 ns). The driver,
+       switch and 16-unit transient at ss_cold and ff_cold gave a peak of c of
+       0.587 V and 0.493 V.
    * - R3
      - high
      - The model's rows carry no mismatch, so a unit sigma taken inside the
@@ -58,20 +61,23 @@ Findings of the first review
        bench could break.
      - idac8_core has separate ports vgo and vg, and idac8_bias has bvo and
        bvg. They are joined only in ``cells/idac8.spice``.
-     - loop and bias benches, which break the loops at those ports.
+     - loop and bias benches at every corner, which break the loops at those
+       ports (at least 80.1 and 69.2 degrees).
    * - R5
      - medium
      - A loop bench of core and bias alone has no DC path at the tap, so c
        rises and the phase margin is taken at a wrong operating point.
      - The loop bench holds bias, core, drivers, switches and both loads, runs
        at code 255 and code 127, and prints the tap, dr and vg first.
-     - loop bench.
+     - loop bench at every corner; it prints ``tap``, ``dr`` and ``vg`` at
+       both codes.
    * - R6
      - medium
      - Untrimmed, the full scale at the wcs resistor corner is 579.5 uA, so the
        compliance sweep at ss_hot would run 9 % below the shipped current.
      - The compliance bench trims to 637.5 uA with the tester procedure first.
-     - compliance bench at ss_hot. The recorded run at ss_cold is still open.
+     - compliance bench at ss_hot (0.0087 %). The recorded run at ss_cold is
+       still open.
    * - R7
      - medium
      - The test sine's quantisation already puts -59.2 dBc in bin 39, where
@@ -79,8 +85,8 @@ Findings of the first review
        -60 dBc in phase give 47.8 dB.
      - The SFDR budget is a vector sum per bin, -66.5 dBc for each of three
        mechanisms that can align.
-     - sine bench at tt. The per-mechanism terms belong to the model, which is
-       not built yet.
+     - sine bench at tt (57.9 dB). The per-mechanism terms belong to the
+       model, which is not built yet.
    * - R8
      - low
      - The trim procedure rejected a part at I(32) = 530 uA that code 63 trims
@@ -92,7 +98,8 @@ Findings of the first review
      - The drift row did not say whether 2 % is a span or a deviation, and
        rppd alone gives a 2.08 % span.
      - The figure is the largest deviation from the 27 C value.
-     - drift bench at tt, ss_cold and ff_cold (a stretch row).
+     - drift bench at tt, ss_cold and ff_cold (a stretch row, at most
+       0.93 %).
 
 Cases of the second reading
 ---------------------------
@@ -127,7 +134,9 @@ Cases of the second reading
      - The drift bench keeps the 27 C, 1.2 V trim code and measures full scale
        at 1.08 and 1.32 V at -40, 27 and 85 C. The project row ``fs_supply``
        limits the change to 0.2 % (half an LSB of full scale).
-     - drift bench, row ``fs_supply``.
+     - drift bench, row ``fs_supply``. The case held: the trimmed full scale
+       moves 0.27 to 0.36 % across the supply range, so the row is open in
+       ``signoff/pending``.
    * - S4
      - The slow-corner benches run at trim 32 with wcs resistors, about 9 %
        below the shipped full scale, and the list of corner crossings lacks

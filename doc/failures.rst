@@ -45,6 +45,25 @@ source capacitance, which doubled the dip of c. Each output is now driven by a
 NAND of its phase and a late copy of it, which holds the waiting gate low until
 the other gate has fallen.
 
+Switch level vsw drooping over full-scale steps
+-----------------------------------------------
+
+With vsw held only by a 20 uA source and 5 pF, each full-scale step took about
+0.78 pC from it, and the droop built up from step to step. In the top bench at
+tt the vg excursion 10 ns after a step grew from 26 to 176 uV over five steps
+(the budget is 98 uV), and the last step settled in 13.8 ns. vsw now comes from
+a regulator with a PMOS pass device and 33 pF of NMOS capacitance. The same
+bench then gave 23 uV and 7.9 ns.
+
+Cascode bias outside its window at ff_cold
+------------------------------------------
+
+A PMOS diode copy of the cascode put vdd - vcas at 0.666 V at ff_cold, where the
+units need 0.73 V +- 0.02 V, because M2's VSG alone spreads by 90 mV over the
+corners. The drop now comes from I0 / 2 through an rppd of 2.41 R0, which holds
+it at 0.720 to 0.724 V at every corner. At ss_hot with c at 0.68 V, M2 is still
+7 mV short of saturation in a unit-copy check.
+
 Static sweep off by one code
 ----------------------------
 
@@ -58,6 +77,7 @@ Static sweep stalls at every driver flip
 
 A DC sweep of the analog part over the 256 codes needed gmin stepping at every
 point and took 5 to 13 s per code, because each code step flips a driver whose
-make-before-break feedback is bistable, so the solution jumps. An abrupt
-step also ended in a failed operating point. See the static bench notes in the
-README for how the bench now runs.
+make-before-break feedback makes the solution jump. An abrupt step also ended
+in a failed operating point, and the trim sweep failed the same way at its
+trim-switch flips. The static bench now holds each code for 100 ns in a
+transient, and the trim procedure takes one operating point per measurement.
