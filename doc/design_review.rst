@@ -45,9 +45,9 @@ Findings of the first review
        full-scale step.
      - top bench at every corner: the peak of c is at most 0.576 V (ss_cold)
        and the vg excursion 10 ns after a full-scale step at most 35 uV
-       (ff_cold); settling row at every corner (at most 8.2 ns). The driver,
-       switch and 16-unit transient at ss_cold and ff_cold gave a peak of c of
-       0.587 V and 0.493 V.
+       (ff_cold); settling row at every corner (at most 8.2 ns). A development
+       run outside CI of one driver, one switch and 16 units at ss_cold and
+       ff_cold gave a peak of c of 0.587 V and 0.493 V.
    * - R3
      - high
      - The model's rows carry no mismatch, so a unit sigma taken inside the
@@ -136,7 +136,9 @@ Cases of the second reading
        limits the change to 0.2 % (half an LSB of full scale).
      - drift bench, row ``fs_supply``. The case held: the trimmed full scale
        moves 0.27 to 0.36 % across the supply range, so the row is open in
-       ``signoff/pending``.
+       ``signoff/pending``. At tt, iref itself moves 0.44 % of the 0.52 %
+       from 1.08 to 1.32 V, because the trim mirror's outputs are not
+       cascoded.
    * - S4
      - The slow-corner benches run at trim 32 with wcs resistors, about 9 %
        below the shipped full scale, and the list of corner crossings lacks

@@ -64,6 +64,16 @@ corners. The drop now comes from I0 / 2 through an rppd of 2.41 R0, which holds
 it at 0.720 to 0.724 V at every corner. At ss_hot with c at 0.68 V, M2 is still
 7 mV short of saturation in a unit-copy check.
 
+Trimmed full scale follows the supply (not fixed yet)
+-----------------------------------------------------
+
+The drift bench keeps the 27 C, 1.2 V trim code and moves the supply. The full
+scale then changes by 0.27 to 0.36 % from 1.08 to 1.32 V, against the 0.2 % of
+the ``fs_supply`` row. A DC sweep at tt showed that iref itself moves 0.44 %
+of the 0.52 %, and the loop's offset over rs the rest. The trim mirror's output
+devices have their drains straight on iref, so their VSD follows vdd while the
+diode's does not. Cascoding the trim mirror is the planned fix.
+
 Static sweep off by one code
 ----------------------------
 
