@@ -133,7 +133,7 @@ A code taken on a rising clock edge drives the outputs from that edge until the 
 | drift | one trim at 27 C, then -40 and 85 C at 1.08, 1.2 and 1.32 V | fs_drift, fs_supply | 3 corners | 1.5 min (ff_cold) |
 | compliance | tester trim, then ioutp forced from 0 to 0.32 V | fs_regulation | ss_hot | 0.6 min |
 
-The whole sign-off took 38 minutes of wall time and 187 CPU-minutes on 8 cores. The spec check alone took 35 minutes, because the sine run, at 21.5 minutes, starts only after the first eight top and static runs. This is over the 30 minutes that CI aims at, but well inside its limit. At 187 CPU-minutes, a 2-core machine would need over 90 minutes (an estimate, not a run).
+In CI (`bash .ci/run` in a fresh clone on 8 cores, with nothing else running) the whole script took 31.8 minutes, of which the sign-off took 31.7 and its spec check 28.5. The sine run, at 21.5 minutes, starts only after the first eight top and static runs, so it sets the end of the spec check. That is about the 30 minutes that CI aims at and well inside its limit. The sign-off uses about 187 CPU-minutes, so a 2-core machine would need over 90 minutes (an estimate, not a run). The run times in the table above come from a sign-off run in the work tree that gave the same figures.
 
 The static bench holds each of the 256 codes for 100 ns in a transient and averages the last 30 ns of each hold. A DC sweep of the codes needed gmin stepping at every driver flip and was slower. The top bench holds codes 0 and 255 for 1 us each before its steps, and the settling band and the code-error line are centred on those static levels, so a slow tail of vg cannot hide. The start-up bench takes its final value from a separate operating point with the loop running and checked, so a loop that never starts reads as the whole 21 us window. The loop and bias benches break their loops with a series voltage and a shunt current injection (Middlebrook's double injection in Tian's form) and combine the two runs into the loop gain.
 
