@@ -176,6 +176,9 @@ def loop(folder, stems):
 RUNNING_TAP = 0.3
 BALANCE = 0.02
 
+# Start-up triggers: vg preset to 0 V with en high at 0; en rising at 2 us; supply ramp ending at 10 us
+stimulus_startup = {"enable_high": 0.0, "enable_low": 2e-6, "supply": 10e-6}
+
 
 def startup(folder):
     reference = _columns(Path(folder, "startup_ref.txt"), [None, "i(vmeas)", "v(xdut.c7)", "v(xdut.xcore.dr)"])
@@ -193,6 +196,3 @@ def startup(folder):
         times.append(settle)
     _report("settle_us", max(times) * 1e6)
 
-
-# Start-up triggers: vg preset to 0 V with en high at 0; en rising at 2 us; supply ramp ending at 10 us
-stimulus_startup = {"enable_high": 0.0, "enable_low": 2e-6, "supply": 10e-6}

@@ -75,11 +75,11 @@ def fixed_trim(code):
 
 def loads(forced=False):
     """Output loads: ioutp into 500 ohm through the meter vmeas, or forced by vout."""
-    lines = ["rloadn ioutn 0 500", "cloadn ioutn 0 2p"]
+    lines = [f"rloadn ioutn 0 {LOAD_OHMS}", "cloadn ioutn 0 2p"]
     if forced:
         lines.append("vout ioutp 0 0")
     else:
-        lines += ["vmeas ioutp loadp 0", "rloadp loadp 0 500", "cloadp loadp 0 2p"]
+        lines += ["vmeas ioutp loadp 0", f"rloadp loadp 0 {LOAD_OHMS}", "cloadp loadp 0 2p"]
     return "\n".join(lines)
 
 
