@@ -131,7 +131,8 @@ def sine(folder):
 STATIC_WINDOW = 30e-9
 
 
-def static(folder):
+def static_levels(folder):
+    """Levels of ioutp and ioutn for codes 0..255, each the mean of the last 30 ns of its hold."""
     table = _columns(Path(folder, "static.txt"), ["time", "v(ioutp)", "v(ioutn)"])
     time = table[:, 0]
     outputs = []
@@ -139,6 +140,11 @@ def static(folder):
         levels = [measure.window_mean(time, table[:, column], stimulus.static_end(code) - STATIC_WINDOW,
                                       stimulus.static_end(code)) for code in range(256)]
         outputs.append(np.array(levels))
+    return outputs
+
+
+def static(folder):
+    outputs = static_levels(folder)
     worst, _ = measure.worst_inl(outputs)
     dnl = max(float(np.max(np.abs(measure.endpoint_inl(levels)[1]))) for levels in outputs)
     _report("inl_lsb", worst)

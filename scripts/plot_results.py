@@ -12,12 +12,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from idac8 import measure, stimulus
+from idac8 import analysis, measure, stimulus
 
 
 def top_steps(folder, out):
     """Differential output through the full-scale steps, from the top bench."""
-    names, table = measure.read_table(Path(folder, "top.txt"), 24)
+    table = analysis._columns(Path(folder, "top.txt"), analysis.top_columns())
     time, outp, outn, vg = table[:, 0], table[:, 2], table[:, 3], table[:, 4]
     start = stimulus.edge_time(2 * stimulus.HOLD_PERIODS) - 5e-9
     stop = start + 120e-9
@@ -38,13 +38,9 @@ def top_steps(folder, out):
 
 def static_inl(folder, out):
     """INL and DNL of both outputs, from the static bench."""
-    names, table = measure.read_table(Path(folder, "static.txt"), 3)
-    time = table[:, 0]
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    for column, label in ((1, "ioutp"), (2, "ioutn")):
-        levels = [measure.window_mean(time, table[:, column], stimulus.static_end(code) - 30e-9, stimulus.static_end(code))
-                  for code in range(256)]
-        inl, _ = measure.endpoint_inl(np.array(levels))
+    for levels, label in zip(analysis.static_levels(folder), ("ioutp", "ioutn")):
+        inl, _ = measure.endpoint_inl(levels)
         axis.plot(np.arange(256), inl, label=label)
     axis.set_xlabel("code")
     axis.set_ylabel("INL (LSB)")
