@@ -27,8 +27,15 @@ XM11 dr vcn sb vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * sense resistor, 200 kOhm puts the dr pole near 10 MHz
 XR1 dr c7 vss rppd w=0.5e-6 l=48e-6 b=7
 
+* matched path from the tap to the inverting input
+* The inverting input sees the tap through a copy of rs and of dr's loads, so a tap step reaches both
+* OTA inputs with the same delay and only the replica's current error is differential.
+XR2 ri c7 vss rppd w=0.5e-6 l=48e-6 b=7
+XM19 ri vss vss vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XUD ri vdd vcas vdd idac8_unit
+
 * loop amplifier
-XOTA vdd vss dr c7 vgo ibias en idac8_ota
+XOTA vdd vss dr ri vgo ibias en idac8_ota
 
 * start-up
 * Sinks up to 5 uA from vg while the tap is below about 0.4 V. It must stay off dr, where 5 nA moves full scale by half an LSB.
@@ -41,7 +48,7 @@ XM16 kickb kick vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 XM17 pull kickb vg vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM18 pull ibias vss vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* tap load copies, same gates as XOTA.XM7 and XM13 on c7
+* segment loads, same gates as XOTA.XM7 and XM13 on c7
 XMA0 vdd c0 vdd vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMB0 vss c0 vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMA1 vdd c1 vdd vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -56,6 +63,7 @@ XMA5 vdd c5 vdd vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMB5 vss c5 vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMA6 vdd c6 vdd vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMB6 vss c6 vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMA7 vdd c7 vdd vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMA8 vdd c8 vdd vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMB8 vss c8 vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMA9 vdd c9 vdd vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -35,8 +35,14 @@ L += ["", "* enable inverter, logic only",
       mos("XM11", "dr", "vcn", "sb", "vss", 8, 2),
       "", "* sense resistor, 200 kOhm puts the dr pole near 10 MHz",
       "XR1 dr c7 vss rppd w=0.5e-6 l=48e-6 b=7",
+      "", "* matched path from the tap to the inverting input",
+      "* The inverting input sees the tap through a copy of rs and of dr's loads, so a tap step reaches both",
+      "* OTA inputs with the same delay and only the replica's current error is differential.",
+      "XR2 ri c7 vss rppd w=0.5e-6 l=48e-6 b=7",
+      mos("XM19", "ri", "vss", "vss", "vss", 8, 2),
+      "XUD ri vdd vcas vdd idac8_unit",
       "", "* loop amplifier",
-      "XOTA vdd vss dr c7 vgo ibias en idac8_ota",
+      "XOTA vdd vss dr ri vgo ibias en idac8_ota",
       "", "* start-up",
       "* Sinks up to 5 uA from vg while the tap is below about 0.4 V. It must stay off dr, where 5 nA moves full scale by half an LSB.",
       "* The pull-down is a PMOS so that its gate sits at vdd, above vg, once started. An NMOS with 0 V on its gate leaks up to a few nA at 85 C.",
@@ -47,10 +53,10 @@ L += ["", "* enable inverter, logic only",
       mos("XM16", "kickb", "kick", "vss", "vss", 0.5, 0.13),
       mos("XM17", "pull", "kickb", "vg", "vdd", 2, 0.5, 'p'),
       mos("XM18", "pull", "ibias", "vss", "vss", 8, 2),
-      "", "* tap load copies, same gates as XOTA.XM7 and XM13 on c7"]
+      "", "* segment loads, same gates as XOTA.XM7 and XM13 on c7"]
 for k in range(19):
+    L.append(mos(f"XMA{k}", "vdd", f"c{k}", "vdd", "vss", 8, 1))
     if k != 7:
-        L.append(mos(f"XMA{k}", "vdd", f"c{k}", "vdd", "vss", 8, 1))
         L.append(mos(f"XMB{k}", "vss", f"c{k}", "vss", "vss", 0.5, 4))
 L += ["", "* replica", "XUR dr vg vcas vdd idac8_unit"]
 for k, w in enumerate(weights):
