@@ -64,15 +64,32 @@ corners. The drop now comes from I0 / 2 through an rppd of 2.41 R0, which holds
 it at 0.720 to 0.724 V at every corner. At ss_hot with c at 0.68 V, M2 is still
 7 mV short of saturation in a unit-copy check.
 
-Trimmed full scale follows the supply (not fixed yet)
------------------------------------------------------
+Trimmed full scale follows the supply
+-------------------------------------
 
-The drift bench keeps the 27 C, 1.2 V trim code and moves the supply. The full
-scale then changes by 0.27 to 0.36 % from 1.08 to 1.32 V, against the 0.2 % of
-the ``fs_supply`` row. A DC sweep at tt showed that iref itself moves 0.44 %
-of the 0.52 %, and the loop's offset over rs the rest. The trim mirror's output
-devices have their drains straight on iref, so their VSD follows vdd while the
-diode's does not. Cascoding the trim mirror is the planned fix.
+The drift bench keeps the 27 C, 1.2 V trim code and moves the supply. In the
+first cut the full scale changed by 0.27 to 0.36 % (0.359 % at ss_cold) from
+1.08 to 1.32 V, against the 0.2 % of the ``fs_supply`` row. A DC sweep at tt
+showed that iref itself moved 0.44 % of the 0.52 %, because the trim mirror's
+output devices had their drains straight on iref, so their VSD followed vdd
+while the diode's did not. Both sides of the trim mirror are now cascoded from
+a common gate pcas. That alone left 0.21 % at ss and 85 C, and a probe on each
+branch showed the trim diode's own current moving 0.15 %: the 1u/1u cascode of
+its NMOS sink left the lower device about 0.1 V of drain voltage and little
+output resistance, while btrim above it follows vdd. The sink cascodes are now
+8u/2u. The drift bench then gave 0.120 % (tt), 0.126 % (ss_cold) and 0.119 %
+(ff_cold).
+
+Leak on the OTA's matched input
+-------------------------------
+
+The first copy of dr's loads on the inverting input node ri held an off NMOS
+(drain on ri, gate and source on vss) as the copy of the sink's drain. Its
+subthreshold leakage of about 29 nA at 85 C flowed through the 200 kOhm copy of
+rs and put a 5.8 mV offset between the OTA inputs, which moved the full scale by
+1.2 % at ss and 85 C. A DC sweep of the analog part over temperature showed it
+as dr - c7 = -4.8 mV. The copy is now a half-width NMOS with drain and source
+both on ri, which gives the same junction area and carries no current.
 
 Static sweep off by one code
 ----------------------------

@@ -81,6 +81,7 @@ def top(folder):
     # settled code error against the static line
     dynamic = range(hold_full, len(codes))
     settled = [measure.window_mean(time, differential, ends[k] - 0.2 * stimulus.PERIOD, ends[k]) for k in dynamic]
+    settled_vg = [measure.window_mean(time, vg, ends[k] - 0.2 * stimulus.PERIOD, ends[k]) for k in dynamic]
     worst_error, _ = measure.code_error_lsb(np.array(settled), np.array([codes[k] for k in dynamic]), *statics["d"])
 
     # full-scale steps on both outputs
@@ -103,6 +104,7 @@ def top(folder):
     _report("settle_ns", max(settle) * 1e9)
     _report("c_peak_v", float(common[start:].max()))
     _report("vg_excursion_uv", max(excursion) * 1e6)
+    _report("vg_walk_uv", max(abs(level - statics["g"][1]) for level in settled_vg) * 1e6)
     _report("full_scale_ua", full_scale * 1e6)
 
 

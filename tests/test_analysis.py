@@ -64,11 +64,16 @@ def top_waves(codes, tau_p, tau_n, points=60):
     return time, clock, outp, outn
 
 
-def run_top(tmp_path, capsys, monkeypatch, tau_p, tau_n):
+def run_top(tmp_path, capsys, monkeypatch, tau_p, tau_n, vg_walk=0.0):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     codes = stimulus.top_codes()
     time, clock, outp, outn = top_waves(codes, tau_p, tau_n)
     vg = np.full_like(time, 0.65)
+
+    # a walk that starts with the first carry and decays over 300 ns
+    first_carry = stimulus.edge_time(2 * stimulus.HOLD_PERIODS)
+    later = time >= first_carry
+    vg[later] += vg_walk * np.exp(-(time[later] - first_carry) / 300e-9)
     common = [np.full_like(time, 0.5)] * analysis.SEGMENTS
     write_table(tmp_path / "top.txt", analysis.top_columns(), [time, clock, outp, outn, vg, *common])
     analysis.top(tmp_path)
@@ -81,6 +86,14 @@ def test_top_settling_of_known_output_poles(tmp_path, capsys, monkeypatch):
     assert found["settle_ns"] == pytest.approx(tau * math.log(255 / 0.5) * 1e9, rel=0.05)
     assert found["code_error_lsb"] < 0.01
     assert found["full_scale_ua"] == pytest.approx(637.5, rel=1e-3)
+
+
+def test_top_vg_walk_of_a_known_decay(tmp_path, capsys, monkeypatch):
+    walk = 280e-6
+    found = run_top(tmp_path, capsys, monkeypatch, 1e-9, 1e-9, vg_walk=walk)
+    first = math.exp(-0.9 * stimulus.PERIOD / 300e-9)
+    assert found["vg_walk_uv"] == pytest.approx(walk * first * 1e6, rel=0.05)
+    assert run_top(tmp_path, capsys, monkeypatch, 1e-9, 1e-9)["vg_walk_uv"] < 1
 
 
 @pytest.mark.parametrize("slow", ["p", "n"])
