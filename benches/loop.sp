@@ -13,13 +13,14 @@ ven en 0 {vdd}
 vref vref_src 0 0.6
 rref vref_src vref 1k
 
-* trim code 32
-vtrim5 trim5 0 {vdd}
-vtrim4 trim4 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* trim pins from the trim code (32 is nominal)
+.param trim=32
+vtrim0 trim0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}
+vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtrim3 trim3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+vtrim4 trim4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
+vtrim5 trim5 0 {vdd*(floor(trim/32)-2*floor(trim/64))}
 
 * driver inputs at code 255
 vin0 in0 0 {vdd}

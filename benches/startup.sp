@@ -12,13 +12,16 @@ ren en_src en 100
 vref vref_src 0 0.6
 rref vref_src vref 1k
 
-* trim code 32, code 255, all following the supply
-vtrim5 trim5 vdd 0
-vtrim4 trim4 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* trim pins from the trim code (32 is nominal)
+.param trim=32
+etrim0 trim0 0 vdd 0 {floor(trim/1)-2*floor(trim/2)}
+etrim1 trim1 0 vdd 0 {floor(trim/2)-2*floor(trim/4)}
+etrim2 trim2 0 vdd 0 {floor(trim/4)-2*floor(trim/8)}
+etrim3 trim3 0 vdd 0 {floor(trim/8)-2*floor(trim/16)}
+etrim4 trim4 0 vdd 0 {floor(trim/16)-2*floor(trim/32)}
+etrim5 trim5 0 vdd 0 {floor(trim/32)-2*floor(trim/64)}
+
+* code 255, following the supply
 vin0 in0 vdd 0
 vin1 in1 vdd 0
 vin2 in2 vdd 0

@@ -16,7 +16,7 @@ def main(argv=None):
     post = sub.add_parser("post", help="figures from a deck's output in $SIGNOFF_DIR")
     post.add_argument("bench", choices=["top", "sine", "static", "loop", "bias", "startup"])
     run = sub.add_parser("run", help="a command bench")
-    run.add_argument("bench", choices=["compliance", "trim", "drift"])
+    run.add_argument("bench", choices=["compliance", "trim", "drift", "top", "loop", "startup"])
     arguments = parser.parse_args(argv)
 
     try:
@@ -34,6 +34,8 @@ def main(argv=None):
                 analysis.loop(folder, ["bias"])
             else:
                 getattr(analysis, arguments.bench)(folder)
+        elif arguments.bench in commands.SHIPPED_OUTPUTS:
+            commands.shipped(folder, arguments.bench)
         else:
             {"compliance": commands.compliance, "trim": commands.trim_bench, "drift": commands.drift}[arguments.bench](folder)
     except (MeasureError, TrimError, commands.SimulationError) as error:

@@ -1,4 +1,4 @@
-"""idac8 command benches: trim, compliance and drift"""
+"""idac8 command benches"""
 
 import os
 import re
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from idac8 import measure, trim
+from idac8 import analysis, measure, trim
 from idac8.measure import MeasureError
 
 LOAD_OHMS = 500
@@ -33,11 +33,12 @@ def _environment_path(name):
     return Path(value)
 
 
-def analog_deck(title, body):
+def analog_deck(title, body, vdd=None):
     """A deck around the analog part of the macro with its loops closed.
 
     Inputs named in the body: trim0..5 and in0..18 nets, ioutp/ioutn loads. The
     header and netlist come from the sign-off run; the top level from the project.
+    The supply is the corner's {vdd} unless vdd is given in volts.
     """
     header = _environment_path("SIGNOFF_HEADER")
     netlist = _environment_path("SIGNOFF_NETLIST")
@@ -49,7 +50,7 @@ def analog_deck(title, body):
         f".include {netlist}",
         f".include {top}",
         f"xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 {inputs} ioutp ioutn vg vg bv bv idac8_analog",
-        "vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 {'{vdd}' if vdd is None else f'{vdd:g}'}",
         "ven en vdd 0",
         "vref vref_src 0 0.6",
         "rref vref_src vref 1k",
@@ -101,17 +102,20 @@ def _control(lines):
     return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", *lines, ".endc"])
 
 
-def full_scale(folder, name, code, temp=None):
-    """Full-scale current in uA at output code 255 and the given trim code, from one operating point."""
+def full_scale(folder, name, code, temp=None, vdd=None):
+    """Full-scale current in uA at output code 255 and the given trim code, from one operating point.
+
+    Temperature and supply are the corner's unless given.
+    """
     setting = [] if temp is None else [f"option temp={temp:g}"]
     body = "\n".join([code_inputs(255), fixed_trim(code), loads(),
                       _control([*setting, "op", f"wrdata {name}.txt i(vmeas)"])])
-    simulate(folder, name, analog_deck(f"Full scale at trim code {code}", body))
+    simulate(folder, name, analog_deck(f"Full scale at trim code {code}", body, vdd))
     names, table = measure.read_table(Path(folder, f"{name}.txt"), 2)
     return float(table[0, 1]) * 1e6
 
 
-def tester(folder, prefix, temp=None):
+def tester(folder, prefix, temp=None, vdd=None):
     """The tester trim procedure run against the simulated part.
 
     Each measurement is a separate ngspice run of the same netlist and seed, so
@@ -121,7 +125,7 @@ def tester(folder, prefix, temp=None):
 
     def measure_part():
         code = applied[-1]
-        return f"{full_scale(folder, f'{prefix}_{len(applied)}_code{code}', code, temp):.6f} uA"
+        return f"{full_scale(folder, f'{prefix}_{len(applied)}_code{code}', code, temp, vdd):.6f} uA"
 
     return trim.run(measure_part, applied.append)
 
@@ -161,7 +165,7 @@ def drift(folder):
                   f"wrdata drift{index}.txt i(vmeas)"]
 
     # trim at 27 C and 1.2 V, then keep the code
-    result = tester(folder, "trim", TRIM_TEMP)
+    result = tester(folder, "trim", TRIM_TEMP, TRIM_VDD)
     body = "\n".join([code_inputs(255), fixed_trim(result.code), loads(), _control(lines)])
     simulate(folder, "drift", analog_deck("Trimmed full scale against temperature and supply", body))
     full = {}
@@ -181,3 +185,66 @@ def drift(folder):
     print(f"trim_code = {result.code}")
     print(f"fs_drift_pct = {drift_pct:.6g}")
     print(f"fs_supply_pct = {supply_pct:.6g}")
+
+
+# Shipped part: committed deck at the tester's code
+
+TRIM_PARAMETER = re.compile(r"^\.param\s+trim\s*=\s*\S+[ \t]*$", re.I | re.M)
+INCLUDE = re.compile(r"^(\.include\s+)(\S+)[ \t]*$", re.I | re.M)
+FIGURE = re.compile(r"^([a-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$", re.I | re.M)
+
+SHIPPED_OUTPUTS = {
+    "top": ["top.txt"],
+    "loop": ["loop255_v.txt", "loop255_i.txt", "loop127_v.txt", "loop127_i.txt"],
+    "startup": ["startup_ref.txt", "startup_enable_high.txt", "startup_enable_low.txt", "startup_supply.txt"],
+}
+
+
+def shipped_deck(text, code, header, netlist, source):
+    """A committed deck set to trim code, with the sign-off's header and netlist after its title.
+
+    The deck's relative includes are made absolute from its own folder, source.
+    """
+    if not 0 <= code <= trim.HIGHEST_CODE:
+        raise SimulationError(f"trim code {code} lies outside 0 to {trim.HIGHEST_CODE}")
+    title, _, body = text.partition("\n")
+    if not title.startswith("*"):
+        raise SimulationError("the deck does not begin with a title line")
+    found = len(TRIM_PARAMETER.findall(body))
+    if found != 1:
+        raise SimulationError(f"the deck holds {found} '.param trim' lines, exactly one expected")
+    body = TRIM_PARAMETER.sub(f".param trim={code}", body)
+
+    def absolute(match):
+        path = Path(match[2])
+        return match[0] if path.is_absolute() else f"{match[1]}{(Path(source) / path).resolve()}"
+
+    body = INCLUDE.sub(absolute, body)
+    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+
+
+def deck_figures(log):
+    """The "name = number" lines that a deck prints itself."""
+    return [f"{match[1]} = {float(match[2]):.6g}" for match in FIGURE.finditer(log)]
+
+
+def shipped(folder, bench):
+    """Trim at 27 C and 1.2 V, then run benches/BENCH.sp at the corner with that code."""
+    result = tester(folder, "trim", TRIM_TEMP, TRIM_VDD)
+    header = _environment_path("SIGNOFF_HEADER")
+    netlist = _environment_path("SIGNOFF_NETLIST")
+    source = Path.cwd() / "benches" / f"{bench}.sp"
+    deck = shipped_deck(source.read_text(), result.code, header, netlist, source.parent)
+    simulate(folder, bench, deck)
+
+    # check every output before the figures are made
+    missing = [name for name in SHIPPED_OUTPUTS[bench] if not Path(folder, name).is_file()]
+    if missing:
+        raise SimulationError(f"ngspice run {bench} did not write {', '.join(missing)}")
+    for line in deck_figures(Path(folder, f"{bench}.log").read_text()):
+        print(line)
+    if bench == "loop":
+        analysis.loop(folder, ["loop255", "loop127"])
+    else:
+        getattr(analysis, bench)(folder)
+    print(f"trim_code = {result.code}")
