@@ -3,12 +3,21 @@
 PYTHON ?= python3
 YOSYS ?= yosys
 LOGIC := build/logic
+REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all logic stimulus check-stimulus check-core test top clean
+.PHONY: all requirements logic stimulus check-stimulus check-core test top clean
 
 all: logic
 
 logic: $(LOGIC)/idac8_logic.spice
+
+# Install the Python packages once
+requirements: $(REQUIREMENTS)
+
+$(REQUIREMENTS): requirements.txt
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-script-location --root-user-action=ignore -r requirements.txt
+	@touch $@
 
 # Synthesise the logic onto sg13g2_stdcell
 $(LOGIC)/idac8_logic.json: rtl/idac8_logic.sv scripts/synth_logic.tcl
@@ -38,12 +47,13 @@ check-core:
 	diff build/idac8_core.spice cells/idac8_core.spice
 
 # Unit tests of the measurements and the trim procedure
-test:
+test: requirements
 	$(PYTHON) -m pytest -v tests
 
 # Whole circuit at the typical corner
-top: all
-	signoff sim signoff/idac8.toml top --corner tt
+# The run takes about 20 minutes, so the script reports every minute and keeps the output in build/top.log.
+top: all requirements
+	scripts/run_with_progress.sh build/top.log signoff sim signoff/idac8.toml top --corner tt
 
 clean:
 	rm -rf $(LOGIC) build/stimulus
