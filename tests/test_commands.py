@@ -119,12 +119,18 @@ def project(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setattr(commands, "tester", lambda *arguments: trim.TrimResult(30, 644.8, 636.6))
-    return root, folder
+    searches = []
+
+    def tester(*arguments):
+        searches.append(arguments[2:])
+        return trim.TrimResult(30, 644.8, 636.6)
+
+    monkeypatch.setattr(commands, "tester", tester)
+    return root, folder, searches
 
 
 def test_missing_output_fails(project, capsys):
-    root, folder = project
+    root, folder, searches = project
     (root / "benches" / "loop.sp").write_text(
         "* loop without output\n.param trim=32\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
         "wrdata loop255_v.txt v(a)\n.endc\n.end\n")
@@ -132,17 +138,18 @@ def test_missing_output_fails(project, capsys):
         commands.shipped(folder, "loop")
     assert cli.main(["run", "loop"]) == 1
     assert "did not write" in capsys.readouterr().err
+    assert searches == [(27.0, 1.2), (27.0, 1.2)]
 
 
 def test_failing_bench_simulation_exits_non_zero(project, capsys):
-    root, folder = project
+    root, folder, _ = project
     (root / "benches" / "startup.sp").write_text("* startup that stops\n.param trim=32\nv1 a 0 {nosuch}\n.end\n")
     assert cli.main(["run", "startup"]) == 1
     assert "ngspice run startup failed" in capsys.readouterr().err
 
 
 def test_missing_deck_parameter_exits_non_zero(project, capsys):
-    root, folder = project
+    root, folder, _ = project
     shutil.copy(BENCHES / "loop.sp", root / "benches" / "loop.sp")
     text = (root / "benches" / "loop.sp").read_text()
     (root / "benches" / "loop.sp").write_text(re.sub(r"^\.param trim=.*\n", "", text, flags=re.M))
@@ -153,3 +160,10 @@ def test_missing_deck_parameter_exits_non_zero(project, capsys):
 def test_deck_figures_are_passed_on():
     log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\ntap_255_v = 4.968100e-01\nv(vg) = 6.9e-01\n"
     assert commands.deck_figures(log) == ["tap_255_v = 0.49681"]
+
+
+# trim search supply
+
+def test_trim_search_supply_is_fixed_or_the_corner(project):
+    assert "vsupply vdd 0 1.2\n" in commands.analog_deck("full scale", "", vdd=1.2)
+    assert "vsupply vdd 0 {vdd}\n" in commands.analog_deck("full scale", "")
