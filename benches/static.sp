@@ -29,7 +29,8 @@ cloadn ioutn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 25.8u 0 5n
+save v(ioutp) v(ioutn)
+tran 1n 13u 0 5n
 wrdata static.txt v(ioutp) v(ioutn)
 .endc
 .end

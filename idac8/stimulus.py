@@ -61,7 +61,7 @@ def pwl_deck(codes, title):
     return "\n".join(lines) + "\n"
 
 
-STATIC_HOLD = 100e-9
+STATIC_HOLD = 50e-9
 STATIC_START = 200e-9
 STATIC_EDGE = 1e-9
 
