@@ -138,7 +138,7 @@ def trim_bench(folder):
 
 
 def compliance(folder):
-    result = tester(folder, "trim")
+    result = tester(folder, "trim", TRIM_TEMP, TRIM_VDD)
     steps = int(round(COMPLIANCE_VOLTS / COMPLIANCE_STEP))
     body = "\n".join([code_inputs(255), fixed_trim(result.code), loads(forced=True),
                       _control([f"dc vout 0 {COMPLIANCE_VOLTS} {COMPLIANCE_STEP}", "wrdata compliance.txt i(vout)"])])
