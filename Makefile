@@ -4,7 +4,7 @@ PYTHON ?= python3
 YOSYS ?= yosys
 LOGIC := build/logic
 
-.PHONY: all logic stimulus check-stimulus check-core test top clean
+.PHONY: all logic stimulus check-stimulus check-core test top clean layout
 
 all: logic
 
@@ -40,6 +40,14 @@ check-core:
 # Unit tests of the measurements and the trim procedure
 test:
 	$(PYTHON) -m pytest -v tests
+
+# Draw the core in batch Magic and stream it out
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/idac8_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/idac8_core.tcl < /dev/null > magic.log 2>&1; tail -n 3 magic.log
+	@test -s build/layout/idac8_core.gds || { grep -i -B2 -A5 error build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/idac8_core.gds
 
 # Whole circuit at the typical corner
 top: all

@@ -1,0 +1,459 @@
+# idac8 core layout
+
+source [file join [file dirname [file normalize [info script]]] placement.tcl]
+puts "idac8_core: choosing the array square"
+lassign [placement::choose] square_a square_b square_symbol
+set cell_net [placement::table $square_a $square_b $square_symbol]
+lassign [placement::worst_inl $cell_net] worst_inl worst_gradient
+puts [format "idac8_core: square (%d, %d) symbol %d, worst INL %.4f LSB (%s)" \
+    $square_a $square_b $square_symbol $worst_inl $worst_gradient]
+
+# Drawing helpers, all in um on the 5 nm grid
+proc um {value} {
+    return [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Via of level n at x y, with 0.4 um pads on both metals
+proc via {n x y} {
+    foreach layer [list metal$n metal[expr {$n + 1}]] {
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc stack {from to x y} {
+    for {set n $from} {$n < $to} {incr n} {via $n $x $y}
+}
+
+proc place {cell x y {orient ""}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    }
+}
+
+# Create a device cell from the kit's generator once per size
+# Gate contact on top only (or bottom with bottom = 1), metal1 only.
+set device_cells {}
+proc device {kind w l {bottom 0}} {
+    set name [string map {. p} "${kind}_${w}_${l}_$bottom"]
+    global device_cells
+    if {[lsearch $device_cells $name] < 0} {
+        lappend device_cells $name
+        load $name
+        box values 0 0 0 0
+        set params [list w $w l $l nf 1 m 1 topc [expr {1 - $bottom}] botc $bottom \
+            viasrc 0 viadrn 0 viagate 0 doports 0 guard 0]
+        sg13g2::sg13_lv_${kind}_draw [dict merge [sg13g2::sg13_lv_${kind}_defaults] $params]
+    }
+    return $name
+}
+
+# Unit pitch and row plan of the array
+set unit_width 5.2
+set row_pitch 16.6
+set track_pitch 0.52
+set track_top 0.5
+set pitch 0.6
+
+# Unit cell: M1 4.6u/2.3u source beside M2 6u/0.4u cascode
+# M1 has its gate contact below, M2 above, so the vg and vcas straps run under and over the row.
+set m1x 1.7
+set m2x 4.23
+set source_cell [device pmos 4.6 2.3 1]
+set cascode_cell [device pmos 6 0.4 0]
+foreach kind {unit dummy} {
+    load $kind
+    place $source_cell $m1x 2.905
+    place $cascode_cell $m2x 3.095
+
+    # Tie the source to the vdd rail and tap the n-well
+    rect metal1 0.23 5.2 0.49 6.95
+    rect metal1 0 6.9 $unit_width 7.5
+    rect nsd 0.3 7.0 [expr {$unit_width - 0.3}] 7.4
+    rect nsc 0.45 7.08 [expr {$unit_width - 0.45}] 7.32
+    rect nwell -0.3 -0.5 [expr {$unit_width + 0.3}] 7.9
+
+    # Join M1 drain and M2 source
+    rect metal1 2.91 2.6 3.97 3.4
+
+    if {$kind eq "unit"} {
+        rect metal1 [expr {$m1x - 0.25}] 0.10 [expr {$m1x + 0.25}] 0.56
+        via 1 $m1x 0.25
+        rect metal1 [expr {$m2x - 0.25}] 6.14 [expr {$m2x + 0.25}] 6.60
+        via 1 $m2x 6.40
+    } else {
+        # Tie every terminal to vdd so that LVS drops both devices as shorted dummies
+        rect metal1 0.23 0.10 [expr {$m1x + 0.25}] 0.56
+        rect metal1 0.23 0.10 0.49 0.80
+        rect metal1 3.71 5.90 4.75 6.95
+    }
+}
+
+load idac8_core
+box values 0 0 0 0
+
+# Net lists of the periphery: name kind w l drain gate source
+set periphery {
+    P {
+        XM1 pmos 0.5 0.13 enb en vdd
+        XM3 pmos 2 0.5 vg en vdd
+        XM5 pmos 2 2 pcore pcore vdd
+        XM6 pmos 2 2 vcn pcore vdd
+        XM12 pmos 1 2 kick pcore vdd
+        XM15 pmos 0.5 0.13 kickb kick vdd
+        XM17 pmos 2 0.5 pull kickb vg
+        XUD.M1 pmos 4.6 2.3 ud_s vdd vdd
+        XUD.M2 pmos 6 0.4 ri vcas ud_s
+        XOTA.XM1 pmos 0.5 0.13 o_enb en vdd
+        XOTA.XM8 pmos 4 2 o_f1 o_pb vdd
+        XOTA.XM9 pmos 4 2 o_f2 o_pb vdd
+        XOTA.XM10 pmos 4 0.5 o_mir o_pc o_f1
+        XOTA.XM11 pmos 4 0.5 vgo o_pc o_f2
+        XOTA.XM17 pmos 4 2 o_pb o_pb vdd
+        XOTA.XM19 pmos 1 5 o_pc o_pc vdd
+        XOTA.XM20 pmos 2 2 o_nc o_pb vdd
+        XOTA.XM22 pmos 0.5 0.13 o_pb en vdd
+        XOTA.XM23 pmos 0.5 0.13 o_pc en vdd
+        XOTA.XM24 pmos 0.5 0.13 vgo en vdd
+    }
+    N1 {
+        XM2 nmos 0.5 0.13 enb en vss
+        XM4 nmos 2 2 pcore ibias vss
+        XM7 nmos 0.5 8 vcn vcn vss
+        XM8 nmos 4 12 sa iref vss
+        XM9 nmos 8 2 iref vcn sa
+        XM10 nmos 4 12 sb iref vss
+        XM11 nmos 8 2 dr vcn sb
+        XM13 nmos 0.5 4 kick c7 vss
+        XM14 nmos 0.5 0.13 kick enb vss
+        XM16 nmos 0.5 0.13 kickb kick vss
+        XM18 nmos 8 2 pull ibias vss
+        XM19 nmos 8 2 ri vss vss
+    }
+    N2 {
+        XOTA.XM2 nmos 0.5 0.13 o_enb en vss
+        XOTA.XM3 nmos 4 2 ibias ibias vss
+        XOTA.XM4 nmos 0.5 0.13 ibias o_enb vss
+        XOTA.XM5 nmos 4 2 o_tail ibias vss
+        XOTA.XM6 nmos 8 1 o_f1 dr o_tail
+        XOTA.XM7 nmos 8 1 o_f2 ri o_tail
+        XOTA.XM12 nmos 4 1 o_mir o_nc o_n1
+        XOTA.XM13 nmos 4 1 vgo o_nc o_n2
+        XOTA.XM14 nmos 4 2 o_n1 o_mir vss
+        XOTA.XM15 nmos 4 2 o_n2 o_mir vss
+        XOTA.XM16 nmos 4 2 o_pb ibias vss
+        XOTA.XM18 nmos 2 2 o_pc ibias vss
+        XOTA.XM21 nmos 0.5 2 o_nc o_nc vss
+    }
+    R {
+        XR1 rppd 0.5 48 dr - c7
+        XR2 rppd 0.5 48 ri - c7
+    }
+    A {}
+    B {}
+}
+set segment_loads {A {} B {}}
+for {set k 0} {$k < 19} {incr k} {
+    dict lappend segment_loads A XMA$k nmos 8 1 vdd c$k vdd
+    if {$k != 7} {
+        dict lappend segment_loads B XMB$k nmos 0.5 4 vss c$k vss
+    }
+}
+dict set periphery A [dict get $segment_loads A]
+dict set periphery B [dict get $segment_loads B]
+
+# Sense resistor and its copy: eight straight rppd segments in series,
+# as long in all as the schematic's bent 48 um with seven bends
+set segment_length 49.03
+set segment_pitch 1.4
+load rppd_segment
+box values 0 0 0 0
+sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w 0.5 l $segment_length nx 1 bar 0 guard 0]]
+load rs
+set head [expr {$segment_length / 2.0 + 0.28}]
+for {set k 0} {$k < 8} {incr k} {
+    place rppd_segment 0 [expr {$k * $segment_pitch}] 90
+    if {$k == 7} break
+    set xj [expr {$k % 2 == 0 ? $head : -$head}]
+    rect metal1 [expr {$xj - 0.145}] [expr {$k * $segment_pitch}] [expr {$xj + 0.145}] [expr {($k + 1) * $segment_pitch}]
+}
+rect metal1 [expr {-$head - 1.2}] -0.15 [expr {-$head}] 0.15
+via 1 [expr {-$head - 1.0}] 0
+load idac8_core
+
+# Periphery rows from the bottom up, each with its own track channel above it.
+# Every terminal climbs on a metal2 riser to its net's metal3 track, and tracks
+# reach the metal4 bus on the east side; a source on the row's supply drops to the rail.
+set row_order {B A R N2 N1 P}
+set row_start 4.0
+foreach row $row_order {
+    foreach {name kind w l d g s} [dict get $periphery $row] {
+        if {$kind ne "rppd"} {device $kind $w $l}
+    }
+}
+load idac8_core
+
+# Bus columns: every net that leaves its row, the array nets and the ports
+set ports {vdd vss en vg vgo vcas iref ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18}
+set row_nets [dict create]
+foreach row $row_order {
+    foreach {name kind w l d g s} [dict get $periphery $row] {
+        foreach net [list $d $g $s] {
+            if {$net ne "-"} {dict set row_nets $net $row 1}
+        }
+    }
+}
+set bus_nets [concat $ports dr]
+dict for {net used} $row_nets {
+    if {[dict size $used] > 1 && [lsearch $bus_nets $net] < 0} {lappend bus_nets $net}
+}
+
+set y 0.0
+set risers [dict create]
+set row_base [dict create]
+set max_x 0
+foreach row $row_order {
+    set rail [expr {$row eq "P" ? "vdd" : "vss"}]
+    set yb $y
+    set x $row_start
+    set row_top [expr {$yb + 2.0}]
+    set row_risers {}
+
+    foreach {name kind w l d g s} [dict get $periphery $row] {
+        if {$kind eq "rppd"} {
+            set xc [expr {$x + $head + 2.0}]
+            set yc [expr {$yb + 2.0}]
+            place rs $xc $yc
+            lappend row_risers $d [expr {$xc - $head - 1.0}] [expr {$yc - 0.2}]
+            lappend row_risers $s [expr {$xc - $head}] [expr {$yc + 7 * $segment_pitch - 0.1}]
+            set x [expr {$xc + $head + 1.0}]
+            set row_top [expr {max($row_top, $yc + 7 * $segment_pitch + 0.7)}]
+            continue
+        }
+
+        set x0 [expr {$x + 0.8 + $l / 2.0 + 0.34}]
+        set db [expr {$yb + 1.2}]
+        set dt [expr {$db + $w}]
+        place [device $kind $w $l] $x0 [expr {$db + $w / 2.0 + 0.095}]
+        set xd [expr {$x0 - $l / 2.0 - 0.19}]
+        set xs [expr {$x0 + $l / 2.0 + 0.19}]
+        set pad_bottom [expr {$dt + 0.14}]
+        set pad_top [expr {$dt + 0.30}]
+        set yv [expr {$pad_top + 0.35}]
+
+        # Drain and source: down to the rail, or a via for the riser
+        foreach net [list $d $s] xt [list $xd $xs] {
+            if {$net eq $rail} {
+                rect metal1 [expr {$xt - 0.13}] [expr {$yb + 0.3}] [expr {$xt + 0.13}] [expr {$db + 0.2}]
+            } else {
+                rect metal1 [expr {$xt - 0.13}] [expr {$dt - 0.4}] [expr {$xt + 0.13}] [expr {$dt - 0.07}]
+                rect via1 [expr {$xt - 0.1}] [expr {$dt - 0.32}] [expr {$xt + 0.1}] [expr {$dt - 0.12}]
+                rect metal2 [expr {$xt - 0.13}] [expr {$dt - 0.37}] [expr {$xt + 0.13}] [expr {$dt - 0.07}]
+                lappend row_risers $net $xt [expr {$dt - 0.37}]
+            }
+        }
+
+        # Gate: short gates jog past the source so the risers keep their spacing
+        if {$l < 1.0} {
+            set xg [expr {$xs + 0.7}]
+            rect metal1 [expr {$x0 - 0.13}] $pad_bottom [expr {$x0 + 0.13}] [expr {$yv + 0.15}]
+            rect metal1 [expr {$x0 - 0.13}] [expr {$yv - 0.15}] [expr {$xg + 0.15}] [expr {$yv + 0.15}]
+            set x [expr {$xg + 0.3}]
+        } else {
+            set xg $x0
+            rect metal1 [expr {$x0 - 0.2}] $pad_bottom [expr {$x0 + 0.2}] [expr {$yv + 0.15}]
+            set x [expr {$x0 + $l / 2.0 + 0.34}]
+        }
+        rect via1 [expr {$xg - 0.1}] [expr {$yv - 0.1}] [expr {$xg + 0.1}] [expr {$yv + 0.1}]
+        rect metal2 [expr {$xg - 0.13}] [expr {$yv - 0.15}] [expr {$xg + 0.13}] [expr {$yv + 0.15}]
+        lappend row_risers $g $xg [expr {$yv - 0.15}]
+        set x [expr {$x + 0.8}]
+        set row_top [expr {max($row_top, $yv + 0.4)}]
+    }
+    set row_end [expr {$x + 0.5}]
+    set max_x [expr {max($max_x, $row_end)}]
+
+    # Rail with its taps, and a riser from the rail to the supply track
+    rect metal1 [expr {$row_start - 1.5}] $yb $row_end [expr {$yb + 0.6}]
+    if {$rail eq "vdd"} {
+        rect nsd [expr {$row_start - 1.4}] [expr {$yb + 0.1}] [expr {$row_end - 0.1}] [expr {$yb + 0.5}]
+        rect nsc [expr {$row_start - 1.25}] [expr {$yb + 0.18}] [expr {$row_end - 0.25}] [expr {$yb + 0.42}]
+        rect nwell [expr {$row_start - 1.9}] [expr {$yb - 0.5}] [expr {$row_end + 0.4}] [expr {$row_top + 0.2}]
+    } else {
+        rect psd [expr {$row_start - 1.4}] [expr {$yb + 0.1}] [expr {$row_end - 0.1}] [expr {$yb + 0.5}]
+        rect psc [expr {$row_start - 1.25}] [expr {$yb + 0.18}] [expr {$row_end - 0.25}] [expr {$yb + 0.42}]
+    }
+    set xr [expr {$row_start - 0.9}]
+    via 1 $xr [expr {$yb + 0.3}]
+    lappend row_risers $rail $xr [expr {$yb + 0.3}]
+
+    dict set risers $row $row_risers
+    dict set row_base $row [list $yb $row_top]
+
+    # Channel tracks, one per net of the row
+    set nets {}
+    foreach {net xt yt} $row_risers {
+        if {[lsearch $nets $net] < 0} {lappend nets $net}
+    }
+    set channel_base [expr {$row_top + 0.6}]
+    set track_y [dict create]
+    set t 0
+    foreach net $nets {
+        dict set track_y $net [expr {$channel_base + $t * $pitch + 0.15}]
+        incr t
+    }
+    dict set row_base $row [list $yb $row_top $track_y]
+    set y [expr {$channel_base + $t * $pitch + 1.0}]
+}
+set periphery_top $y
+
+# Array origin above the periphery
+set array_x 6.0
+set array_y [expr {$periphery_top + 2.0}]
+set columns 18
+set array_right [expr {$array_x + $columns * $unit_width}]
+
+# Row bases: dummy row, 16 unit rows each with its track band below, dummy row
+set row_y [list $array_y]
+set yb [expr {$array_y + $row_pitch}]
+for {set r 0} {$r < 16} {incr r} {
+    lappend row_y $yb
+    set yb [expr {$yb + $row_pitch}]
+}
+lappend row_y [expr {[lindex $row_y 16] + 8.0}]
+set array_top [expr {[lindex $row_y 17] + 7.5}]
+
+# Bus columns east of everything
+set bus_x0 [expr {max($max_x, $array_right + 2.0) + 4.0}]
+set bus [dict create]
+set k 0
+foreach net $bus_nets {
+    dict set bus $net [expr {$bus_x0 + $k * $pitch}]
+    incr k
+}
+set bus_end [expr {$bus_x0 + $k * $pitch}]
+set bus_low [dict create]
+set bus_high [dict create]
+proc bus_reach {net y} {
+    global bus_low bus_high
+    if {![dict exists $bus_low $net] || $y < [dict get $bus_low $net]} {dict set bus_low $net $y}
+    if {![dict exists $bus_high $net] || $y > [dict get $bus_high $net]} {dict set bus_high $net $y}
+}
+
+# Risers and tracks of the periphery
+foreach row $row_order {
+    lassign [dict get $row_base $row] yb row_top track_y
+    set west [dict create]
+    set east [dict create]
+    foreach {net xt yt} [dict get $risers $row] {
+        set yt_track [dict get $track_y $net]
+        rect metal2 [expr {$xt - 0.13}] $yt [expr {$xt + 0.13}] [expr {$yt_track + 0.15}]
+        via 2 $xt $yt_track
+        if {![dict exists $west $net] || $xt < [dict get $west $net]} {dict set west $net $xt}
+        if {![dict exists $east $net] || $xt > [dict get $east $net]} {dict set east $net $xt}
+    }
+    dict for {net yt_track} $track_y {
+        set x1 [expr {[dict get $west $net] - 0.2}]
+        if {[dict exists $bus $net]} {
+            set xb [dict get $bus $net]
+            rect metal3 $x1 [expr {$yt_track - 0.15}] [expr {$xb + 0.2}] [expr {$yt_track + 0.15}]
+            via 3 $xb $yt_track
+            bus_reach $net $yt_track
+        } else {
+            rect metal3 $x1 [expr {$yt_track - 0.15}] [expr {[dict get $east $net] + 0.2}] [expr {$yt_track + 0.15}]
+        }
+    }
+}
+
+# Array cells and the strap of every unit row
+for {set i 0} {$i < 18} {incr i} {
+    set yb [lindex $row_y $i]
+    for {set j 0} {$j < $columns} {incr j} {
+        set xc [expr {$array_x + $j * $unit_width}]
+        set real [expr {$i > 0 && $i < 17 && $j > 0 && $j < 17}]
+        place [expr {$real ? "unit" : "dummy"}] $xc $yb
+    }
+
+    # vdd rail out to the west spine and the east bus
+    rect metal1 [expr {$array_x - 1.0}] [expr {$yb + 6.9}] [dict get $bus vdd] [expr {$yb + 7.5}]
+    stack 1 4 [dict get $bus vdd] [expr {$yb + 7.2}]
+    bus_reach vdd [expr {$yb + 7.2}]
+    if {$i == 0 || $i == 17} continue
+    set r [expr {$i - 1}]
+
+    # vg and vcas straps, from the west spines to the bus
+    foreach net {vg vcas} ys [list 0.25 6.40] xw [list [expr {$array_x - 2.6}] [expr {$array_x - 2.0}]] {
+        set xb [dict get $bus $net]
+        rect metal2 [expr {$xw - 0.2}] [expr {$yb + $ys - 0.15}] [expr {$xb + 0.2}] [expr {$yb + $ys + 0.15}]
+        via 2 $xw [expr {$yb + $ys}]
+        via 2 $xb [expr {$yb + $ys}]
+        via 3 $xb [expr {$yb + $ys}]
+        bus_reach $net [expr {$yb + $ys}]
+    }
+
+    # One metal2 track per unit, the drain dropping to it on metal1
+    for {set c 0} {$c < 16} {incr c} {
+        set symbol [expr {($square_a * $r + $square_b * $c) % 16}]
+        set net [dict get $cell_net $r,$c]
+        set yt [expr {$yb - $track_top - $symbol * $track_pitch - 0.15}]
+        set xd [expr {$array_x + ($c + 1) * $unit_width + 4.62}]
+        set xb [dict get $bus $net]
+        rect metal1 [expr {$xd - 0.13}] [expr {$yt - 0.15}] [expr {$xd + 0.13}] [expr {$yb + 0.1}]
+        rect via1 [expr {$xd - 0.1}] [expr {$yt - 0.1}] [expr {$xd + 0.1}] [expr {$yt + 0.1}]
+        rect metal2 [expr {$xd - 0.15}] [expr {$yt - 0.15}] [expr {$xb + 0.2}] [expr {$yt + 0.15}]
+        stack 2 4 $xb $yt
+        bus_reach $net $yt
+    }
+}
+
+# West spines: vdd on metal1, vg and vcas on metal3
+set spine_low [expr {[lindex $row_y 0] + 6.9}]
+set spine_high [expr {[lindex $row_y 17] + 7.5}]
+rect metal1 [expr {$array_x - 1.0}] $spine_low [expr {$array_x - 0.4}] $spine_high
+foreach xw [list [expr {$array_x - 2.6}] [expr {$array_x - 2.0}]] {
+    rect metal3 [expr {$xw - 0.15}] [expr {[lindex $row_y 1] + 0.1}] [expr {$xw + 0.15}] [expr {[lindex $row_y 16] + 6.7}]
+}
+
+# Shared n-well of the array
+rect nwell [expr {$array_x - 1.3}] [expr {$array_y - 0.6}] [expr {$array_right + 0.3}] [expr {$array_top + 0.5}]
+
+# Ports: c0 to c18, vg and vgo in one row at the top of the bus, the rest at its foot
+set north {vg vgo c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18}
+foreach net $north {bus_reach $net [expr {$array_top + 1.0}]}
+foreach net $ports {
+    if {[lsearch $north $net] < 0} {bus_reach $net -2.0}
+}
+
+# Bus lines on metal4
+dict for {net xb} $bus {
+    if {![dict exists $bus_low $net]} continue
+    rect metal4 [expr {$xb - 0.15}] [expr {[dict get $bus_low $net] - 0.2}] [expr {$xb + 0.15}] [expr {[dict get $bus_high $net] + 0.2}]
+}
+
+set index 1
+foreach net $ports {
+    set xb [dict get $bus $net]
+    set yl [expr {[lsearch $north $net] < 0 ? [dict get $bus_low $net] : [dict get $bus_high $net]}]
+    box values [um [expr {$xb - 0.15}]] [um [expr {$yl - 0.1}]] [um [expr {$xb + 0.15}]] [um [expr {$yl + 0.1}]]
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+# Write the cells and the stream file
+select clear
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "."}]
+load idac8_core
+puts [format "idac8_core: %.1f x %.1f um" $bus_end [expr {$array_top + 1.2}]]
+gds write [file join $out idac8_core.gds]
+puts "idac8_core: wrote [file join $out idac8_core.gds]"
+quit -noprompt
