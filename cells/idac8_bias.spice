@@ -25,9 +25,9 @@ XMCC vdd bvg vdd vdd sg13_lv_pmos w=17.5u l=17.5u as=5.95p ad=5.95p ps=35.68u pd
 * current between 0.25 and 0.8 V of drain voltage (DIBL) and btrim moves with the corner.
 XMPI nc bvg vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; 1.25 uA, two bvg fingers
 XRSB nc nb vss rppd w=0.5u l=38u b=7 ; about 160 kOhm, its 0.2 V drop lifts the cascode gates above nb
-XMDC nb nc y1 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; cascode, keeps y1 equal to y2
+XMDC nb nc y1 vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode, keeps y1 equal to y2, long for its own output resistance
 XMND y1 nb vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 16 um2 keeps the mirror mismatch near 1 %
-XMMC btrim nc y2 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMMC btrim nc y2 vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; btrim follows vdd, so this cascode sets the trim mirror's supply rejection
 XMNM y2 nb vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.25 uA into the trim diode
 
 * clamp everything off while en is low
@@ -47,14 +47,21 @@ XMPB ibias bvg vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=18.72u p
 
 * mirror iref in units of 0.5u/8u
 * iref = 1.25 uA x (126 + trim) / 79. The bits switch their gates, so no switch carries current.
-XMTD btrim btrim vdd vdd sg13_lv_pmos w=39.5u l=8u ng=79 as=13.43p ad=13.43p ps=132.7u pd=132.7u ; 79 units of 15.8 nA
-XMTB iref btrim vdd vdd sg13_lv_pmos w=63u l=8u ng=126 as=21.42p ad=21.42p ps=211.7u pd=211.7u ; 126 units
-XMT0 iref g0 vdd vdd sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 unit
-XMT1 iref g1 vdd vdd sg13_lv_pmos w=1u l=8u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u ; 2 units
-XMT2 iref g2 vdd vdd sg13_lv_pmos w=2u l=8u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u ; 4 units
-XMT3 iref g3 vdd vdd sg13_lv_pmos w=4u l=8u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; 8 units
-XMT4 iref g4 vdd vdd sg13_lv_pmos w=8u l=8u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u ; 16 units
-XMT5 iref g5 vdd vdd sg13_lv_pmos w=16u l=8u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u ; 32 units
+* Both sides are cascoded from pcas, so the outputs see the diode's drain voltage whatever the supply.
+XMTD dt btrim vdd vdd sg13_lv_pmos w=39.5u l=8u ng=79 as=13.43p ad=13.43p ps=132.7u pd=132.7u ; 79 units of 15.8 nA
+XMTDC btrim pcas dt vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; diode-side cascode, 1.25 uA
+XMTB it btrim vdd vdd sg13_lv_pmos w=63u l=8u ng=126 as=21.42p ad=21.42p ps=211.7u pd=211.7u ; 126 units
+XMT0 it g0 vdd vdd sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 unit
+XMT1 it g1 vdd vdd sg13_lv_pmos w=1u l=8u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u ; 2 units
+XMT2 it g2 vdd vdd sg13_lv_pmos w=2u l=8u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u ; 4 units
+XMT3 it g3 vdd vdd sg13_lv_pmos w=4u l=8u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; 8 units
+XMT4 it g4 vdd vdd sg13_lv_pmos w=8u l=8u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u ; 16 units
+XMT5 it g5 vdd vdd sg13_lv_pmos w=16u l=8u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u ; 32 units
+XMTC iref pcas it vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; output cascode, twice the diode side's width for 2.5 uA
+
+* bias the trim cascodes
+XMPC pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNC pcas nb vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.25 uA, one nb unit
 
 * switch the trim0 gate
 XMI0P tb0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -31,8 +31,8 @@ XR1 dr c7 vss rppd w=0.5e-6 l=48e-6 b=7
 * The inverting input sees the tap through a copy of rs and of dr's loads, so a tap step reaches both
 * OTA inputs with the same delay and only the replica's current error is differential.
 XR2 ri c7 vss rppd w=0.5e-6 l=48e-6 b=7
-XM19 ri vss vss vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XUD ri vdd vcas vdd idac8_unit
+XM19 ri vss ri vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XUD ri vdd vdd vdd idac8_unit
 
 * loop amplifier
 XOTA vdd vss dr ri vgo ibias en idac8_ota

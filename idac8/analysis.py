@@ -202,3 +202,16 @@ def startup(folder):
         times.append(settle)
     _report("settle_us", max(times) * 1e6)
 
+
+
+# drawn core alone, one DC sweep over the codes
+
+def core(folder):
+    table = _columns(Path(folder, "core.txt"), ["v-sweep", "v(ioutp)", "v(ioutn)"])
+    settled = table[np.abs(table[:, 0] - np.round(table[:, 0])) < 1e-6]
+    if settled.shape[0] != 256 or not np.allclose(settled[:, 0], np.arange(256)):
+        raise MeasureError(f"core.txt holds {settled.shape[0]} settled codes, not 0 to 255")
+    outputs = [settled[:, 1], settled[:, 2]]
+    worst, _ = measure.worst_inl(outputs)
+    _report("inl_lsb", worst)
+    _report("full_scale_ua", (outputs[0][-1] - outputs[0][0]) / LOAD_OHMS * 1e6)

@@ -19,10 +19,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Via of level n at x y, with 0.4 um pads on both metals
-proc via {n x y} {
-    foreach layer [list metal$n metal[expr {$n + 1}]] {
-        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+# Via of level n at x y, with square pads on the metals below and above
+# A pad of 0 leaves the enclosure to the wire already drawn there.
+proc via {n x y {low 0.4} {high 0.4}} {
+    foreach layer [list metal$n metal[expr {$n + 1}]] pad [list $low $high] {
+        if {$pad > 0} {
+            set half [expr {$pad / 2.0}]
+            rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
     }
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
@@ -177,7 +181,7 @@ set segment_length 49.03
 set segment_pitch 1.4
 load rppd_segment
 box values 0 0 0 0
-sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w 0.5 l $segment_length nx 1 bar 0 guard 0]]
+sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w 0.5 l $segment_length nx 1 bar 0 guard 0 vias 0]]
 load rs
 set head [expr {$segment_length / 2.0 + 0.28}]
 for {set k 0} {$k < 8} {incr k} {
@@ -188,6 +192,7 @@ for {set k 0} {$k < 8} {incr k} {
 }
 rect metal1 [expr {-$head - 1.2}] -0.15 [expr {-$head}] 0.15
 via 1 [expr {-$head - 1.0}] 0
+via 1 [expr {-$head}] [expr {7 * $segment_pitch}]
 load idac8_core
 
 # Periphery rows from the bottom up, each with its own track channel above it.
@@ -357,7 +362,7 @@ foreach row $row_order {
     foreach {net xt yt} [dict get $risers $row] {
         set yt_track [dict get $track_y $net]
         rect metal2 [expr {$xt - 0.13}] $yt [expr {$xt + 0.13}] [expr {$yt_track + 0.15}]
-        via 2 $xt $yt_track
+        via 2 $xt $yt_track 0 0
         if {![dict exists $west $net] || $xt < [dict get $west $net]} {dict set west $net $xt}
         if {![dict exists $east $net] || $xt > [dict get $east $net]} {dict set east $net $xt}
     }
@@ -394,8 +399,8 @@ for {set i 0} {$i < 18} {incr i} {
     foreach net {vg vcas} ys [list 0.25 6.40] xw [list [expr {$array_x - 2.6}] [expr {$array_x - 2.0}]] {
         set xb [dict get $bus $net]
         rect metal2 [expr {$xw - 0.2}] [expr {$yb + $ys - 0.15}] [expr {$xb + 0.2}] [expr {$yb + $ys + 0.15}]
-        via 2 $xw [expr {$yb + $ys}]
-        via 2 $xb [expr {$yb + $ys}]
+        via 2 $xw [expr {$yb + $ys}] 0 0
+        via 2 $xb [expr {$yb + $ys}] 0
         via 3 $xb [expr {$yb + $ys}]
         bus_reach $net [expr {$yb + $ys}]
     }
@@ -410,7 +415,8 @@ for {set i 0} {$i < 18} {incr i} {
         rect metal1 [expr {$xd - 0.13}] [expr {$yt - 0.15}] [expr {$xd + 0.13}] [expr {$yb + 0.1}]
         rect via1 [expr {$xd - 0.1}] [expr {$yt - 0.1}] [expr {$xd + 0.1}] [expr {$yt + 0.1}]
         rect metal2 [expr {$xd - 0.15}] [expr {$yt - 0.15}] [expr {$xb + 0.2}] [expr {$yt + 0.15}]
-        stack 2 4 $xb $yt
+        via 2 $xb $yt 0
+        via 3 $xb $yt
         bus_reach $net $yt
     }
 }
