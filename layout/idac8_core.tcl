@@ -116,7 +116,7 @@ set periphery {
         XM15 pmos 0.5 0.13 kickb kick vdd
         XM17 pmos 2 0.5 pull kickb vg
         XUD.M1 pmos 4.6 2.3 ud_s vdd vdd
-        XUD.M2 pmos 6 0.4 ri vcas ud_s
+        XUD.M2 pmos 6 0.4 ri vdd ud_s
         XOTA.XM1 pmos 0.5 0.13 o_enb en vdd
         XOTA.XM8 pmos 4 2 o_f1 o_pb vdd
         XOTA.XM9 pmos 4 2 o_f2 o_pb vdd
@@ -141,7 +141,7 @@ set periphery {
         XM14 nmos 0.5 0.13 kick enb vss
         XM16 nmos 0.5 0.13 kickb kick vss
         XM18 nmos 8 2 pull ibias vss
-        XM19 nmos 8 2 ri vss vss
+        XM19 nmos 4 2 ri vss ri
     }
     N2 {
         XOTA.XM2 nmos 0.5 0.13 o_enb en vss
