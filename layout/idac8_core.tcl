@@ -390,7 +390,7 @@ for {set i 0} {$i < 18} {incr i} {
 
     # vdd rail out to the west spine and the east bus
     rect metal1 [expr {$array_x - 1.0}] [expr {$yb + 6.9}] [dict get $bus vdd] [expr {$yb + 7.5}]
-    stack 1 4 [dict get $bus vdd] [expr {$yb + 7.2}]
+    stack 1 3 [dict get $bus vdd] [expr {$yb + 7.2}]
     bus_reach vdd [expr {$yb + 7.2}]
     if {$i == 0 || $i == 17} continue
     set r [expr {$i - 1}]
@@ -400,8 +400,7 @@ for {set i 0} {$i < 18} {incr i} {
         set xb [dict get $bus $net]
         rect metal2 [expr {$xw - 0.2}] [expr {$yb + $ys - 0.15}] [expr {$xb + 0.2}] [expr {$yb + $ys + 0.15}]
         via 2 $xw [expr {$yb + $ys}] 0 0
-        via 2 $xb [expr {$yb + $ys}] 0
-        via 3 $xb [expr {$yb + $ys}]
+        via 2 $xb [expr {$yb + $ys}] 0 0
         bus_reach $net [expr {$yb + $ys}]
     }
 
@@ -415,8 +414,7 @@ for {set i 0} {$i < 18} {incr i} {
         rect metal1 [expr {$xd - 0.13}] [expr {$yt - 0.15}] [expr {$xd + 0.13}] [expr {$yb + 0.1}]
         rect via1 [expr {$xd - 0.1}] [expr {$yt - 0.1}] [expr {$xd + 0.1}] [expr {$yt + 0.1}]
         rect metal2 [expr {$xd - 0.15}] [expr {$yt - 0.15}] [expr {$xb + 0.2}] [expr {$yt + 0.15}]
-        via 2 $xb $yt 0
-        via 3 $xb $yt
+        via 2 $xb $yt 0 0
         bus_reach $net $yt
     }
 }
@@ -429,6 +427,15 @@ foreach xw [list [expr {$array_x - 2.6}] [expr {$array_x - 2.0}]] {
     rect metal3 [expr {$xw - 0.15}] [expr {[lindex $row_y 1] + 0.1}] [expr {$xw + 0.15}] [expr {[lindex $row_y 16] + 6.7}]
 }
 
+# vdd grid on metal5, tied to the rail of every row
+for {set j 1} {$j < $columns} {incr j 2} {
+    set xs [expr {$array_x + $j * $unit_width + 2.6}]
+    foreach yb $row_y {
+        stack 1 5 $xs [expr {$yb + 7.2}]
+    }
+    rect metal5 [expr {$xs - 0.5}] $spine_low [expr {$xs + 0.5}] $spine_high
+}
+
 # Shared n-well of the array
 rect nwell [expr {$array_x - 1.3}] [expr {$array_y - 0.6}] [expr {$array_right + 0.3}] [expr {$array_top + 0.5}]
 
@@ -439,10 +446,22 @@ foreach net $ports {
     if {[lsearch $north $net] < 0} {bus_reach $net -2.0}
 }
 
-# Bus lines on metal4
+# Bus lines: metal3 beside the array for its own nets, metal4 below and for the rest
+set array_nets {vdd vg vcas dr c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18}
+set array_foot [expr {$array_y + 6.2}]
 dict for {net xb} $bus {
     if {![dict exists $bus_low $net]} continue
-    rect metal4 [expr {$xb - 0.15}] [expr {[dict get $bus_low $net] - 0.2}] [expr {$xb + 0.15}] [expr {[dict get $bus_high $net] + 0.2}]
+    set low [dict get $bus_low $net]
+    set high [dict get $bus_high $net]
+    if {[lsearch $array_nets $net] < 0} {
+        rect metal4 [expr {$xb - 0.15}] [expr {$low - 0.2}] [expr {$xb + 0.15}] [expr {$high + 0.2}]
+        continue
+    }
+    rect metal3 [expr {$xb - 0.15}] [expr {$array_foot - 0.2}] [expr {$xb + 0.15}] [expr {$high + 0.2}]
+    if {$low < $array_foot} {
+        via 3 $xb $array_foot 0 0
+        rect metal4 [expr {$xb - 0.15}] [expr {$low - 0.2}] [expr {$xb + 0.15}] [expr {$array_foot + 0.2}]
+    }
 }
 
 set index 1
@@ -450,7 +469,7 @@ foreach net $ports {
     set xb [dict get $bus $net]
     set yl [expr {[lsearch $north $net] < 0 ? [dict get $bus_low $net] : [dict get $bus_high $net]}]
     box values [um [expr {$xb - 0.15}]] [um [expr {$yl - 0.1}]] [um [expr {$xb + 0.15}]] [um [expr {$yl + 0.1}]]
-    label $net c metal4
+    label $net c [expr {[lsearch $north $net] >= 0 && [lsearch $array_nets $net] >= 0 ? "metal3" : "metal4"}]
     port make $index
     incr index
 }

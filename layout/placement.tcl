@@ -22,6 +22,12 @@ proc placement::gradients {} {
 # the pair nearest the centre taking c18 and the replica drain dr.
 proc placement::table {a b symbol} {
     variable order
+    if {$a % 2 == 0 || $b % 2 == 0} {
+        error "a and b must be odd for a Latin square"
+    }
+    if {(2 * $symbol + $a + $b) % $order != 0} {
+        error "symbol $symbol is not point-symmetric in the square ($a, $b)"
+    }
     set others {}
     for {set k 0} {$k < $order} {incr k} {
         if {$k != $symbol} {lappend others $k}
@@ -119,7 +125,11 @@ if {[info exists argv0] && [file tail $argv0] eq "placement.tcl"} {
         puts "placement: searching odd a, b and point-symmetric symbols"
         lassign [placement::choose] a b symbol
     }
-    lassign [placement::worst_inl [placement::table $a $b $symbol]] worst name
+    if {[catch {placement::table $a $b $symbol} table]} {
+        puts "placement: FAIL, $table"
+        exit 1
+    }
+    lassign [placement::worst_inl $table] worst name
     puts [format "placement: square (%d, %d) symbol %d worst INL %.4f LSB (%s)" $a $b $symbol $worst $name]
     if {$worst >= $placement::limit} {
         puts [format "placement: FAIL, %.4f LSB is not under %.2f LSB" $worst $placement::limit]
