@@ -63,9 +63,7 @@ proc device {kind w l {bottom 0}} {
 
 # Unit pitch and row plan of the array
 set unit_width 5.2
-set row_pitch 16.6
-set track_pitch 0.52
-set track_top 0.5
+set row_pitch 15.2
 set pitch 0.6
 
 # Unit cell: M1 4.6u/2.3u source beside M2 6u/0.4u cascode
@@ -158,22 +156,23 @@ set periphery {
         XOTA.XM18 nmos 2 2 o_pc ibias vss
         XOTA.XM21 nmos 0.5 2 o_nc o_nc vss
     }
-    R {
+    R1 {
         XR1 rppd 0.5 48 dr - c7
+    }
+    R2 {
         XR2 rppd 0.5 48 ri - c7
     }
-    A {}
-    B {}
 }
-set segment_loads {A {} B {}}
+set segment_loads {A {} B1 {} B2 {}}
 for {set k 0} {$k < 19} {incr k} {
     dict lappend segment_loads A XMA$k nmos 8 1 vdd c$k vdd
     if {$k != 7} {
-        dict lappend segment_loads B XMB$k nmos 0.5 4 vss c$k vss
+        dict lappend segment_loads [expr {$k < 9 ? "B1" : "B2"}] XMB$k nmos 0.5 4 vss c$k vss
     }
 }
-dict set periphery A [dict get $segment_loads A]
-dict set periphery B [dict get $segment_loads B]
+dict for {row devices} $segment_loads {
+    dict set periphery $row $devices
+}
 
 # Sense resistor and its copy: eight straight rppd segments in series,
 # as long in all as the schematic's bent 48 um with seven bends
@@ -198,7 +197,7 @@ load idac8_core
 # Periphery rows from the bottom up, each with its own track channel above it.
 # Every terminal climbs on a metal2 riser to its net's metal3 track, and tracks
 # reach the metal4 bus on the east side; a source on the row's supply drops to the rail.
-set row_order {B A R N2 N1 P}
+set row_order {B1 B2 A R1 R2 N2 N1 P}
 set row_start 4.0
 foreach row $row_order {
     foreach {name kind w l d g s} [dict get $periphery $row] {
@@ -404,14 +403,27 @@ for {set i 0} {$i < 18} {incr i} {
         bus_reach $net [expr {$yb + $ys}]
     }
 
-    # One metal2 track per unit, the drain dropping to it on metal1
+    # vdd shields on metal2 between the vg and vcas straps and the segment lines
+    foreach y0 {-0.45 0.70 5.70} {
+        rect metal2 [expr {$array_x - 0.9}] [expr {$yb + $y0}] [expr {$array_right + 0.5}] [expr {$yb + $y0 + 0.25}]
+        via 1 [expr {$array_x - 0.7}] [expr {$yb + $y0 + 0.125}] 0.4 0
+    }
+
+    # One metal2 track per unit: symbols 0 to 6 run over the units and take a via
+    # straight from the drain strip, 7 to 15 run below the row with a metal1 drop.
+    # The spacing (0.36 and 0.5 um) keeps the coupling between segment lines down.
     for {set c 0} {$c < 16} {incr c} {
         set symbol [expr {($square_a * $r + $square_b * $c) % 16}]
         set net [dict get $cell_net $r,$c]
-        set yt [expr {$yb - $track_top - $symbol * $track_pitch - 0.15}]
         set xd [expr {$array_x + ($c + 1) * $unit_width + 4.62}]
         set xb [dict get $bus $net]
-        rect metal1 [expr {$xd - 0.13}] [expr {$yt - 0.15}] [expr {$xd + 0.13}] [expr {$yb + 0.1}]
+        if {$symbol < 7} {
+            set yt [expr {$yb + 1.35 + $symbol * 0.658}]
+            rect metal1 [expr {$xd - 0.13}] [expr {$yt - 0.15}] [expr {$xd + 0.13}] [expr {$yt + 0.15}]
+        } else {
+            set yt [expr {$yb - 0.85 - ($symbol - 7) * 0.8}]
+            rect metal1 [expr {$xd - 0.13}] [expr {$yt - 0.15}] [expr {$xd + 0.13}] [expr {$yb + 0.1}]
+        }
         rect via1 [expr {$xd - 0.1}] [expr {$yt - 0.1}] [expr {$xd + 0.1}] [expr {$yt + 0.1}]
         rect metal2 [expr {$xd - 0.15}] [expr {$yt - 0.15}] [expr {$xb + 0.2}] [expr {$yt + 0.15}]
         via 2 $xb $yt 0 0
