@@ -195,8 +195,8 @@ via 1 [expr {-$head}] [expr {7 * $segment_pitch}]
 load idac8_core
 
 # Periphery rows from the bottom up, each with its own track channel above it.
-# Every terminal climbs on a metal2 riser to its net's metal3 track, and tracks
-# reach the metal4 bus on the east side; a source on the row's supply drops to the rail.
+# Every terminal climbs on a metal2 riser to its net's metal3 track, and the tracks
+# run east to the bus. A source on the row's supply drops to the rail instead.
 set row_order {B1 B2 A R1 R2 N2 N1 P}
 set row_start 4.0
 foreach row $row_order {
