@@ -5,7 +5,7 @@ YOSYS ?= yosys
 LOGIC := build/logic
 REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all requirements logic stimulus check-stimulus check-core test top clean
+.PHONY: all requirements logic layout stimulus check-stimulus check-core test top clean
 
 all: logic
 
@@ -49,6 +49,14 @@ check-core:
 # Unit tests of the measurements and the trim procedure
 test: requirements
 	$(PYTHON) -m pytest -v tests
+
+# Draw the core in batch Magic and stream it out
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/idac8_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/idac8_core.tcl < /dev/null > magic.log 2>&1; tail -n 3 magic.log
+	@test -s build/layout/idac8_core.gds || { grep -i -B2 -A5 error build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/idac8_core.gds
 
 # Whole circuit at the typical corner
 # The run takes about 20 minutes, so the script reports every minute and keeps the output in build/top.log.
