@@ -7,7 +7,7 @@ REQUIREMENTS := build/requirements.stamp
 
 .PHONY: all requirements logic layout stimulus check-stimulus check-core test top clean
 
-all: logic
+all: logic layout
 
 logic: $(LOGIC)/idac8_logic.spice
 

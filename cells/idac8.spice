@@ -53,35 +53,16 @@ xsw17 c17 gp17 gn17 ioutp ioutn vdd idac8_switch weight=2
 xsw18 c18 gp18 gn18 ioutp ioutn vdd idac8_switch weight=1
 
 * wire loads
-* Estimates for a 16 x 16 array of about 10 um units with the bias, OTA and
-* switches at its edge: about 0.1 fF per um of minimum-width metal.
-xwvg vg vss cparasitic c=300f
-xwvgo vgo vss cparasitic c=20f
-xwvcas vcas vss cparasitic c=200f
+* Estimates for the wires between blocks, about 0.1 fF per um of minimum-width
+* metal. The vg mesh, the vcas straps and the c lines inside the drawn core come
+* with its extracted netlist.
+xwvgo vgo vss cparasitic c=5f
+xwvcas vcas vss cparasitic c=50f
 xwiref iref vss cparasitic c=20f
 xwibias ibias vss cparasitic c=20f
 xwvsw vsw vss cparasitic c=60f
 xwbvo bvo vss cparasitic c=5f
 xwbvg bvg vss cparasitic c=10f
-xwc0 c0 vss cparasitic c=20f
-xwc1 c1 vss cparasitic c=20f
-xwc2 c2 vss cparasitic c=20f
-xwc3 c3 vss cparasitic c=20f
-xwc4 c4 vss cparasitic c=20f
-xwc5 c5 vss cparasitic c=20f
-xwc6 c6 vss cparasitic c=20f
-xwc7 c7 vss cparasitic c=20f
-xwc8 c8 vss cparasitic c=20f
-xwc9 c9 vss cparasitic c=20f
-xwc10 c10 vss cparasitic c=20f
-xwc11 c11 vss cparasitic c=20f
-xwc12 c12 vss cparasitic c=20f
-xwc13 c13 vss cparasitic c=20f
-xwc14 c14 vss cparasitic c=20f
-xwc15 c15 vss cparasitic c=20f
-xwc16 c16 vss cparasitic c=20f
-xwc17 c17 vss cparasitic c=20f
-xwc18 c18 vss cparasitic c=20f
 xwgp0 gp0 vss cparasitic c=5f
 xwgn0 gn0 vss cparasitic c=5f
 xwgp1 gp1 vss cparasitic c=5f
