@@ -64,4 +64,4 @@ top: all requirements
 	scripts/run_with_progress.sh build/top.log signoff sim signoff/idac8.toml top --corner tt
 
 clean:
-	rm -rf $(LOGIC) build/stimulus
+	rm -rf $(LOGIC) build/stimulus build/layout
