@@ -3,9 +3,10 @@ Design review
 
 The plan of idac8 was reviewed before design by reviewers who had only the
 requirements and the plan. Each finding below is a failing case that the plan
-now fixes. A second reading of the plan added the cases S1 to S4. The last
-column names the test or run that covers the case and says whether it is still
-open.
+now fixes. A second reading of the plan added the cases S1 to S4, and a review
+of the plan for the corners, the drawn core, the model and the logic added R10
+to R15. The last column names the test or run that covers the case and says
+whether it is still open.
 
 Findings of the first review
 ----------------------------
@@ -135,14 +136,85 @@ Cases of the second reading
        at 1.08 and 1.32 V at -40, 27 and 85 C. The project row ``fs_supply``
        limits the change to 0.2 % (half an LSB of full scale).
      - drift bench, row ``fs_supply``. The case held: the trimmed full scale
-       moves 0.27 to 0.36 % across the supply range, so the row is open in
-       ``signoff/pending``. At tt, iref itself moves 0.44 % of the 0.52 %
-       from 1.08 to 1.32 V, because the trim mirror's outputs are not
-       cascoded.
+       moved 0.27 to 0.36 % across the supply range in the first cut. Both
+       sides of the trim mirror and the trim diode's sink are now cascoded, and
+       the row is met (drift bench, schematic: 0.120 % at tt, 0.126 % at
+       ss_cold, 0.119 % at ff_cold).
    * - S4
      - The slow-corner benches run at trim 32 with wcs resistors, about 9 %
        below the shipped full scale, and the list of corner crossings lacks
        passives against transistors (ss with bcs, ff with wcs).
-     - Run top, loop and startup at the trim code that gives 637.5 uA, and add
-       the two crossings to the runs outside CI.
-     - Still open and listed in ``signoff/pending``.
+     - top, loop, startup and compliance run at the code that the tester
+       procedure picks for the corner's process at 27 C and 1.2 V, found in
+       their own run. The crossings hold both passive cases.
+     - top, loop, startup and compliance benches (each prints ``trim_code``);
+       ``tests/test_commands.py``; the crossing runs in ``doc/crossings.rst``.
+
+Findings of the review of the corners, the drawn core, the model and the logic
+-------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R10
+     - high
+     - Once idac8_core has its layout, every bench simulates the netlist
+       extracted from the layout script, so a fault patch on the schematic
+       alone leaves the start-up in place.
+     - ``tests/faults/no_vg_startup.patch`` removes the pull-down from
+       ``cells/idac8_core.spice``, ``scripts/write_core.py`` and
+       ``layout/idac8_core.tcl``, and its entry rebuilds the layout.
+     - The ``no_vg_startup`` entry of ``signoff/idac8.toml``, which must fail
+       the startup row on the extracted core.
+   * - R11
+     - high
+     - The kit's flop models read delayed_RESET_B, which only a timing check
+       drives, so a gate-level bench in Verilator never resets.
+     - The gate-level half of the logic bench runs in Icarus.
+     - Open: the logic bench is not built yet.
+   * - R12
+     - medium
+     - Dummies with their own midpoint are real devices that the schematic
+       lacks, and a core schematic without its subcircuits cannot be read.
+     - Every terminal of the 68 ring dummies, their midpoint too, is on vdd,
+       and the core's schematic is given as the three files that define it.
+     - lvs of ``signoff/idac8_core.toml``: match, 596 devices.
+   * - R13
+     - medium
+     - Linear gradients and an isotropic bowl cancel in every Latin square, so
+       a check without an xy term passes the anti-diagonal square.
+     - The placement check holds eight linear directions, a bowl and a saddle,
+       each 1 %. The script keeps the square with the smallest worst INL.
+     - ``tclsh layout/placement.tcl``: square (5, 13) with symbol 15 gives
+       0.0197 LSB. ``tests/test_placement.py`` sees the anti-diagonal square
+       fail at 0.1251 LSB. The datasheet's statement that core_inl covers
+       devices and connections only waits for the datasheet.
+   * - R14
+     - medium
+     - The planned benches, trim searches and faults add up to about
+       290 CPU-minutes, over 36 minutes on 8 cores.
+     - The sine is listed first, the static bench holds each code 50 ns and
+       saves only the outputs, and the core bench was measured before it was
+       counted.
+     - CI's wall and CPU time, per bench, in the README.
+   * - R15
+     - medium
+     - The OTA's inverting input sits on the tap, while the non-inverting
+       input reaches it through rs, so a tap step walks vg (about 280 uV,
+       0.14 LSB of code error at ff, 85 C and 1.08 V).
+     - The inverting input reaches the tap through XR2, a copy of rs, with
+       copies of dr's loads on its node (a unit with both gates on vdd and a
+       half-width NMOS with drain and source on the node).
+     - Top bench's carries, which print ``vg_walk_uv`` at every corner. At
+       ff, 85 C and 1.08 V with trim 12 (schematic) the walk fell from 269 to
+       164 uV, but the code error stayed at 0.14 LSB. A run that saved the
+       bias nodes showed vcas kicked by 5.6 mV at the step to code 127 and
+       recovering over microseconds, so the residual error comes mostly from
+       vcas, not from the OTA inputs. Still open, listed in
+       ``signoff/pending``.

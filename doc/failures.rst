@@ -108,3 +108,39 @@ make-before-break feedback makes the solution jump. An abrupt step also ended
 in a failed operating point, and the trim sweep failed the same way at its
 trim-switch flips. The static bench now holds each code for 100 ns in a
 transient, and the trim procedure takes one operating point per measurement.
+
+Code error at ff, 85 C and 1.08 V (open)
+----------------------------------------
+
+The top bench's code sequence at ff transistors, bcs passives, 85 C and
+1.08 V with trim 12 gave 0.14 LSB of code error (schematic), against about
+0.03 LSB at the four sign-off corners. It is well inside the 0.5 LSB of the
+function row, but it is a gain error that follows the signal. Three changes
+were run at that crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - vg walk
+     - Code error
+   * - none (first cut)
+     - 269 uV
+     - 0.140 LSB
+   * - inverting input through a copy of rs and of dr's loads (kept)
+     - 164 uV
+     - 0.143 LSB
+   * - the above and 20 pF from vg to vdd (not kept)
+     - 99 uV
+     - 0.121 LSB
+   * - the above and 10 pF from vcas to vdd, without the vg capacitor (not kept)
+     - 171 uV
+     - 0.101 LSB
+
+A run that saved vcas, vsw, dr, ri and the tap showed vcas pulled down by
+5.6 mV at the step to code 127, still 2.3 mV low 200 ns later, while ri now
+follows the tap within one period. The c lines move by 17 mV between those
+codes and couple into vcas, whose 144 kOhm source and about 5 pF of M2 gates
+recover over microseconds. A capacitor on vcas would slow the start-up, which
+must settle within 20 us, so neither capacitor was kept. A low-impedance vcas
+source is the next step.
