@@ -212,9 +212,8 @@ Findings of the review of the corners, the drawn core, the model and the logic
        copies of dr's loads on its node (a unit with both gates on vdd and a
        half-width NMOS with drain and source on the node).
      - Top bench's carries, which print ``vg_walk_uv`` at every corner. At
-       ff, 85 C and 1.08 V with trim 12 (schematic) the walk fell from 269 to
-       164 uV, but the code error stayed at 0.14 LSB. A run that saved the
-       bias nodes showed vcas kicked by 5.6 mV at the step to code 127 and
-       recovering over microseconds, so the residual error comes mostly from
-       vcas, not from the OTA inputs. Still open, listed in
-       ``signoff/pending``.
+       ff, 85 C and 1.08 V the walk fell from 269 to 164 uV (schematic), but
+       the code error stayed at 0.14 LSB, because the c lines also kick vcas.
+       With 10 pF on vcas as well, the extracted core gives 0.028 LSB at tt
+       and 0.115 LSB at that crossing (``doc/failures.rst``). The crossing
+       stays open in ``signoff/pending``.

@@ -113,34 +113,53 @@ Code error at ff, 85 C and 1.08 V (open)
 ----------------------------------------
 
 The top bench's code sequence at ff transistors, bcs passives, 85 C and
-1.08 V with trim 12 gave 0.14 LSB of code error (schematic), against about
+1.08 V gave 0.14 LSB of code error (schematic, trim 12), against about
 0.03 LSB at the four sign-off corners. It is well inside the 0.5 LSB of the
-function row, but it is a gain error that follows the signal. Three changes
-were run at that crossing:
+function row, but it is a gain error that follows the signal. The changes
+below were run at that crossing, and the same sequence was run at tt:
 
 .. list-table::
    :header-rows: 1
 
    * - Change
-     - vg walk
-     - Code error
+     - Netlist
+     - tt code error
+     - Crossing code error
+     - Crossing vg walk
    * - none (first cut)
-     - 269 uV
+     - schematic
+     - 0.030 LSB
      - 0.140 LSB
-   * - inverting input through a copy of rs and of dr's loads (kept)
-     - 164 uV
+     - 269 uV
+   * - inverting input through a copy of rs and of dr's loads
+     - schematic
+     - 0.076 LSB
      - 0.143 LSB
+     - 164 uV
    * - the above and 20 pF from vg to vdd (not kept)
-     - 99 uV
+     - schematic
+     - not run
      - 0.121 LSB
-   * - the above and 10 pF from vcas to vdd, without the vg capacitor (not kept)
-     - 171 uV
+     - 99 uV
+   * - the above without the vg capacitor, and an ideal 10 pF from vcas to vdd
+     - schematic
+     - 0.012 LSB
      - 0.101 LSB
+     - 171 uV
+   * - the same with the drawn core and 10 pF of PMOS capacitance on vcas (kept)
+     - extracted core
+     - 0.028 LSB
+     - 0.115 LSB
+     - 97 uV
 
-A run that saved vcas, vsw, dr, ri and the tap showed vcas pulled down by
-5.6 mV at the step to code 127, still 2.3 mV low 200 ns later, while ri now
-follows the tap within one period. The c lines move by 17 mV between those
-codes and couple into vcas, whose 144 kOhm source and about 5 pF of M2 gates
-recover over microseconds. A capacitor on vcas would slow the start-up, which
-must settle within 20 us, so neither capacitor was kept. A low-impedance vcas
-source is the next step.
+The matched input path alone made tt worse, although an AC run at tt showed
+it cutting the transfer from the tap to vg between 1 and 10 MHz by a factor
+of ten. A run that saved vcas, vsw, dr, ri and the tap showed why: the c
+lines move by up to 17 mV between codes and kick vcas through the cascodes'
+drain overlap (5.6 mV at the step to code 127, still 2.3 mV low 200 ns
+later), and the first cut's direct tap connection had partly cancelled that
+error. vcas now carries 10 pF of PMOS capacitance to vdd, which kept the
+start-up at ss_cold at 8.2 us. The crossing still shows 0.115 LSB on the
+extracted core, so it stays open. A low-impedance vcas source and less
+coupling from the c lines into vg (80 fF in the drawn core) are the next
+steps.
