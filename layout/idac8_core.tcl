@@ -216,10 +216,16 @@ foreach row $row_order {
         }
     }
 }
-set bus_nets [concat $ports dr]
+# Keep dr, ri and the OTA's nodes away from the segment lines, which swing with every code.
+# The segment lines come last, after ibias, so no high-impedance column lies beside them.
+set segment_lines [lrange $ports 7 end]
+set bus_nets [list vdd vss dr en vg vgo vcas iref]
 dict for {net used} $row_nets {
-    if {[dict size $used] > 1 && [lsearch $bus_nets $net] < 0} {lappend bus_nets $net}
+    if {[dict size $used] > 1 && [lsearch $bus_nets $net] < 0 && [lsearch $segment_lines $net] < 0} {
+        lappend bus_nets $net
+    }
 }
+set bus_nets [concat $bus_nets $segment_lines]
 
 set y 0.0
 set risers [dict create]
