@@ -109,6 +109,21 @@ in a failed operating point, and the trim sweep failed the same way at its
 trim-switch flips. The static bench now holds each code for 100 ns in a
 transient, and the trim procedure takes one operating point per measurement.
 
+Segment line beside dr in the drawn core
+----------------------------------------
+
+The first drawn core passed DRC, LVS and core_inl, but the static bench on
+the extracted core gave 0.263 LSB of INL and DNL at ff_cold, against 0.25 LSB.
+Within each 50 ns hold the output carrying most units drifted by up to
+0.35 LSB, and vg walked by 0.14 mV after every toggle of the single-unit
+segment. The extracted netlist showed 35 fF between c18 and dr: their vertical
+lines were neighbours over the whole height of the array, so each 16.5 mV step
+of c18 kicked dr by several millivolts and the loop integrated it. The east
+bus now places dr, ri and the OTA's nodes apart from the segment lines, which
+come last after ibias, and the largest coupling from a segment line into dr
+or ri is the tap's own 15 fF on both. The static bench at ff_cold then gave
+0.033 LSB of INL and 0.022 LSB of DNL on the extracted core.
+
 Code error at ff, 85 C and 1.08 V (open)
 ----------------------------------------
 
