@@ -47,3 +47,51 @@ top: all
 
 clean:
 	rm -rf $(LOGIC) build/stimulus
+
+# Runs outside CI, recorded in doc/crossings.rst
+# Each target starts at most SIM_JOBS ngspice runs at once; run one target at a time to stay within three.
+CROSSINGS := crossings/idac8_crossings.toml
+CROSSING_CORNERS := ff_hot_low ss_bcs_cold ff_wcs_cold
+CROSSING_BENCHES := loop bias startup compliance
+SIM_JOBS ?= 3
+
+.PHONY: crossings compliance-ss-cold startup-mismatch static-mismatch
+
+# Block benches at the three crossing corners, one run at a time
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	  echo "crossings: $(CROSSING_BENCHES) at $$corner, log in build/crossings/$$corner.log"; \
+	  signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner -j 1 --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1 || status=1; \
+	  grep -E "^(row|[a-z]+ $$corner)" build/crossings/$$corner.log; \
+	done; exit $$status
+
+# Compliance command at the slow cold corner of CI
+compliance-ss-cold: all
+	@mkdir -p build/crossings
+	signoff sim signoff/idac8.toml compliance --corner ss_cold -j 1 --out build/crossings/compliance_ss_cold \
+	  > build/crossings/compliance_ss_cold.log 2>&1; status=$$?; \
+	  grep -E "^(row|compliance)" build/crossings/compliance_ss_cold.log; \
+	  exit $$status
+
+# Start-up from vg at vdd with 100 mismatch seeds at each corner
+startup-mismatch: startup-mismatch-ss_cold startup-mismatch-ff_cold
+
+startup-mismatch-%: all
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) startup_mismatch --corner $* -j $(SIM_JOBS) --out build/crossings/startup_mismatch_$* \
+	  > build/crossings/startup_mismatch_$*.log 2>&1; status=$$?; \
+	  grep -E "^(row|startup_mismatch)" build/crossings/startup_mismatch_$*.log; \
+	  echo "slowest samples:"; \
+	  grep -H "^settle_us" build/crossings/startup_mismatch_$*/spec/startup_mismatch/*/post.log | sort -t= -k2 -g | tail -3; \
+	  exit $$status
+
+# Static bench with 10 mismatch seeds at ss_cold, INL and DNL of each sample
+static-mismatch: all
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) static_mismatch -j $(SIM_JOBS) --out build/crossings/static_mismatch \
+	  > build/crossings/static_mismatch.log 2>&1; status=$$?; \
+	  grep -E "^(row|static_mismatch)" build/crossings/static_mismatch.log; \
+	  grep -H -E "^(inl|dnl)_lsb" build/crossings/static_mismatch/spec/static_mismatch/*/post.log; \
+	  exit $$status

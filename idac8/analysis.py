@@ -188,7 +188,7 @@ BALANCE = 0.02
 stimulus_startup = {"enable_high": 0.0, "enable_low": 2e-6, "supply": 10e-6}
 
 
-def startup(folder):
+def startup(folder, cases=tuple(stimulus_startup)):
     reference = _columns(Path(folder, "startup_ref.txt"), [None, "i(vmeas)", "v(xdut.c7)", "v(xdut.xcore.dr)"])
     final, tap, drain = reference[0, 1], reference[0, 2], reference[0, 3]
     if not (tap > RUNNING_TAP and abs(tap - drain) < BALANCE and 300e-6 < final < 1300e-6):
@@ -196,8 +196,8 @@ def startup(folder):
     band = 0.5 * final / 255
     _report("reference_ua", final * 1e6)
     times = []
-    for name, trigger in (("enable_high", stimulus_startup["enable_high"]), ("enable_low", stimulus_startup["enable_low"]),
-                          ("supply", stimulus_startup["supply"])):
+    for name in cases:
+        trigger = stimulus_startup[name]
         table = _columns(Path(folder, f"startup_{name}.txt"), ["time", "i(vmeas)"])
         settle = measure.startup_time(table[:, 0], table[:, 1], trigger, final, band)
         _report(f"settle_{name}_us", settle * 1e6)

@@ -1,0 +1,67 @@
+* idac8 start-up from a disabled loop, en rising at 2 us
+.include ../cells/idac8.spice
+
+xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 ioutp ioutn vg vg bv bv idac8_analog
+
+* en low for 2 us holds vg at vdd, then rises over 100 ns; enlow=0 keeps en high for the reference
+.param enlow=0
+vsupply vdd 0 {vdd}
+venable en_src 0 pwl(0 {vdd*(1-enlow)} 2u {vdd*(1-enlow)} 2.1u {vdd})
+ren en_src en 100
+vref vref_src 0 0.6
+rref vref_src vref 1k
+
+* trim code 32, code 255, all following the supply
+vtrim5 trim5 vdd 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vin0 in0 vdd 0
+vin1 in1 vdd 0
+vin2 in2 vdd 0
+vin3 in3 vdd 0
+vin4 in4 vdd 0
+vin5 in5 vdd 0
+vin6 in6 vdd 0
+vin7 in7 vdd 0
+vin8 in8 vdd 0
+vin9 in9 vdd 0
+vin10 in10 vdd 0
+vin11 in11 vdd 0
+vin12 in12 vdd 0
+vin13 in13 vdd 0
+vin14 in14 vdd 0
+vin15 in15 vdd 0
+vin16 in16 vdd 0
+vin17 in17 vdd 0
+vin18 in18 vdd 0
+
+* loads outside the macro
+vmeas ioutp loadp 0
+rloadp loadp 0 500
+cloadp loadp 0 2p
+rloadn ioutn 0 500
+cloadn ioutn 0 2p
+
+* vg starts at 0 V as in the full start-up bench; the reference operating point is guided to the running loop
+.ic v(vg)=0
+.nodeset v(vg)={vdd-0.62}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vmeas) v(xdut.c7) v(xdut.xcore.dr)
+
+* reference: loop running, same corner and seed
+op
+wrdata startup_ref.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr)
+
+* en rising at 2 us
+alterparam enlow=1
+reset
+tran 10n 23u
+wrdata startup_enable_low.txt i(vmeas)
+.endc
+.end
