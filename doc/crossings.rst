@@ -1,0 +1,296 @@
+Corner crossings and mismatch runs
+==================================
+
+The four corners of the sign-off pair slow transistors with high-ohmic
+passives (wcs) and fast transistors with low-ohmic ones (bcs), and put the
+fast corner at the high supply and the cold end. The specification's ranges
+allow other combinations, so the block benches are also run at three crossing
+corners, and the start-up and static benches with mismatch. None of these runs
+is part of CI. Each one is a make target that writes its results under
+``build/crossings/``, and this page records them, failures too.
+
+Every figure on this page comes from the schematic netlists (no layout is
+extracted yet), simulated in ngspice with the kit's corner models. Mismatch
+samples use the kit's mismatch models with fixed seeds 1 to N, so a rerun
+draws the same parts.
+
+Crossing corners
+----------------
+
+The crossing corners are defined in ``crossings/idac8_crossings.toml``, which
+includes ``signoff/idac8.toml`` and adds corners and the two mismatch benches.
+CI runs only the configurations in ``signoff/``, so it never sees this file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 8 8 50
+
+   * - Corner
+     - MOS
+     - Passives
+     - Supply
+     - Temp.
+     - Reason for the supply and temperature
+   * - ``ff_hot_low``
+     - ff
+     - bcs
+     - 1.08 V
+     - 85 C
+     - Fast and hot gives the lowest threshold, so the switch common nodes sit
+       lowest and the switches have the least room above the 0.32 V output.
+       The low supply takes the rest of the headroom.
+   * - ``ss_bcs_cold``
+     - ss
+     - bcs
+     - 1.08 V
+     - -40 C
+     - bcs passives give the largest untrimmed full scale (about 710 uA at
+       trim 32), which must flow through the slowest transistors at their
+       highest threshold and the lowest supply.
+   * - ``ff_wcs_cold``
+     - ff
+     - wcs
+     - 1.32 V
+     - -40 C
+     - Fast and cold gives the highest transconductance, so both loops cross
+       over highest, while wcs puts the poles of rs and of the wire loads at
+       their lowest frequency. The trim sits near its top (code 45) to make up
+       for the high-ohmic R0.
+
+Running the cases
+-----------------
+
+Each target starts at most three ngspice runs at once, one thread each.
+Run one target at a time. ``SIM_JOBS`` sets the number of parallel runs of the
+two mismatch targets (default 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Target
+     - What it runs
+     - Results
+   * - ``make crossings``
+     - loop, bias, startup and compliance benches at the three crossing
+       corners, one run at a time
+     - ``build/crossings/CORNER/`` and ``CORNER.log``
+   * - ``make compliance-ss-cold``
+     - the compliance command of ``signoff/idac8.toml`` at ss_cold
+     - ``build/crossings/compliance_ss_cold/``
+   * - ``make startup-mismatch``
+     - ``benches/startup_mismatch.sp``, 100 seeds at ss_cold and then at
+       ff_cold
+     - ``build/crossings/startup_mismatch_CORNER/``
+   * - ``make static-mismatch``
+     - ``benches/static.sp``, 10 seeds at ss_cold
+     - ``build/crossings/static_mismatch/``
+
+Each target ends with the rows of ``signoff sim`` (met, missed or not
+measured) and exits non-zero if any row is missed or any run fails. The
+figures of every run are in its ``post.log`` or ``command.log`` below
+``spec/``.
+
+Block benches at the crossings
+------------------------------
+
+``make crossings`` ran ``signoff sim crossings/idac8_crossings.toml loop bias
+startup compliance --corner CORNER -j 1`` for each crossing corner. The limits
+are those of the sign-off rows that the benches feed. The fs_regulation row of
+the sign-off is held at ss_hot only, and the crossings show the same figure
+against the same 0.05 % limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 18 17 17
+
+   * - Figure (row)
+     - Limit
+     - ``ff_hot_low``
+     - ``ss_bcs_cold``
+     - ``ff_wcs_cold``
+   * - loop phase margin (loop_stability)
+     - at least 45 deg
+     - 81.2 deg
+     - 80.6 deg
+     - 79.9 deg
+   * - loop crossover, code 255
+     -
+     - 0.93 MHz
+     - 1.49 MHz
+     - 1.60 MHz
+   * - V-to-I phase margin (bias_stability)
+     - at least 45 deg
+     - 77.2 deg
+     - 70.9 deg
+     - 68.7 deg
+   * - start-up, worst of three cases (startup)
+     - at most 20 us
+     - not measured
+     - 7.2 us
+     - 10.6 us
+   * - full-scale change over 0 to 0.32 V (fs_regulation)
+     - at most 0.05 %
+     - **0.123 %, missed**
+     - 0.0067 %
+     - 0.0082 %
+   * - trim code picked by the tester procedure
+     -
+     - 16
+     - 15
+     - 45
+   * - tap and dr at code 255
+     -
+     - 0.439 and 0.440 V
+     - 0.584 and 0.585 V
+     - 0.470 and 0.470 V
+
+The start-up cases at ``ss_bcs_cold`` took 7.2 us with en high and vg at 0 V,
+2.7 us with en rising at 2 us after vg was held at vdd, and 0.45 us after the
+supply ramp. At ``ff_wcs_cold`` they took 10.6, 2.2 and 0.13 us.
+
+Two cases at ``ff_hot_low`` fail:
+
+* The full scale moves by 0.123 % (638.00 to 638.79 uA at trim code 16) as
+  ioutp is forced from 0 to 0.32 V. The limit is 0.05 %. The current rises
+  with the output, and about nine tenths of the change comes above 0.2 V.
+  The same command gives 0.0087 % at ss_hot in the sign-off run and 0.0073 %
+  at ss_cold (below).
+* The startup bench gives no figure. Its reference operating point does not
+  converge (gmin and source stepping fail, then "timestep too small" on the
+  bias block's enable inverter, ``xdut.xbias.enb``), so the bench cannot tell
+  a running loop from a dead one and the startup row stays unmeasured there.
+  The three transients of the same run did complete, and each ended at
+  709.43 uA, which is the code-32 full scale that the compliance command's
+  trim search found at the same corner. Read against that end value, en high
+  with vg at 0 V settles in 16.5 us, en rising at 2 us in 2.7 us and the
+  supply ramp in 0.34 us. These readings are not the bench's figure.
+
+Compliance at ss_cold
+---------------------
+
+``make compliance-ss-cold`` ran ``signoff sim signoff/idac8.toml compliance
+--corner ss_cold -j 1``. The tester procedure read 585.40 uA at trim code 32
+and picked code 46 (637.05 uA, -0.070 %). The full scale then moved by
+0.0073 % as ioutp was forced from 0 to 0.32 V (637.0 uA at 0 V), against a
+limit of 0.05 %. This is the recorded ss_cold run of the design review's
+finding R6.
+
+Start-up with mismatch
+----------------------
+
+Only one start-up case can stick: en rising after vg has been held at vdd,
+with the tap at 0 V and the OTA's input pair off. ``benches/startup_mismatch.sp``
+runs that case alone, as in the startup bench: a reference operating point
+with the loop running, then en low for 2 us and rising over 100 ns, with trim
+code 32 and code 255, to 23 us. Its post-processing (``python3 -m idac8 post
+startup_mismatch``) measures the time from the en edge until the output current
+last leaves 0.5 LSB of the reference. A sample that never starts reads 21 us,
+the whole window, and misses the 20 us limit. One sample takes about a minute.
+
+``make startup-mismatch`` ran ``signoff sim crossings/idac8_crossings.toml
+startup_mismatch --corner CORNER -j 3`` for ss_cold and then ff_cold, seeds 1
+to 100 at each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Corner
+     - Samples run
+     - Started
+     - Slowest
+     - Median
+     - No figure
+   * - ss_cold
+     - 100
+     - 97
+     - 3.13 us (seed 16)
+     - 2.69 us
+     - seeds 50, 72 and 81
+   * - ff_cold
+     - 100
+     - not finished
+     -
+     -
+     -
+
+Every sample at ss_cold that gave a figure started within 2.42 to 3.13 us of
+the en edge, far inside the 20 us limit. Their reference full scale at trim
+code 32 lies between 548.0 and 623.2 uA.
+
+Three samples at ss_cold give no figure, so the start-up row of this bench is
+not measured there and counts as failed. In each, ngspice stops with
+"timestep too small" at the bias block's enable inverter
+(``xdut.xbias.enb``). The reference operating point converged in all three.
+With seeds 50 and 72 the initial operating point of the transient (en low, vg
+forced to 0 V) does not converge, and with seed 81 the transient stops at
+2.79 us, while en is rising. Whether these three parts start is not known
+from these runs. The startup bench at ``ff_hot_low`` stops at the same node
+(see above).
+
+Static linearity with mismatch
+------------------------------
+
+The static bench of the sign-off was run with 10 mismatch seeds at ss_cold
+and trim code 32 by ``signoff sim crossings/idac8_crossings.toml
+static_mismatch -j 2 --out build/crossings/static_mismatch``, the command of
+``make static-mismatch SIM_JOBS=2``. A sample took about 10 minutes. INL and DNL use the endpoint
+line of each output and are the worse of ioutp and ioutn. The row
+static_mismatch in the crossing configuration is a stretch row against the
+0.5 LSB that the specification sets for the mismatch yield. These samples are
+kept for a later comparison with the error model's own draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Seed
+     - INL (LSB)
+     - DNL (LSB)
+     - Full scale (uA)
+   * - 1
+     - 0.084
+     - 0.075
+     - 589.7
+   * - 2
+     - 0.121
+     - 0.082
+     - 595.1
+   * - 3
+     - 0.133
+     - 0.100
+     - 583.9
+   * - 4
+     - 0.112
+     - 0.088
+     - 585.2
+   * - 5
+     - 0.114
+     - 0.141
+     - 578.1
+   * - 6
+     - 0.133
+     - 0.073
+     - 583.9
+   * - 7
+     - 0.118
+     - 0.057
+     - 598.7
+   * - 8
+     - 0.174
+     - 0.151
+     - 576.3
+   * - 9
+     - 0.117
+     - 0.060
+     - 605.4
+   * - 10
+     - 0.249
+     - 0.107
+     - 567.8
+
+Over the 10 seeds the INL lies between 0.084 and 0.249 LSB (mean
+0.136) and the DNL between 0.057 and 0.151 LSB (mean 0.093). Every sample
+is within 0.5 LSB. The full scale is untrimmed (code 32) and follows the wcs
+R0, so it lies 5 to 11 % below 637.5 uA.
