@@ -14,8 +14,9 @@ XM3 vg en vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM4 pcore ibias vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM5 pcore pcore vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 vcn pcore vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* long diode puts vcn where the sink's lower devices keep about 50 mV over saturation
-XM7 vcn vcn vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The diode sets vcn between two limits: at ss and 85 C the sink's lower devices need sb high, and at
+* ff, 85 C and 1.08 V dr falls to 0.42 V, where the cascode of dr needs sb low (0.5u gave 0.13 % there).
+XM7 vcn vcn vss vss sg13_lv_nmos w=0.7u l=8u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * reference sink, pulls iref out of dr
 * lower devices 4u/12u for matching, cascodes 8u/2u for output resistance (about 60 MOhm)

@@ -130,7 +130,7 @@ set periphery {
     N1 {
         XM2 nmos 0.5 0.13 enb en vss
         XM4 nmos 2 2 pcore ibias vss
-        XM7 nmos 0.5 8 vcn vcn vss
+        XM7 nmos 0.7 8 vcn vcn vss
         XM8 nmos 4 12 sa iref vss
         XM9 nmos 8 2 iref vcn sa
         XM10 nmos 4 12 sb iref vss
