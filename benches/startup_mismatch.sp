@@ -47,7 +47,7 @@ cloadn ioutn 0 2p
 
 * vg starts at 0 V as in the full start-up bench; the reference operating point is guided to the running loop
 .ic v(vg)=0
-.nodeset v(vg)={vdd-0.5}
+.nodeset v(vg)={vdd-0.62}
 
 .control
 set wr_singlescale
