@@ -9,8 +9,10 @@ corners, and the start-up and static benches with mismatch. None of these runs
 is part of CI. Each one is a make target that writes its results under
 ``build/crossings/``, and this page records them, failures too.
 
-Every figure on this page comes from the schematic netlists (no layout is
-extracted yet), simulated in ngspice with the kit's corner models. Mismatch
+The figures of the first sections come from the schematic netlists of the
+design before the core was drawn and before vcas got its capacitor, simulated
+in ngspice with the kit's corner models. The last section repeats the failing
+crossing on the design as it now stands, with the extracted core. Mismatch
 samples use the kit's mismatch models with fixed seeds 1 to N, so a rerun
 draws the same parts.
 
@@ -294,3 +296,58 @@ Over the 10 seeds the INL lies between 0.084 and 0.249 LSB (mean
 0.136) and the DNL between 0.057 and 0.151 LSB (mean 0.093). Every sample
 is within 0.5 LSB. The full scale is untrimmed (code 32) and follows the wcs
 R0, so it lies 5 to 11 % below 637.5 uA.
+
+The fast, hot, low-supply crossing on the current design
+---------------------------------------------------------
+
+After the runs above, the core was drawn, vcas got 10 pF of capacitance to
+vdd, and the reference sink's cascode bias was lowered. The failing crossing
+``ff_hot_low`` was run again with ``signoff sim crossings/idac8_crossings.toml
+BENCH --corner ff_hot_low``, so idac8_core comes from its extracted layout and
+the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure (row)
+     - Limit
+     - ``ff_hot_low``
+   * - loop phase margin (loop_stability)
+     - at least 45 deg
+     - 74.8 deg
+   * - V-to-I phase margin (bias_stability)
+     - at least 45 deg
+     - 77.1 deg
+   * - full-scale change over 0 to 0.32 V (fs_regulation)
+     - at most 0.05 %
+     - **0.0503 %, missed** (trim code 15)
+   * - start-up (startup)
+     - at most 20 us
+     - **not measured**
+   * - top bench code error (function)
+     - at most 0.5 LSB
+     - 0.115 LSB (trim code 15)
+   * - top bench settling (settling)
+     - at most 15 ns
+     - 9.8 ns
+
+The loop and bias runs were made before the sink's cascode bias was lowered,
+and the top run before that change too. The compliance figure is from the
+final core, with XM7 at 0.7u/8u.
+
+The compliance miss at this crossing came from the reference sink. At ff,
+85 C and 1.08 V the tap and dr sit near 0.42 V, and the sink's cascode of dr
+had only 80 mV of drain-source voltage, so the sink current rose 0.125 % as dr
+followed the tap up. A wider vcn diode (XM7) lowers the cascode bias. At
+1u/8u the crossing gave 0.049 %, but fs_regulation at ss_hot rose from
+0.0087 % to 0.049 %, because the lower devices then lose their own margin.
+At 0.7u/8u the two give 0.0503 % and 0.016 %, and that size is kept. The case
+is listed in ``signoff/pending``.
+
+The start-up bench's reference operating point still fails at this crossing
+with "timestep too small" at the bias block's enable inverter, also with the
+start-up reference guided to vdd - 0.5 V or with the enable source held
+above vdd, so the start-up row is not measured there. Its three transients
+finish, and the case is listed in ``signoff/pending`` with the five mismatch
+samples that stop at the same node.

@@ -33,9 +33,11 @@ Findings of the first review
        startup row at ss_cold, where the loop never starts (the whole 21 us
        window). At tt, ss_hot and ff_cold the loop without it still escaped in
        9.8 to 11 us in runs on a copy, because a nominal run leaves the OTA's
-       folding branches exactly balanced. The 100-sample start-up runs at
-       ss_cold and ff_cold, which would show the mismatch cases, are still
-       open.
+       folding branches exactly balanced. The start-up from vg at vdd with
+       100 mismatch samples at ss_cold and at ff_cold (schematic, before the
+       core was drawn) started in at most 3.13 us in 195 samples. Five samples
+       gave no figure because ngspice stopped at the bias block's enable
+       inverter, so they stay open (``doc/crossings.rst``).
    * - R2
      - high
      - With the switch gates crossing at 0.3 V both PMOS switches are nearly
@@ -77,8 +79,8 @@ Findings of the first review
      - Untrimmed, the full scale at the wcs resistor corner is 579.5 uA, so the
        compliance sweep at ss_hot would run 9 % below the shipped current.
      - The compliance bench trims to 637.5 uA with the tester procedure first.
-     - compliance bench at ss_hot (0.0087 %). The recorded run at ss_cold is
-       still open.
+     - compliance bench at ss_hot. The recorded run at ss_cold gave
+       0.0073 % (schematic, ``doc/crossings.rst``).
    * - R7
      - medium
      - The test sine's quantisation already puts -59.2 dBc in bin 39, where

@@ -124,6 +124,19 @@ come last after ibias, and the largest coupling from a segment line into dr
 or ri is the tap's own 15 fF on both. The static bench at ff_cold then gave
 0.033 LSB of INL and 0.022 LSB of DNL on the extracted core.
 
+Reference sink out of saturation at ff, 85 C and 1.08 V (open)
+--------------------------------------------------------------
+
+The compliance command at the crossing of ff transistors, bcs passives, 85 C
+and 1.08 V gave 0.125 % against the 0.05 % of fs_regulation. A copy of the
+deck that printed the sink current showed it rising 0.125 % as dr followed the
+tap from 0.396 to 0.421 V. An operating point there put the cascode of dr at
+80 mV of drain-source voltage, because the vcn diode (XM7, 0.5u/8u) held the
+cascode gates 0.55 V up. A 1u/8u diode gave 0.049 % at the crossing but
+0.049 % at ss_hot, where the sink's lower devices then ran short of drain
+voltage. XM7 is now 0.7u/8u: 0.0503 % at the crossing and 0.016 % at ss_hot
+(extracted core). A cascode bias that follows dr would serve both.
+
 Code error at ff, 85 C and 1.08 V (open)
 ----------------------------------------
 
