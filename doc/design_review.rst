@@ -46,9 +46,10 @@ Findings of the first review
      - The driver makes before it breaks, so c dips during a transition.
        c stays at or below 0.68 V, and vg moves at most 98 uV 10 ns after a
        full-scale step.
-     - top bench at every corner: the peak of c is at most 0.576 V (ss_cold)
-       and the vg excursion 10 ns after a full-scale step at most 35 uV
-       (ff_cold); settling row at every corner (at most 8.2 ns). A development
+     - top bench at every corner on the extracted core: the peak of c is at
+       most 0.581 V (ss_cold) and the vg excursion 10 ns after a full-scale
+       step at most 11 uV (ss_cold); settling row at every corner (at most
+       8.33 ns). A development
        run outside CI of one driver, one switch and 16 units at ss_cold and
        ff_cold gave a peak of c of 0.587 V and 0.493 V.
    * - R3
@@ -65,7 +66,8 @@ Findings of the first review
      - idac8_core has separate ports vgo and vg, and idac8_bias has bvo and
        bvg. They are joined only in ``cells/idac8.spice``.
      - loop and bias benches at every corner, which break the loops at those
-       ports (at least 80.1 and 69.2 degrees).
+       ports, the loop on the extracted core (at least 67.4 and 69.7
+       degrees).
    * - R5
      - medium
      - A loop bench of core and bias alone has no DC path at the tap, so c
@@ -88,8 +90,8 @@ Findings of the first review
        -60 dBc in phase give 47.8 dB.
      - The SFDR budget is a vector sum per bin, -66.5 dBc for each of three
        mechanisms that can align.
-     - sine bench at tt (57.9 dB). The per-mechanism terms belong to the
-       model, which is not built yet.
+     - sine bench at tt on the extracted core (57.9 dB). The per-mechanism
+       terms belong to the model, which is not built yet.
    * - R8
      - low
      - The trim procedure rejected a part at I(32) = 530 uA that code 63 trims
@@ -102,7 +104,7 @@ Findings of the first review
        rppd alone gives a 2.08 % span.
      - The figure is the largest deviation from the 27 C value.
      - drift bench at tt, ss_cold and ff_cold (a stretch row, at most
-       0.93 %).
+       0.84 % on the extracted core).
 
 Cases of the second reading
 ---------------------------
@@ -140,8 +142,7 @@ Cases of the second reading
      - drift bench, row ``fs_supply``. The case held: the trimmed full scale
        moved 0.27 to 0.36 % across the supply range in the first cut. Both
        sides of the trim mirror and the trim diode's sink are now cascoded, and
-       the row is met (drift bench, schematic: 0.120 % at tt, 0.126 % at
-       ss_cold, 0.119 % at ff_cold).
+       the row is met (drift bench on the extracted core, at most 0.099 %).
    * - S4
      - The slow-corner benches run at trim 32 with wcs resistors, about 9 %
        below the shipped full scale, and the list of corner crossings lacks
@@ -172,8 +173,9 @@ Findings of the review of the corners, the drawn core, the model and the logic
      - ``tests/faults/no_vg_startup.patch`` removes the pull-down from
        ``cells/idac8_core.spice``, ``scripts/write_core.py`` and
        ``layout/idac8_core.tcl``, and its entry rebuilds the layout.
-     - The ``no_vg_startup`` entry of ``signoff/idac8.toml``, which must fail
-       the startup row on the extracted core.
+     - The ``no_vg_startup`` entry of ``signoff/idac8.toml``: in CI the
+       startup row on the extracted core fails at ss_cold (21 us, the whole
+       window), so the fault is caught.
    * - R11
      - high
      - The kit's flop models read delayed_RESET_B, which only a timing check
@@ -204,7 +206,11 @@ Findings of the review of the corners, the drawn core, the model and the logic
      - The sine is listed first, the static bench holds each code 50 ns and
        saves only the outputs, and the core bench was measured before it was
        counted.
-     - CI's wall and CPU time, per bench, in the README.
+     - The CI run in a fresh clone took 204 CPU-minutes, faults included,
+       within the budget, but 43.7 minutes of wall time. signoff started the
+       sine after 11.6 minutes although it is listed first, so the top bench
+       at ss_cold (29.6 minutes) and the sine (26.7 minutes) set the end. The
+       README gives each bench's time. The 30 minute aim is not met.
    * - R15
      - medium
      - The OTA's inverting input sits on the tap, while the non-inverting

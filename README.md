@@ -2,6 +2,8 @@
 
 idac8 is an 8-bit, 50 MS/s current-steering DAC hard macro for a microcontroller, on IHP SG13G2 with sg13_lv MOS devices only. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C) and steers 2.5 uA per LSB between two outputs, 637.5 uA at full scale, into 500 ohm in parallel with 2 pF on each side. Every unit is a cascoded PMOS source. A monitoring-bias loop holds all 255 units to a trimmed reference current: a replica unit has its drain held at the sensed common node of an active segment, and one folded-cascode OTA compares the replica current with the reference and drives the shared source gates. The full scale has a 6-bit production trim.
 
+The core (the 255 units with their cascodes, the replica, the OTA, the reference sink, rs and the start-up) is drawn in Magic Tcl from the kit's device generators in a 16 x 16 common-centroid array. Every bench of the macro simulates its extracted netlist. The bias, drivers, switches and logic are simulated as schematics.
+
 ## Block diagram
 
 ```
@@ -15,7 +17,7 @@ idac8 is an 8-bit, 50 MS/s current-steering DAC hard macro for a microcontroller
   +----+--------------+   +----+----------+----------+-------+
        | t0..t14 b0..b3        | vsw      | vcas     | iref, ibias
   +----v--------------+        |     +----v----------v-------------------+
-  | idac8_driver x19  |<-------+     | idac8_core                        |
+  | idac8_driver x19  |<-------+     | idac8_core (drawn)                |
   | make before break |              | 255 array units + replica,        |
   +----+--------------+              | idac8_ota drives vg, rs, sink,    |
        | gp, gn x19                  | vg start-up                       |
@@ -28,29 +30,35 @@ idac8 is an 8-bit, 50 MS/s current-steering DAC hard macro for a microcontroller
 
 ## Results
 
-All figures below come from `signoff run signoff/idac8.toml` on the schematic netlists (no layout is extracted yet), with the kit's typical and corner models; sampled rows use fixed mismatch seeds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case at the fast one.
+All figures below come from the CI run (`bash .ci/run`, which runs `signoff run` on both configurations) in a fresh clone of commit 9766afb. Later commits changed only documents. idac8_core is simulated from its extracted layout (Magic, capacitance only), and the other blocks from their schematics, with the kit's typical and corner models. Sampled rows use fixed mismatch seeds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case at the fast one. top, loop, startup, compliance and drift run at the trim code that the tester procedure picks for the corner's process at 27 C and 1.2 V.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| function_typical (code error, whole circuit) | at most 0.5 LSB | 0.028 LSB | tt | met |
-| function (code error, whole circuit) | at most 0.5 LSB | 0.032 LSB | worst of 4 corners (ff_cold) | met |
-| settling (full-scale step) | at most 15 ns | 8.2 ns | worst of 4 corners (ff_cold) | met |
-| inl (static, no mismatch) | at most 0.25 LSB | 0.015 LSB | worst of 4 corners (ff_cold) | met |
-| fs_regulation (0 to 0.32 V, after trim) | at most 0.05 % | 0.0087 % | ss_hot | met |
-| sfdr (13 cycles in 128 samples) | at least 50 dB | 57.9 dB | tt | met |
-| power (50 MS/s sine) | at most 2.4 mW | 0.95 mW | tt | met |
-| trimmed_fs (10 seeds per process) | at most 1 % | 0.57 % | worst of tt, ss_cold, ff_cold at 27 C, 1.2 V | met |
-| untrimmed_fs (reported) | none | -12.0 to +17.4 % | tt, ss_cold, ff_cold, 10 seeds each | stretch |
-| unit_sigma (40 seeds) | none | 0.75 % | ss_cold | stretch |
-| fs_drift (after one trim at 27 C) | at most 2 % | 0.93 % | worst of tt, ss_cold, ff_cold | stretch, met |
-| loop_stability (monitoring loop) | at least 45 deg | 80.1 deg | worst of 4 corners (ss_cold) | met |
-| bias_stability (V-to-I loop) | at least 45 deg | 69.2 deg | worst of 4 corners (ss_cold) | met |
-| startup (enable and supply ramp) | at most 20 us | 9.8 us | worst of 4 corners (ss_hot) | met |
-| fs_supply (project row, trimmed full scale against supply) | at most 0.2 % | 0.36 % | worst of tt, ss_cold, ff_cold (ss_cold) | not met, pending |
-| linearity_yield, monotonic, sfdr_model, model_agreement | see limits | not measured | | the error model is not built yet |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | see limits | not measured | | the logic bench and flow are not built yet |
+| Row | Limit | Result | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical (code error, whole circuit) | at most 0.5 LSB | 0.034 LSB | tt | extracted core | met |
+| function (code error, whole circuit) | at most 0.5 LSB | 0.039 LSB | worst of 4 corners (ss_cold) | extracted core | met |
+| settling (full-scale step) | at most 15 ns | 8.33 ns | worst of 4 corners (ss_hot) | extracted core | met |
+| inl (static, no mismatch) | at most 0.25 LSB | 0.033 LSB | worst of 4 corners (ff_cold) | extracted core | met |
+| core_inl (drawn core alone) | at most 0.25 LSB | 0.011 LSB | worst of 4 corners (ff_cold) | extracted core | met |
+| fs_regulation (0 to 0.32 V, after trim) | at most 0.05 % | 0.016 % | ss_hot | extracted core | met |
+| sfdr (13 cycles in 128 samples) | at least 50 dB | 57.9 dB | tt | extracted core | met |
+| power (50 MS/s sine) | at most 2.4 mW | 0.94 mW | tt | extracted core | met |
+| trimmed_fs (10 seeds per process) | at most 1 % | 0.55 % | worst of tt, ss_cold, ff_cold at 27 C, 1.2 V (ff_cold) | extracted core | met |
+| untrimmed_fs (reported) | none | -13.6 to +15.6 % | tt, ss_cold, ff_cold, 10 seeds each | extracted core | stretch |
+| unit_sigma (40 seeds) | none | 0.75 % | ss_cold | schematic unit | stretch |
+| fs_drift (after one trim at 27 C) | at most 2 % | 0.84 % | worst of tt, ss_cold, ff_cold (ss_cold) | extracted core | stretch, met |
+| fs_supply (project row, trimmed full scale against supply) | at most 0.2 % | 0.099 % | worst of tt, ss_cold, ff_cold (ff_cold) | extracted core | met |
+| loop_stability (monitoring loop) | at least 45 deg | 67.4 deg | worst of 4 corners (ss_cold) | extracted core | met |
+| bias_stability (V-to-I loop) | at least 45 deg | 69.7 deg | worst of 4 corners (ss_cold) | schematic bias | met |
+| startup (enable and supply ramp) | at most 20 us | 9.6 us | worst of 4 corners (tt) | extracted core | met |
+| DRC and LVS of idac8_core | zero errors, match | no violation; 596 devices and 27 ports match | | drawn core | met |
+| linearity_yield, monotonic, sfdr_model, model_agreement | see limits | not measured | | | the error model is not built yet |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | see limits | not measured | | | the logic bench and flow are not built yet |
 
-The top bench also prints the peak of the common nodes during the steps (at most 0.576 V, at ss_cold, against 0.68 V of headroom) and the vg excursion 10 ns after each full-scale step (at most 35 uV, at ff_cold, against a budget of 98 uV). The planted fault `no_vg_startup`, which removes the pull-down of the vg start-up, is caught by the startup row at ss_cold (21 us, the whole window).
+"Extracted core" means that idac8_core came from its extracted layout and the other blocks of the bench from their schematics.
+
+The top bench also prints the peak of the common nodes during the steps (at most 0.581 V, at ss_cold, against 0.68 V of headroom), vg's excursion 10 ns after each full-scale step (at most 11 uV, at ss_cold, against a budget of 98 uV) and vg's largest walk over the carries (at most 38 uV, at ss_hot). The tester picked trim codes 31 (tt), 47 (ss) and 15 (ff) for those benches. The planted fault `no_vg_startup`, which removes the pull-down of the vg start-up from the schematic and the layout, is caught by the startup row at ss_cold (21 us, the whole window). The planted layout fault `core_unit_slip`, which straps one unit of segment 5 to the line of segment 6, is caught by LVS.
+
+Cases outside the four corners are in `doc/crossings.rst`. At ff, 85 C and 1.08 V three of them still miss or give no figure (fs_regulation 0.0503 %, the start-up reference operating point, and a code error of 0.115 LSB against about 0.03 LSB at the corners), and they are listed in `signoff/pending`.
 
 ![Full-scale steps](doc/top_steps.png)
 
@@ -64,43 +72,63 @@ On a fresh machine with the tools below, build everything and run the whole circ
 make top
 ```
 
-Run the tests (unit tests of the measurements and the trim procedure):
+It installs the Python packages on its first run, synthesises the logic, draws the core, and then runs the top bench at tt for about 10 minutes, printing the elapsed minutes while it runs. The output is kept in `build/top.log`.
+
+Run the tests (measurements, trim procedure, bench commands and the placement check). The Python packages are installed first if they are missing:
 
 ```
 make test
 ```
 
-The full sign-off, which CI runs, is `bash .ci/run`. It installs the Python packages, builds from source, runs the tests, runs `signoff run signoff/idac8.toml` whole and prints `signoff/pending`.
+The full sign-off, which CI runs, is `bash .ci/run`. It installs the Python packages, builds from source, runs the tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## Sign-off
 
-The project needs `signoff`, the installed sign-off command (`signoff help`). It runs every bench at the corners of `signoff/idac8.limits.toml`, holds each figure to its limit, and plants the faults of `signoff/idac8.toml` in a copy of the project. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has misses, and every one of them is listed with its reason in `signoff/pending`, which CI prints. Those rows, and the parts of the specification that are not built yet, are the open work.
+The project needs `signoff`, the installed sign-off command (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has misses, and every one of them is listed with its reason in `signoff/pending`, which CI prints. Those rows, and the parts of the specification that are not built yet, are the open work.
 
-The limits file is a byte-equal copy of the locked limits and is never edited here. `signoff/idac8.toml` adds one row of the project's own, `fs_supply`, which holds the trimmed full scale within 0.2 % (half an LSB) of its 1.2 V value at 1.08 and 1.32 V.
+| Configuration | Kind | What it checks |
+|---|---|---|
+| `signoff/idac8.toml` | models | every row of the specification on the whole macro at its four corners, the project row `fs_supply`, and the planted fault `no_vg_startup` |
+| `signoff/idac8_core.toml` | analog | DRC with the kit's KLayout deck, LVS with Magic and Netgen, the extracted core's static INL (`core_inl`) at the four corners, and the planted layout fault `core_unit_slip` |
+
+The limits files are byte-equal copies of the locked limits and are never edited here. `signoff/idac8.toml` adds one row of the project's own, `fs_supply`, which holds the trimmed full scale within 0.2 % (half an LSB) of its 1.2 V value at 1.08 and 1.32 V.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 with OSDI | every bench |
-| IHP SG13G2 PDK under `$PDK_ROOT` | sg13_lv MOS, rppd and cparasitic models, sg13g2_stdcell |
+| IHP SG13G2 PDK under `$PDK_ROOT` | sg13_lv MOS, rppd and cparasitic models, sg13g2_stdcell, Magic device generators, KLayout DRC deck |
 | Yosys with read_slang | synthesis of `rtl/idac8_logic.sv` |
+| Magic 8.3 | drawing and extraction of the core (`make layout`, and signoff's extraction) |
+| Netgen | LVS of the core, run by signoff |
+| KLayout | DRC of the core, run by signoff; its Python module adds EXTBlock over rs and draws `doc/core_layout.png` |
 | signoff | the sign-off |
-| Python 3.11 with numpy and pytest | measurements, trim procedure, tests (`requirements.txt`, installed by `.ci/run`) |
+| Python 3.11 with numpy, pytest and klayout | measurements, trim procedure, tests (`requirements.txt`, installed by `make requirements`) |
 
 ## Cells
 
 | Cell | File | Contents |
 |---|---|---|
 | idac8 | `cells/idac8.spice` | top level: `idac8_logic` and `idac8_analog`, with both loops closed |
-| idac8_analog | `cells/idac8.spice` | bias, core, 19 drivers and 19 switches with estimated wire loads (`cparasitic`); vgo/vg and bvo/bvg are separate ports so that benches can break the loops |
+| idac8_analog | `cells/idac8.spice` | bias, core, 19 drivers and 19 switches with estimated wire loads (`cparasitic`) on the nets between blocks; vgo/vg and bvo/bvg are separate ports so that benches can break the loops |
 | idac8_logic | `rtl/idac8_logic.sv` | decoder and 19-bit retiming register; `make` synthesises it onto sg13g2_stdcell and writes `build/logic/idac8_logic.spice` |
 | idac8_driver | `cells/idac8_driver.spice` | complementary gate drive from 0 V to vsw that makes before it breaks |
 | idac8_switch | `cells/idac8_switch.spice` | PMOS pair per segment, one 1 um finger per unit, bulk on c |
 | idac8_unit | `cells/idac8_unit.spice` | M1 source 4.6u/2.3u, M2 cascode 6u/0.4u |
 | idac8_ota | `cells/idac8_ota.spice` | folded-cascode OTA of the monitoring loop, NMOS input pair |
-| idac8_core | `cells/idac8_core.spice` | 256 units, OTA, rs, reference sink, vg start-up; written by `scripts/write_core.py` |
-| idac8_bias | `cells/idac8_bias.spice` | V-to-I (I0 = vref / 60 kOhm), trim mirror, start-up, vcas and vsw regulator |
+| idac8_core | `cells/idac8_core.spice`, `layout/idac8_core.tcl` | 256 units, OTA, rs and its copy on the inverting input, reference sink, vg start-up; the netlist is written by `scripts/write_core.py`, the layout by `make layout` |
+| idac8_bias | `cells/idac8_bias.spice` | V-to-I (I0 = vref / 60 kOhm), cascoded trim mirror, start-up, vcas with 10 pF to vdd, vsw regulator |
+
+## Layout of the core
+
+`make layout` runs `layout/idac8_core.tcl` in batch Magic and writes `build/layout/idac8_core.gds` in a few seconds. The core is 128.3 x 404.6 um (51,910 um2).
+
+The 256 units fill a 16 x 16 array inside a ring of 68 dummy units whose every terminal, the node between M1 and M2 too, is tied to vdd. The segments follow the Latin square L(r, c) = (5 r + 13 c) mod 16. The sixteenth symbol (15) holds the binary groups in point-symmetric pairs, with c18 and the replica on the two cells nearest the centre. `layout/placement.tcl` picks that square as the one with the smallest worst endpoint INL over a gradient set of eight 1 % linear gradients, a 1 % bowl and a 1 % saddle (0.0197 LSB, against a limit of 0.05 LSB). The anti-diagonal square gives 0.125 LSB, and `tests/test_placement.py` checks that it fails. Because Magic extracts capacitance only, the `core_inl` row confirms the drawn devices and their connections, not the gradient cancellation.
+
+The periphery (OTA, sink, rs and its copy, start-up, segment loads) sits below the array. Each unit drops a via to its own Metal2 segment track, and the tracks meet vertical Metal3 lines at the east edge, where c0 to c18, vg and vgo are labelled in one row. dr, ri and the OTA's nodes are kept apart from the segment lines there.
+
+![Core layout](doc/core_layout.png)
 
 ## Ports
 
@@ -122,26 +150,34 @@ A code taken on a rising clock edge drives the outputs from that edge until the 
 
 | Bench | Circuit | Rows | Runs | Slowest run |
 |---|---|---|---|---|
-| top | whole circuit, 1 us holds of codes 0 and 255, then full-scale steps and major carries | function_typical, function, settling | 4 corners | 22.3 min (ss_cold) |
-| sine | whole circuit, 8 warm-up periods and 128 periods of the test sine | sfdr, power | tt | 21.5 min |
-| static | analog part, 256 codes held 100 ns each | inl | 4 corners | 15.3 min (ff_cold) |
-| startup | analog part at code 255: en high with vg at 0 V, en rising at 2 us, 10 us supply ramp | startup | 4 corners | 3.8 min (ss_cold) |
-| loop | analog part, monitoring loop broken between vgo and vg, codes 255 and 127 | loop_stability | 4 corners | 1.0 min (ss_cold) |
+| sine | whole circuit, 8 warm-up periods and 128 periods of the test sine | sfdr, power | tt | 26.7 min |
+| top | command: trim search, then the whole circuit with 1 us holds of codes 0 and 255, full-scale steps and major carries | function_typical, function, settling | 4 corners | 29.6 min (ss_cold) |
+| static | analog part, 256 codes held 50 ns each | inl | 4 corners | 12.9 min (ss_cold) |
+| loop | command: trim search, then the analog part with the monitoring loop broken between vgo and vg, codes 255 and 127 | loop_stability | 4 corners | 1.8 min (ff_cold) |
+| startup | command: trim search, then the analog part at code 255: en high with vg at 0 V, en rising at 2 us, 10 us supply ramp | startup | 4 corners | 5.2 min (ss_cold) |
+| compliance | command: trim search, then ioutp forced from 0 to 0.32 V | fs_regulation | ss_hot | 0.6 min |
+| trim | command: tester trim procedure on the analog part | trimmed_fs, untrimmed_fs | 3 corners, 10 seeds | 1.8 min (ss_cold) |
+| drift | command: trim search, then -40, 27 and 85 C at 1.08, 1.2 and 1.32 V | fs_drift, fs_supply | 3 corners | 1.2 min (ff_cold) |
 | bias | idac8_bias, V-to-I loop broken between bvo and bvg | bias_stability | 4 corners | under 5 s |
 | unit | one unit against a 64-unit reference | unit_sigma | ss_cold, 40 seeds | under 5 s each |
-| trim | tester trim procedure on the analog part | trimmed_fs, untrimmed_fs | 3 corners, 10 seeds | 0.6 min each |
-| drift | one trim at 27 C, then -40 and 85 C at 1.08, 1.2 and 1.32 V | fs_drift, fs_supply | 3 corners | 1.5 min (ff_cold) |
-| compliance | tester trim, then ioutp forced from 0 to 0.32 V | fs_regulation | ss_hot | 0.6 min |
+| core (idac8_core.toml) | extracted core, schematic bias at trim 32, switches and loads, one DC sweep over the 256 codes | core_inl | 4 corners | 0.6 min (ss_cold) |
 
-In CI (`bash .ci/run` in a fresh clone on 8 cores, with nothing else running) the whole script took 31.8 minutes, of which the sign-off took 31.7 and its spec check 28.5. The sine run, at 21.5 minutes, starts only after the first eight top and static runs, so it sets the end of the spec check. That is about the 30 minutes that CI aims at and well inside its limit. The sign-off uses about 187 CPU-minutes, so a 2-core machine would need over 90 minutes (an estimate, not a run). The run times in the table above come from a sign-off run in the work tree that gave the same figures.
+The trim search of a command bench runs the tester procedure at 27 C and 1.2 V with the corner's process and passives, and the bench then simulates the corner's own supply and temperature at that code. The committed decks keep the code as `.param trim=32`, which the command sets.
 
-The static bench holds each of the 256 codes for 100 ns in a transient and averages the last 30 ns of each hold. A DC sweep of the codes needed gmin stepping at every driver flip and was slower. The top bench holds codes 0 and 255 for 1 us each before its steps, and the settling band and the code-error line are centred on those static levels, so a slow tail of vg cannot hide. The start-up bench takes its final value from a separate operating point with the loop running and checked, so a loop that never starts reads as the whole 21 us window. The loop and bias benches break their loops with a series voltage and a shunt current injection (Middlebrook's double injection in Tian's form) and combine the two runs into the loop gain.
+The static bench holds each of the 256 codes for 50 ns in a transient and averages the last 30 ns of each hold. A DC sweep of the codes with the drivers needed gmin stepping at every driver flip and was slower. The core bench has no drivers: its switch gates ramp between codes, so one DC sweep in quarter-code steps follows a continuous path. The top bench holds codes 0 and 255 for 1 us each before its steps, and the settling band and the code-error line are centred on those static levels, so a slow tail of vg cannot hide. It also prints the peak of the common nodes, vg's excursion 10 ns after each full-scale step, and vg's largest walk over the carries. The start-up bench takes its final value from a separate operating point with the loop running and checked, so a loop that never starts reads as the whole 21 us window. The loop and bias benches break their loops with a series voltage and a shunt current injection (Middlebrook's double injection in Tian's form) and combine the two runs into the loop gain.
+
+In CI (`bash .ci/run` in a fresh clone on 8 cores, with an empty HOME and nothing else running) the whole script took 43.7 minutes of wall time and 204 CPU-minutes, faults included. The sign-off of `signoff/idac8.toml` took 42.8 minutes, of which its spec check took 38.4 and the planted fault 4.4, and `signoff/idac8_core.toml` took 0.8 minutes. The top bench at ss_cold (29.6 minutes) and the sine (26.7 minutes) set the wall time: signoff started the sine only after 11.6 minutes, when the first top and static runs had taken the cores, although the sine is listed first. CI therefore stays within its 240 CPU-minute budget but not within the 30 minutes that it aims at. The run times in the table come from the same CI run.
+
+## Runs outside CI
+
+The block benches at the corner crossings, the compliance command at ss_cold, the start-up with 100 mismatch samples and the static bench with 10 mismatch samples are make targets (`make crossings`, `make compliance-ss-cold`, `make startup-mismatch`, `make static-mismatch`) on `crossings/idac8_crossings.toml`. Their results, failures too, are in `doc/crossings.rst`.
 
 ## Tester trim procedure
 
-`idac8/trim.py` is the production trim. It sets trim 32, reads the full scale, computes `round(158 x 637.5 uA / I(32)) - 126` clamped to 0 to 63, applies it and reads again. The part passes within 1 % of 637.5 uA. A reading that is not a finite current between 0.3 and 1.3 mA with a unit (A, mA, uA or nA) stops the procedure before the computed code is applied. The trim, compliance and drift benches run this procedure against the simulated part.
+`idac8/trim.py` is the production trim. It sets trim 32, reads the full scale, computes `round(158 x 637.5 uA / I(32)) - 126` clamped to 0 to 63, applies it and reads again. The part passes within 1 % of 637.5 uA. A reading that is not a finite current between 0.3 and 1.3 mA with a unit (A, mA, uA or nA) stops the procedure before the computed code is applied. The trim bench runs this procedure against the simulated part. top, loop, startup, compliance and drift run it at 27 C and 1.2 V in their own run and then simulate the corner with the code it picked.
 
 ## Documents
 
 - `doc/design_review.rst` lists the failing cases found in review, their fixes and the run that covers each.
 - `doc/failures.rst` keeps each design failure met so far, with its cause and fix.
+- `doc/crossings.rst` records the runs outside CI.
