@@ -81,7 +81,8 @@ Findings of the first review
      - Untrimmed, the full scale at the wcs resistor corner is 579.5 uA, so the
        compliance sweep at ss_hot would run 9 % below the shipped current.
      - The compliance bench trims to 637.5 uA with the tester procedure first.
-     - compliance bench at ss_hot. The recorded run at ss_cold gave
+     - compliance bench at ss_hot (0.016 % on the extracted core). The
+       recorded run at ss_cold gave
        0.0073 % (schematic, ``doc/crossings.rst``).
    * - R7
      - medium
