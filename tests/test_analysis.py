@@ -217,3 +217,26 @@ def test_startup_of_a_dead_loop_reads_the_whole_window(tmp_path, capsys):
     write_startup(tmp_path, {"enable_high": 0.3e-6, "enable_low": 1e3, "supply": 0.3e-6})
     analysis.startup(tmp_path)
     assert figures(capsys)["settle_us"] == pytest.approx(21.0, rel=1e-3)
+
+
+# core bench
+
+def core_sweep(bow, step=0.25, last=255):
+    codes = np.arange(0, last + step / 2, step)
+    outp = codes * LSB_VOLTS + bow * LSB_VOLTS * np.sin(np.pi * codes / 255)
+    outn = (255 - codes) * LSB_VOLTS
+    return codes, outp, outn
+
+
+def test_core_inl_of_a_known_bow(tmp_path, capsys):
+    write_table(tmp_path / "core.txt", ["v-sweep", "v(ioutp)", "v(ioutn)"], core_sweep(0.3))
+    analysis.core(tmp_path)
+    found = figures(capsys)
+    assert found["inl_lsb"] == pytest.approx(0.3, rel=0.02)
+    assert found["full_scale_ua"] == pytest.approx(637.5, rel=1e-3)
+
+
+def test_core_needs_every_code(tmp_path):
+    write_table(tmp_path / "core.txt", ["v-sweep", "v(ioutp)", "v(ioutn)"], core_sweep(0.0, last=254))
+    with pytest.raises(MeasureError):
+        analysis.core(tmp_path)
