@@ -210,24 +210,30 @@ to 100 at each.
      - seeds 50, 72 and 81
    * - ff_cold
      - 100
-     - not finished
-     -
-     -
-     -
+     - 98
+     - 2.10 us (seed 33)
+     - 1.96 us
+     - seeds 6 and 60
 
-Every sample at ss_cold that gave a figure started within 2.42 to 3.13 us of
-the en edge, far inside the 20 us limit. Their reference full scale at trim
-code 32 lies between 548.0 and 623.2 uA.
+Every sample that gave a figure started within 2.42 to 3.13 us of the en edge
+at ss_cold and within 1.89 to 2.10 us at ff_cold, far inside the 20 us limit.
+Their reference full scale at trim code 32 lies between 548.0 and 623.2 uA at
+ss_cold and between 674.9 and 762.9 uA at ff_cold.
 
-Three samples at ss_cold give no figure, so the start-up row of this bench is
-not measured there and counts as failed. In each, ngspice stops with
-"timestep too small" at the bias block's enable inverter
-(``xdut.xbias.enb``). The reference operating point converged in all three.
-With seeds 50 and 72 the initial operating point of the transient (en low, vg
-forced to 0 V) does not converge, and with seed 81 the transient stops at
-2.79 us, while en is rising. Whether these three parts start is not known
-from these runs. The startup bench at ``ff_hot_low`` stops at the same node
-(see above).
+Five samples give no figure, so the start-up row of this bench is not
+measured at either corner and counts as failed. In every one of them ngspice
+stops with "timestep too small" at the bias block's enable inverter
+(``xdut.xbias.enb``), the node at which the startup bench stops at
+``ff_hot_low``.
+
+* At ss_cold the reference operating point converged in all three samples.
+  With seeds 50 and 72 the initial operating point of the transient (en low,
+  vg forced to 0 V) does not converge, and with seed 81 the transient stops at
+  2.79 us, while en is rising.
+* At ff_cold, seeds 6 and 60, the reference operating point with en high does
+  not converge, while the transient runs to its end.
+
+Whether these five parts start is not known from these runs.
 
 Static linearity with mismatch
 ------------------------------
