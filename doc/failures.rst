@@ -174,7 +174,7 @@ below were run at that crossing, and the same sequence was run at tt:
      - 0.012 LSB
      - 0.101 LSB
      - 171 uV
-   * - the same with the drawn core and 10 pF of PMOS capacitance on vcas (kept)
+   * - the same with the drawn core and 10 pF of PMOS capacitance on vcas (kept; run before the bus fix below and the new XM7)
      - extracted core
      - 0.028 LSB
      - 0.115 LSB

@@ -58,7 +58,7 @@ All figures below come from the CI run (`bash .ci/run`, which runs `signoff run`
 
 The top bench also prints the peak of the common nodes during the steps (at most 0.581 V, at ss_cold, against 0.68 V of headroom), vg's excursion 10 ns after each full-scale step (at most 11 uV, at ss_cold, against a budget of 98 uV) and vg's largest walk over the carries (at most 38 uV, at ss_hot). The tester picked trim codes 31 (tt), 47 (ss) and 15 (ff) for those benches. The planted fault `no_vg_startup`, which removes the pull-down of the vg start-up from the schematic and the layout, is caught by the startup row at ss_cold (21 us, the whole window). The planted layout fault `core_unit_slip`, which straps one unit of segment 5 to the line of segment 6, is caught by LVS.
 
-Cases outside the four corners are in `doc/crossings.rst`. At ff, 85 C and 1.08 V three of them still miss or give no figure (fs_regulation 0.0503 %, the start-up reference operating point, and a code error of 0.115 LSB against about 0.03 LSB at the corners), and they are listed in `signoff/pending`.
+Cases outside the four corners are in `doc/crossings.rst`. At ff, 85 C and 1.08 V three of them still miss or give no figure (fs_regulation 0.0503 %, the start-up reference operating point, and a code error of 0.115 LSB, from a run before the last two core changes, against about 0.03 LSB at the corners), and they are listed in `signoff/pending`.
 
 ![Full-scale steps](doc/top_steps.png)
 
