@@ -60,7 +60,7 @@ XMT5 it g5 vdd vdd sg13_lv_pmos w=16u l=8u ng=32 as=5.44p ad=5.44p ps=53.76u pd=
 XMTC iref pcas it vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; output cascode, twice the diode side's width for 2.5 uA
 
 * bias the trim cascodes
-XMPC pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPC pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow diode for a low pcas, sized by DC sweeps of the full scale against supply
 XMNC pcas nb vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.25 uA, one nb unit
 
 * switch the trim0 gate
@@ -110,7 +110,7 @@ XMU5 g5 trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 * over the corners. The drop is I0 / 2 through 2.41 R0 instead, which holds 0.72 V at every corner.
 XRC vdd vcas vss rppd w=0.5u l=27.8u b=9 ; 144 kOhm, same width and segment pitch as R0 for the ratio
 XMVC vcas nc yv vss sg13_lv_nmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u ; cascode, vcas moves 0.24 V with vdd
-XMNV yv nb vss vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; 5 uA, four nb units, vcas settles in 5 us
+XMNV yv nb vss vss sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; 5 uA, four nb units
 * Hold vcas to vdd, because the c lines kick it through the cascodes' drain overlap and its 144 kOhm source recovers over microseconds.
 XMCV1 vdd vcas vdd vdd sg13_lv_pmos w=85u l=5u ng=17 as=28.9p ad=28.9p ps=187u pd=187u ; 425 um2, about 5 pF
 XMCV2 vdd vcas vdd vdd sg13_lv_pmos w=85u l=5u ng=17 as=28.9p ad=28.9p ps=187u pd=187u
