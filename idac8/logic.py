@@ -64,6 +64,8 @@ def _run(command, log_path, cwd):
         result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
     except subprocess.TimeoutExpired as error:
         raise LogicBenchError(f"{command[0]} timed out after {TIMEOUT_SECONDS} s") from error
+    except OSError as error:
+        raise LogicBenchError(f"cannot run {command[0]}: {error}") from error
     log_path.write_text(f"$ {' '.join(map(str, command))}\n{result.stdout}\n--- stderr\n{result.stderr}")
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-15:])
