@@ -5,7 +5,7 @@ YOSYS ?= yosys
 LOGIC := build/logic
 REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all requirements logic layout stimulus check-stimulus check-core test top clean
+.PHONY: all requirements logic logic-bench layout stimulus check-stimulus check-core test top clean
 
 all: logic layout
 
@@ -29,6 +29,11 @@ $(LOGIC)/idac8_logic.json: rtl/idac8_logic.sv scripts/synth_logic.tcl
 # Write the transistor-level subcircuit
 $(LOGIC)/idac8_logic.spice: $(LOGIC)/idac8_logic.json scripts/logic_netlist.py
 	$(PYTHON) scripts/logic_netlist.py $< $@
+
+# Run the logic testbench and reset test outside signoff
+logic-bench: logic
+	@rm -rf build/logic_bench
+	SIGNOFF_DIR=build/logic_bench $(PYTHON) -m idac8.logic
 
 # Regenerate the committed bench stimulus
 stimulus:
@@ -64,7 +69,7 @@ top: all requirements
 	scripts/run_with_progress.sh build/top.log signoff sim signoff/idac8.toml top --corner tt
 
 clean:
-	rm -rf $(LOGIC) build/stimulus build/layout
+	rm -rf $(LOGIC) build/logic_bench build/stimulus build/layout
 
 # Runs outside CI, recorded in doc/crossings.rst
 # Each target starts at most SIM_JOBS ngspice runs at once; run one target at a time to stay within three.
