@@ -18,6 +18,7 @@ module idac8_logic_reset_tb;
 
     int          samples;
     int          unknown_outputs;
+    logic        en_was_low;
     logic        counting;
     logic [31:0] random_state;
 
@@ -32,13 +33,14 @@ module idac8_logic_reset_tb;
     // Count output bits that are x or z
     task automatic sample();
         logic [18:0] outputs = {t, b};
+        int          unknown = 0;
         samples++;
-        for (int i = 0; i < 19; i++) begin
-            if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
-                unknown_outputs++;
-                $display("logic_reset_tb: unknown output at %0t ns: t %b b %b", $time, t, b);
-            end
-        end
+        for (int i = 0; i < 19; i++)
+            if (outputs[i] === 1'bx || outputs[i] === 1'bz)
+                unknown++;
+        if (unknown > 0)
+            $display("logic_reset_tb: %0d unknown outputs at %0t: t %b b %b", unknown, $time, t, b);
+        unknown_outputs += unknown;
     endtask
 
     // Run one clock period from its rising edge, en set at 9 ns and samples at 5 and 15 ns
@@ -49,6 +51,10 @@ module idac8_logic_reset_tb;
             sample();
         #4;
         en = en_level;
+        if (en_level === 1'b0)
+            en_was_low = 1'b1;
+        else if (en_level === 1'b1 && en_was_low)
+            counting = 1'b1;
         #1;
         clk = 1'b0;
         d   = code;
@@ -59,12 +65,14 @@ module idac8_logic_reset_tb;
     endtask
 
     // Every flop starts at x, and the inputs too until en falls. The count starts with the
-    // first sample after en rises and runs to the end: it covers the two clocks in which the
-    // synchroniser holds the outputs at 0 and the 40 clocks after, in which they follow d.
-    // While en is low the outputs are checked by the logic bench.
+    // first sample after en rises from low and runs to the end, so it covers the two clocks in
+    // which the synchroniser holds the outputs at 0 and the 40 clocks after, in which they
+    // follow d. While en is low the outputs are checked by the logic bench.
     initial begin
+        $timeformat(-9, 1, " ns", 0);
         samples         = 0;
         unknown_outputs = 0;
+        en_was_low      = 1'b0;
         counting        = 1'b0;
         random_state    = SEED;
         clk             = 1'b0;
@@ -76,12 +84,10 @@ module idac8_logic_reset_tb;
         repeat (3) cycle(8'bx, 1'bx);
 
         $display("logic_reset_tb: en low for %0d clocks", CLOCKS_LOW);
-        cycle(8'hff, 1'b0);
-        repeat (CLOCKS_LOW - 1) cycle(8'hff, 1'b0);
+        repeat (CLOCKS_LOW) cycle(8'hff, 1'b0);
 
         $display("logic_reset_tb: en released, %0d clocks of random codes", CLOCKS_RELEASED);
         cycle(8'hff, 1'b1);
-        counting = 1'b1;
         repeat (CLOCKS_RELEASED) begin
             random_state = next_random(random_state);
             cycle(random_state[7:0], 1'b1);

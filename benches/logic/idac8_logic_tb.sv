@@ -68,7 +68,7 @@ module idac8_logic_tb;
         if (t !== want_t || b !== want_b) begin
             mismatches++;
             if (mismatches <= MISMATCH_SHOWN)
-                $display("logic_tb: mismatch at %0t ns tick %0d en %b d %02h: t %015b b %04b, expected t %015b b %04b",
+                $display("logic_tb: mismatch at %0t tick %0d en %b d %02h: t %015b b %04b, expected t %015b b %04b",
                          $time, tick, en, d, t, b, want_t, want_b);
         end
     endtask
@@ -116,6 +116,7 @@ module idac8_logic_tb;
     endtask
 
     initial begin
+        $timeformat(-9, 1, " ns", 0);
         checks        = 0;
         mismatches    = 0;
         signature     = 32'h811c9dc5;
