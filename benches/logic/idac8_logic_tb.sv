@@ -24,7 +24,7 @@ module idac8_logic_tb;
 
     idac8_logic dut (.clk(clk), .en(en), .d(d), .t(t), .b(b));
 
-    // Reference state
+    // Reference model and counts
     int          edges_enabled;
     logic [7:0]  loaded;
     int          checks;
