@@ -5,7 +5,7 @@ YOSYS ?= yosys
 LOGIC := build/logic
 REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all requirements logic layout stimulus check-stimulus check-core test top clean
+.PHONY: all requirements logic layout stimulus check-stimulus check-core test top flow clean
 
 all: logic layout
 
@@ -63,8 +63,14 @@ layout:
 top: all requirements
 	scripts/run_with_progress.sh build/top.log signoff sim signoff/idac8.toml top --corner tt
 
+# Place and route the logic with the OpenROAD flow
+# The run takes about a minute on two threads and keeps its work folder in build/flow.
+flow:
+	@mkdir -p build/flow
+	SIGNOFF_DIR=build/flow $(PYTHON) -m idac8.flow
+
 clean:
-	rm -rf $(LOGIC) build/stimulus build/layout
+	rm -rf $(LOGIC) build/stimulus build/layout build/flow
 
 # Runs outside CI, recorded in doc/crossings.rst
 # Each target starts at most SIM_JOBS ngspice runs at once; run one target at a time to stay within three.
