@@ -162,7 +162,8 @@ def run(work):
         status = process.wait()
     print(f"flow: make took {time.monotonic() - start:.0f} s", flush=True)
     if status != 0:
-        print("".join(log.read_text(errors="replace").splitlines(True)[-30:]), file=sys.stderr)
+        tail = log.read_text(errors="replace").splitlines()[-30:]
+        print("\n".join(tail), file=sys.stderr)
         raise FlowError(f"make exited with status {status}")
 
     variant = Path(PLATFORM) / DESIGN / "base"
