@@ -1,0 +1,281 @@
+"""idac8 block simulations for the error model"""
+
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from idac8 import commands, measure
+from idac8.commands import SimulationError
+from idac8.measure import MeasureError
+
+MISMATCH_SEEDS = range(1, 41)
+SIGMA_RANGE_PCT = (0.2, 5.0)
+UNIT_DRAIN = 0.55
+BOLTZMANN = 1.380649e-23
+
+STEP_EDGE = 10e-9
+STEP_HOLD = 300e-9
+FORCED_EDGE = 10e-9
+FORCED_HOLD = 60e-9
+FORCED_CASES = ((0.16, 0.16), (0.32, 0.0), (0.0, 0.32))
+TAP_SEGMENT = 7
+PERIOD = 20e-9
+
+_MOS_SECTION = re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+)(mos_\w+?)(_mismatch)?[ \t]*$", re.I | re.M)
+_SEED = re.compile(r"^(\.option\b.*?\bseed\s*=\s*)\d+", re.I | re.M)
+
+
+@dataclass
+class Characterisation:
+    unit_currents_ua: np.ndarray
+    unit_z_ohm: float
+    gm_over_i: float
+    pole_s: float
+    delay_s: float
+    charge_up: tuple
+    charge_down: tuple
+    walk_response: np.ndarray
+    walk_peak_v: float
+    noise_v2_per_hz: float
+    rppd_noise_ratio: float
+
+    @property
+    def unit_ua(self):
+        return float(np.mean(self.unit_currents_ua))
+
+    @property
+    def sigma(self):
+        return float(np.std(self.unit_currents_ua, ddof=1) / np.mean(self.unit_currents_ua))
+
+
+# headers
+
+def mismatch_header(text, seed):
+    """The corner header with every MOS library section switched to its _mismatch variant and the given seed."""
+    switched, count = _MOS_SECTION.subn(lambda match: f"{match[1]}{match[2]}_mismatch", text)
+    if count == 0:
+        raise SimulationError("the header names no MOS library section to switch to its mismatch variant")
+    switched, seeds = _SEED.subn(lambda match: f"{match[1]}{seed}", switched)
+    if seeds == 0:
+        switched += f"\n.option seed={seed}\n"
+    return switched
+
+
+def check_sigma(currents):
+    """Mean and sigma/mean of the unit currents; equal currents or a sigma outside 0.2 to 5 % fail."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size < 2 or not np.all(np.isfinite(currents)):
+        raise MeasureError("the unit runs gave fewer than two finite currents")
+    if np.ptp(currents) == 0:
+        raise MeasureError(f"the {currents.size} unit currents are equal, so the runs drew no mismatch")
+    mean = float(np.mean(currents))
+    sigma_pct = float(np.std(currents, ddof=1) / mean * 100)
+    low, high = SIGMA_RANGE_PCT
+    if not low <= sigma_pct <= high:
+        raise MeasureError(f"unit sigma/mean is {sigma_pct:.3g} %, outside {low:g} to {high:g} %")
+    return mean, sigma_pct
+
+
+# decks
+
+def _unit_deck(header_path, netlist, body):
+    lines = [f".include {header_path}", f".include {netlist}"]
+    reference = [f"xref{k} vg vg vcas vdd idac8_unit" for k in range(64)]
+    return "\n".join(["* idac8 unit", *lines, *reference, "iref vg 0 160u", "vdd vdd 0 {vdd}",
+                      "vcas vcas 0 {vdd-0.71}", body, ".end", ""])
+
+
+def unit_currents(folder):
+    """Unit current in uA at each of the 40 mismatch seeds, one ngspice run each."""
+    header = commands._environment_path("SIGNOFF_HEADER").read_text()
+    netlist = commands._environment_path("SIGNOFF_NETLIST")
+    body = "\n".join(["xdut d vg vcas vdd idac8_unit", f"vd d 0 {UNIT_DRAIN}",
+                      commands._control(["op", "wrdata unit_SEED.txt i(vd)"])])
+    currents = []
+    for seed in MISMATCH_SEEDS:
+        header_path = Path(folder, f"header_mismatch_{seed}.spice")
+        header_path.write_text(mismatch_header(header, seed))
+        name = f"unit_{seed}"
+        commands.simulate(folder, name, _unit_deck(header_path, netlist, body.replace("SEED", str(seed))))
+        names, table = measure.read_table(Path(folder, f"{name}.txt"), 2)
+        currents.append(float(table[0, 1]) * 1e6)
+    return np.array(currents)
+
+
+def unit_small_signal(folder):
+    """Output resistance at the drain and gm/I of one nominal unit, from two DC sweeps."""
+    header = commands._environment_path("SIGNOFF_HEADER")
+    netlist = commands._environment_path("SIGNOFF_NETLIST")
+    step = 0.01
+    body = "\n".join([
+        "xdut d gate vcas vdd idac8_unit", f"vd d 0 {UNIT_DRAIN}", "vgate gate vg 0",
+        commands._control([f"dc vd {UNIT_DRAIN - step:g} {UNIT_DRAIN + step:g} {step:g}",
+                           "wrdata unit_drain.txt i(vd)",
+                           "dc vgate -0.001 0.001 0.001", "wrdata unit_gate.txt i(vd)"])])
+    commands.simulate(folder, "unit_small_signal", _unit_deck(header, netlist, body))
+    names, drain = measure.read_table(Path(folder, "unit_drain.txt"), 2)
+    names, gate = measure.read_table(Path(folder, "unit_gate.txt"), 2)
+    if drain.shape[0] != 3 or gate.shape[0] != 3:
+        raise MeasureError("the unit sweeps do not hold three points each")
+    current = drain[1, 1]
+    slope = (drain[2, 1] - drain[0, 1]) / (2 * step)
+    if current <= 0 or slope >= 0:
+        raise MeasureError("the unit current does not fall as its drain rises")
+    gm_over_i = (gate[0, 1] - gate[2, 1]) / 0.002 / current
+    if not gm_over_i > 0:
+        raise MeasureError("the unit current does not fall as its gate rises")
+    return -1 / slope, float(gm_over_i)
+
+
+def _pwl_inputs(events):
+    """Driver inputs as PWL sources with 50 ps edges; events are (time, code) with the first at time 0."""
+    lines = []
+    for k in range(19):
+        bit = (lambda code, k=k: (code >> 4) > k) if k < 15 else (lambda code, k=k: (code >> (18 - k)) & 1)
+        points = []
+        for index, (time, code) in enumerate(events):
+            level = "{vdd}" if bit(code) else "0"
+            if index:
+                points.append(f"{time:.4g} {previous}")
+                points.append(f"{time + 50e-12:.4g} {level}")
+            else:
+                points.append(f"0 {level}")
+            previous = level
+        lines.append(f"vin{k} in{k} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def output_step(folder):
+    """Output pole and delay from a full-scale step into the loads, and the vg walk after a tap step."""
+    end = STEP_EDGE + STEP_HOLD
+    events = [(0, 0), (STEP_EDGE, 255), (end, 128)]
+    stop = end + STEP_HOLD
+    body = "\n".join([_pwl_inputs(events), commands.fixed_trim(32), commands.loads(),
+                      commands._control(["save v(ioutp) v(ioutn) v(vg)", f"tran 0.02n {stop:.4g} 0 0.05n",
+                                         "wrdata step.txt v(ioutp) v(ioutn) v(vg)"])])
+    commands.simulate(folder, "step", commands.analog_deck("Full-scale step and tap step", body))
+    table = measure.read_table(Path(folder, "step.txt"), 4)[1]
+    time, outp, outn, gate = (table[:, k] for k in range(4))
+
+    # final vg at code 128
+    body = "\n".join([commands.code_inputs(128), commands.fixed_trim(32), commands.loads(),
+                      commands._control(["op", "wrdata hold.txt v(vg)"])])
+    commands.simulate(folder, "hold", commands.analog_deck("Code 128 held", body))
+    final_gate = float(measure.read_table(Path(folder, "hold.txt"), 2)[1][0, 1])
+
+    # pole and delay from the 10, 50 and 90 % crossings of ioutp
+    window = (time >= STEP_EDGE) & (time <= end)
+    low, high = outp[time <= STEP_EDGE][-1], outp[window][-1]
+    crossings = []
+    for fraction in (0.1, 0.5, 0.9):
+        level = low + fraction * (high - low)
+        above = np.nonzero(window & (outp >= level))[0]
+        if above.size == 0 or above[0] == 0:
+            raise MeasureError(f"ioutp never crosses {fraction:.0%} of its step")
+        k = above[0]
+        crossings.append(time[k - 1] + (level - outp[k - 1]) / (outp[k] - outp[k - 1]) * (time[k] - time[k - 1]))
+    pole = (crossings[2] - crossings[0]) / math.log(9)
+    delay = crossings[1] - STEP_EDGE - pole * math.log(2)
+
+    # vg walk per volt of tap step, as period means after the edge
+    tap_before = high
+    tap_after = outp[-1]
+    tap_step = tap_after - tap_before
+    if abs(tap_step) < 0.05:
+        raise MeasureError("the tap step moves the tap by less than 50 mV")
+    periods = int(round(STEP_HOLD / PERIOD))
+    response = np.array([measure.window_mean(time, gate - final_gate, end + k * PERIOD, end + (k + 1) * PERIOD)
+                         for k in range(periods)]) / tap_step
+    peak = float(np.interp(end + 10e-9, time, gate) - final_gate)
+    return pole, delay, response, peak
+
+
+def switched_charge(folder):
+    """Differential charge error of one switched unit, against an ideal step at the input edge.
+
+    Segment 0 is switched on and off with both outputs held by sources at each case of
+    FORCED_CASES. Returns (offset, slope) fits in C and C/V, against the voltage that the
+    unit's common node crosses, for turning on (to ioutp) and off (to ioutn).
+    """
+    on, off = [], []
+    for index, (high_side, low_side) in enumerate(FORCED_CASES):
+        events = [(0, 0), (FORCED_EDGE, 16), (FORCED_EDGE + FORCED_HOLD, 0)]
+        stop = FORCED_EDGE + 2 * FORCED_HOLD
+        body = "\n".join([_pwl_inputs(events), commands.fixed_trim(32),
+                          f"vforcep ioutp 0 {high_side:g}", f"vforcen ioutn 0 {low_side:g}",
+                          commands._control(["save i(vforcep) i(vforcen)", f"tran 0.01n {stop:.4g} 0 0.02n",
+                                             f"wrdata forced{index}.txt i(vforcep) i(vforcen)"])])
+        commands.simulate(folder, f"forced{index}", commands.analog_deck("Segment 0 into forced outputs", body))
+        table = measure.read_table(Path(folder, f"forced{index}.txt"), 3)[1]
+        time = table[:, 0]
+        difference = table[:, 1] - table[:, 2]
+        edges = (FORCED_EDGE, FORCED_EDGE + FORCED_HOLD)
+        levels = [measure.window_mean(time, difference, edge - 5e-9, edge) for edge in edges]
+        levels.append(measure.window_mean(time, difference, stop - 5e-9, stop))
+        bounds = (edges[0] - 5e-9, edges[1] - 5e-9, stop)
+        for number, (edge, before, after) in enumerate(zip(edges, levels, levels[1:])):
+            inside = (time >= bounds[number]) & (time <= bounds[number + 1])
+            ideal = np.where(time < edge, before, after)
+            charge = float(np.trapezoid((difference - ideal)[inside], time[inside])) / 16
+            crossed = (high_side - low_side) if number == 0 else (low_side - high_side)
+            (on if number == 0 else off).append((crossed, charge))
+    fits = []
+    for points in (on, off):
+        volts, charges = np.array(points).T
+        slope, offset = np.polyfit(volts, charges, 1)
+        fits.append((float(offset), float(slope)))
+    return fits[0], fits[1]
+
+
+def output_noise(folder):
+    """One-sided density in V^2/Hz of the differential output at code 255, at 1 MHz, from .noise.
+
+    The loads are made noiseless so that only the macro's own devices count. This is an
+    estimate: ngspice has no periodic noise analysis and its devices are silent in transient.
+    """
+    body = "\n".join([commands.code_inputs(255), commands.fixed_trim(32),
+                      "rloadp ioutp 0 500 noisy=0", "cloadp ioutp 0 2p",
+                      "rloadn ioutn 0 500 noisy=0", "cloadn ioutn 0 2p",
+                      "vprobe probe 0 0 ac 1", "rprobe probe 0 1k noisy=0", ".options klu=0",
+                      commands._control(["noise v(ioutp,ioutn) vprobe dec 5 1meg 1meg", "setplot noise1",
+                                         "wrdata noise.txt onoise_spectrum"])])
+    commands.simulate(folder, "noise", commands.analog_deck("Output noise at code 255", body))
+    table = measure.read_table(Path(folder, "noise.txt"), 2)[1]
+    density = float(table[0, 1]) ** 2
+    if not density > 0:
+        raise MeasureError("the output noise density is not positive")
+    return density
+
+
+def rppd_noise(folder):
+    """Ratio of an rppd resistor's .noise density to 4kTR; a silent model gives near zero."""
+    header = commands._environment_path("SIGNOFF_HEADER")
+    netlist = commands._environment_path("SIGNOFF_NETLIST")
+    deck = "\n".join(["* rppd noise", f".include {header}", f".include {netlist}",
+                      "xr node 0 0 rppd w=0.5u l=29u b=3", "ibias 0 node 1u ac 1", ".options klu=0",
+                      commands._control(["op", "wrdata rppd_op.txt v(node)",
+                                         "noise v(node) ibias dec 5 1meg 1meg", "setplot noise1",
+                                         "wrdata rppd_noise.txt onoise_spectrum"]), ".end", ""])
+    commands.simulate(folder, "rppd", deck)
+    resistance = float(measure.read_table(Path(folder, "rppd_op.txt"), 2)[1][0, 1]) / 1e-6
+    density = float(measure.read_table(Path(folder, "rppd_noise.txt"), 2)[1][0, 1]) ** 2
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    return density / (4 * BOLTZMANN * kelvin * resistance), resistance
+
+
+def run(folder, mismatch=True):
+    """Every block simulation of the model at the run's corner."""
+    currents = unit_currents(folder) if mismatch else np.array([])
+    if mismatch:
+        check_sigma(currents)
+    unit_z, gm_over_i = unit_small_signal(folder)
+    pole, delay, walk, peak = output_step(folder)
+    charge_on, charge_off = switched_charge(folder)
+    ratio, _ = rppd_noise(folder)
+    noise = output_noise(folder)
+    return Characterisation(currents, unit_z, gm_over_i, pole, delay, charge_on, charge_off, walk, peak,
+                            noise, ratio)
