@@ -181,8 +181,10 @@ Findings of the review of the corners, the drawn core, the model and the logic
      - high
      - The kit's flop models read delayed_RESET_B, which only a timing check
        drives, so a gate-level bench in Verilator never resets.
-     - The gate-level half of the logic bench runs in Icarus.
-     - Open: the logic bench is not built yet.
+     - The gate-level half of the logic bench runs in Icarus, and the RTL
+       half in Verilator, on the same stimulus.
+     - logic_bench and logic_reset: 0 failures in 25,656 checks of each
+       half, 0 unknown outputs. The en-toggle cases are in the bench.
    * - R12
      - medium
      - Dummies with their own midpoint are real devices that the schematic

@@ -52,7 +52,13 @@ All figures below come from the CI run (`bash .ci/run`, which runs `signoff run`
 | startup (enable and supply ramp) | at most 20 us | 9.6 us | worst of 4 corners (tt) | extracted core | met |
 | DRC and LVS of idac8_core | zero errors, match | no violation; 596 devices and 27 ports match | | drawn core | met |
 | linearity_yield, monotonic, sfdr_model, model_agreement | see limits | not measured | | | the error model is not built yet |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | see limits | not measured | | | the logic bench and flow are not built yet |
+| logic_bench (RTL in Verilator, gate netlist in Icarus) | 0 failures | 0 of 25,656 checks in each half | tt | RTL and Yosys netlist | met |
+| logic_reset (Icarus, flops start at x) | 0 unknown outputs | 0 | tt | RTL and Yosys netlist | met |
+| flow_setup (OpenROAD flow, 50 MHz, 5 % derate) | at least 0 ns | 5.08 ns | slow Liberty corner | routed logic | met |
+| flow_hold | at least 0 ns | 0.132 ns | fast Liberty corner | routed logic | met |
+| flow_violations | 0 | 0 | | routed logic | met |
+
+The logic and flow rows come from `signoff sim signoff/idac8.toml logic flow` on commit a858667; CI runs the same benches. The planted logic fault `logic_decoder_slip` (a `>=` for `>` in the decoder) gave 46,776 failures in that bench.
 
 "Extracted core" means that idac8_core came from its extracted layout and the other blocks of the bench from their schematics.
 
@@ -100,6 +106,9 @@ The limits files are byte-equal copies of the locked limits and are never edited
 | ngspice 45 with OSDI | every bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | sg13_lv MOS, rppd and cparasitic models, sg13g2_stdcell, Magic device generators, KLayout DRC deck |
 | Yosys with read_slang | synthesis of `rtl/idac8_logic.sv` |
+| Icarus Verilog 13 | gate-level half of the logic bench and the reset test (`python3 -m idac8.logic`) |
+| Verilator 5 | RTL half of the logic bench |
+| OpenROAD flow scripts (`$FLOW_HOME`, platform ihp-sg13g2) | place and route of idac8_logic at the slow and fast Liberty corners (`python3 -m idac8.flow`, `make flow`) |
 | Magic 8.3 | drawing and extraction of the core (`make layout`, and signoff's extraction) |
 | Netgen | LVS of the core, run by signoff |
 | KLayout | DRC of the core, run by signoff; its Python module adds EXTBlock over rs and draws `doc/core_layout.png` |
