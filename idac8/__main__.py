@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from idac8 import analysis, commands, stimulus
+from idac8 import analysis, commands, model, stimulus
 from idac8.measure import MeasureError
 from idac8.trim import TrimError
 
@@ -14,9 +14,9 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="action", required=True)
     sub.add_parser("stimulus", help="write the PWL stimulus files")
     post = sub.add_parser("post", help="figures from a deck's output in $SIGNOFF_DIR")
-    post.add_argument("bench", choices=["top", "sine", "static", "loop", "bias", "startup", "core", "startup_mismatch"])
+    post.add_argument("bench", choices=["top", "static", "loop", "bias", "startup", "core", "startup_mismatch"])
     run = sub.add_parser("run", help="a command bench")
-    run.add_argument("bench", choices=["compliance", "trim", "drift", "top", "loop", "startup"])
+    run.add_argument("bench", choices=["compliance", "trim", "drift", "top", "loop", "startup", "sine", "model"])
     arguments = parser.parse_args(argv)
 
     try:
@@ -36,6 +36,10 @@ def main(argv=None):
                 analysis.startup(folder, ["enable_low"])
             else:
                 getattr(analysis, arguments.bench)(folder)
+        elif arguments.bench == "model":
+            model.bench(folder)
+        elif arguments.bench == "sine":
+            model.sine_bench(folder)
         elif arguments.bench in commands.SHIPPED_OUTPUTS:
             commands.shipped(folder, arguments.bench)
         else:

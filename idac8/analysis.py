@@ -124,8 +124,10 @@ def sine(folder):
     record = range(stimulus.WARMUP_PERIODS, len(codes))
     samples = [measure.window_mean(time, outp - outn, edges[k], ends[k]) for k in record]
     power = measure.mean_power(time, [-analog, -digital], [vdd, vdd], edges[record[0]], ends[record[-1]])
-    _report("sfdr_db", measure.spectrum_sfdr(np.array(samples)))
+    sfdr = measure.spectrum_sfdr(np.array(samples))
+    _report("sfdr_db", sfdr)
     _report("power_mw", power * 1e3)
+    return sfdr
 
 
 # static bench

@@ -17,12 +17,18 @@ SIGMA_RANGE_PCT = (0.2, 5.0)
 UNIT_DRAIN = 0.55
 BOLTZMANN = 1.380649e-23
 
+STACK_CODE = 127
+STACK_VOLTS = (0.15, 0.17)
 STEP_EDGE = 10e-9
-STEP_HOLD = 300e-9
+STEP_HOLD = 60e-9
+WALK_HOLD = 200e-9
+STEP_MAX_STEP = 0.1e-9
 FORCED_EDGE = 10e-9
-FORCED_HOLD = 60e-9
+FORCED_HOLD = 30e-9
+FORCED_MAX_STEP = 0.05e-9
 FORCED_CASES = ((0.16, 0.16), (0.32, 0.0), (0.0, 0.32))
-TAP_SEGMENT = 7
+NOISE_CODE = 255
+NOISE_BAND = (1e3, 1e9)
 PERIOD = 20e-9
 
 _MOS_SECTION = re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+)(mos_\w+?)(_mismatch)?[ \t]*$", re.I | re.M)
@@ -32,7 +38,9 @@ _SEED = re.compile(r"^(\.option\b.*?\bseed\s*=\s*)\d+", re.I | re.M)
 @dataclass
 class Characterisation:
     unit_currents_ua: np.ndarray
+    nominal_unit_a: float
     unit_z_ohm: float
+    stack_z_ohm: float
     gm_over_i: float
     pole_s: float
     delay_s: float
@@ -41,6 +49,7 @@ class Characterisation:
     walk_response: np.ndarray
     walk_peak_v: float
     noise_v2_per_hz: float
+    noise_period_v2: float
     rppd_noise_ratio: float
 
     @property
@@ -107,7 +116,7 @@ def unit_currents(folder):
 
 
 def unit_small_signal(folder):
-    """Output resistance at the drain and gm/I of one nominal unit, from two DC sweeps."""
+    """Current, output resistance at the drain and gm/I of one nominal unit, from two DC sweeps."""
     header = commands._environment_path("SIGNOFF_HEADER")
     netlist = commands._environment_path("SIGNOFF_NETLIST")
     step = 0.01
@@ -128,7 +137,27 @@ def unit_small_signal(folder):
     gm_over_i = (gate[0, 1] - gate[2, 1]) / 0.002 / current
     if not gm_over_i > 0:
         raise MeasureError("the unit current does not fall as its gate rises")
-    return -1 / slope, float(gm_over_i)
+    return float(current), -1 / slope, float(gm_over_i)
+
+
+def stack_resistance(folder):
+    """Output resistance of one unit seen from the output, through its switch, with the loop closed.
+
+    At code STACK_CODE the tapped segment feeds ioutn, which keeps its load, while ioutp is
+    swept by a source: the loop holds the tap side, so the change of ioutp's current is the
+    change of its units' currents, which the model needs for the side away from the tap.
+    """
+    low, high = STACK_VOLTS
+    body = "\n".join([commands.code_inputs(STACK_CODE), commands.fixed_trim(32), commands.loads(forced=True),
+                      commands._control([f"dc vout {low:g} {high:g} {high - low:g}", "wrdata stack.txt i(vout)"])])
+    commands.simulate(folder, "stack", commands.analog_deck("Output resistance through the switches", body))
+    table = measure.read_table(Path(folder, "stack.txt"), 2)[1]
+    if table.shape[0] != 2:
+        raise MeasureError("the stack sweep does not hold two points")
+    fall = table[0, 1] - table[1, 1]
+    if not table[0, 1] > 0 or not fall > 0:
+        raise MeasureError("the output current does not fall as ioutp rises")
+    return STACK_CODE * (high - low) / fall
 
 
 def _pwl_inputs(events):
@@ -150,16 +179,20 @@ def _pwl_inputs(events):
 
 
 def output_step(folder):
-    """Output pole and delay from a full-scale step into the loads, and the vg walk after a tap step."""
-    end = STEP_EDGE + STEP_HOLD
-    events = [(0, 0), (STEP_EDGE, 255), (end, 128)]
-    stop = end + STEP_HOLD
+    """Output pole and delay from a full-scale step into the loads, and the vg walk after a tap step.
+
+    Code 0 to 255 at STEP_EDGE, then 255 to 128 after STEP_HOLD, which moves the tap (on
+    ioutp at both codes) by about -0.16 V; vg is then followed for WALK_HOLD.
+    """
+    tap_edge = STEP_EDGE + STEP_HOLD
+    stop = tap_edge + WALK_HOLD
+    events = [(0, 0), (STEP_EDGE, 255), (tap_edge, 128)]
     body = "\n".join([_pwl_inputs(events), commands.fixed_trim(32), commands.loads(),
-                      commands._control(["save v(ioutp) v(ioutn) v(vg)", f"tran 0.02n {stop:.4g} 0 0.05n",
-                                         "wrdata step.txt v(ioutp) v(ioutn) v(vg)"])])
+                      commands._control(["save v(loadp) v(vg)", f"tran 0.02n {stop:.4g} 0 {STEP_MAX_STEP:.4g}",
+                                         "wrdata step.txt v(loadp) v(vg)"])])
     commands.simulate(folder, "step", commands.analog_deck("Full-scale step and tap step", body))
-    table = measure.read_table(Path(folder, "step.txt"), 4)[1]
-    time, outp, outn, gate = (table[:, k] for k in range(4))
+    table = measure.read_table(Path(folder, "step.txt"), 3)[1]
+    time, outp, gate = (table[:, k] for k in range(3))
 
     # final vg at code 128
     body = "\n".join([commands.code_inputs(128), commands.fixed_trim(32), commands.loads(),
@@ -168,7 +201,7 @@ def output_step(folder):
     final_gate = float(measure.read_table(Path(folder, "hold.txt"), 2)[1][0, 1])
 
     # pole and delay from the 10, 50 and 90 % crossings of ioutp
-    window = (time >= STEP_EDGE) & (time <= end)
+    window = (time >= STEP_EDGE) & (time <= tap_edge)
     low, high = outp[time <= STEP_EDGE][-1], outp[window][-1]
     crossings = []
     for fraction in (0.1, 0.5, 0.9):
@@ -180,22 +213,22 @@ def output_step(folder):
         crossings.append(time[k - 1] + (level - outp[k - 1]) / (outp[k] - outp[k - 1]) * (time[k] - time[k - 1]))
     pole = (crossings[2] - crossings[0]) / math.log(9)
     delay = crossings[1] - STEP_EDGE - pole * math.log(2)
+    if not pole > 0:
+        raise MeasureError("the output step gives no positive time constant")
 
     # vg walk per volt of tap step, as period means after the edge
-    tap_before = high
-    tap_after = outp[-1]
-    tap_step = tap_after - tap_before
+    tap_step = outp[-1] - high
     if abs(tap_step) < 0.05:
         raise MeasureError("the tap step moves the tap by less than 50 mV")
-    periods = int(round(STEP_HOLD / PERIOD))
-    response = np.array([measure.window_mean(time, gate - final_gate, end + k * PERIOD, end + (k + 1) * PERIOD)
-                         for k in range(periods)]) / tap_step
-    peak = float(np.interp(end + 10e-9, time, gate) - final_gate)
+    periods = int(round(WALK_HOLD / PERIOD))
+    response = np.array([measure.window_mean(time, gate - final_gate, tap_edge + k * PERIOD,
+                                             tap_edge + (k + 1) * PERIOD) for k in range(periods)]) / tap_step
+    peak = float(np.interp(tap_edge + 10e-9, time, gate) - final_gate)
     return pole, delay, response, peak
 
 
-def switched_charge(folder):
-    """Differential charge error of one switched unit, against an ideal step at the input edge.
+def switched_charge(folder, delay):
+    """Differential charge error of one switched unit, against an ideal step delay after the input edge.
 
     Segment 0 is switched on and off with both outputs held by sources at each case of
     FORCED_CASES. Returns (offset, slope) fits in C and C/V, against the voltage that the
@@ -207,7 +240,8 @@ def switched_charge(folder):
         stop = FORCED_EDGE + 2 * FORCED_HOLD
         body = "\n".join([_pwl_inputs(events), commands.fixed_trim(32),
                           f"vforcep ioutp 0 {high_side:g}", f"vforcen ioutn 0 {low_side:g}",
-                          commands._control(["save i(vforcep) i(vforcen)", f"tran 0.01n {stop:.4g} 0 0.02n",
+                          commands._control(["save i(vforcep) i(vforcen)",
+                                             f"tran 0.01n {stop:.4g} 0 {FORCED_MAX_STEP:.4g}",
                                              f"wrdata forced{index}.txt i(vforcep) i(vforcen)"])])
         commands.simulate(folder, f"forced{index}", commands.analog_deck("Segment 0 into forced outputs", body))
         table = measure.read_table(Path(folder, f"forced{index}.txt"), 3)[1]
@@ -219,7 +253,7 @@ def switched_charge(folder):
         bounds = (edges[0] - 5e-9, edges[1] - 5e-9, stop)
         for number, (edge, before, after) in enumerate(zip(edges, levels, levels[1:])):
             inside = (time >= bounds[number]) & (time <= bounds[number + 1])
-            ideal = np.where(time < edge, before, after)
+            ideal = np.where(time < edge + delay, before, after)
             charge = float(np.trapezoid((difference - ideal)[inside], time[inside])) / 16
             crossed = (high_side - low_side) if number == 0 else (low_side - high_side)
             (on if number == 0 else off).append((crossed, charge))
@@ -232,23 +266,27 @@ def switched_charge(folder):
 
 
 def output_noise(folder):
-    """One-sided density in V^2/Hz of the differential output at code 255, at 1 MHz, from .noise.
+    """Differential output noise at code NOISE_CODE from .noise: the density at 1 MHz in V^2/Hz and
+    the variance in V^2 of a mean over one clock period, the density weighted by sinc^2(f T).
 
     The loads are made noiseless so that only the macro's own devices count. This is an
-    estimate: ngspice has no periodic noise analysis and its devices are silent in transient.
+    estimate: ngspice has no periodic noise analysis, its devices are silent in transient,
+    and the code that switches units from one output to the other is held at one value.
     """
-    body = "\n".join([commands.code_inputs(255), commands.fixed_trim(32),
+    low, high = NOISE_BAND
+    body = "\n".join([commands.code_inputs(NOISE_CODE), commands.fixed_trim(32),
                       "rloadp ioutp 0 500 noisy=0", "cloadp ioutp 0 2p",
                       "rloadn ioutn 0 500 noisy=0", "cloadn ioutn 0 2p",
                       "vprobe probe 0 0 ac 1", "rprobe probe 0 1k noisy=0", ".options klu=0",
-                      commands._control(["noise v(ioutp,ioutn) vprobe dec 5 1meg 1meg", "setplot noise1",
+                      commands._control([f"noise v(ioutp,ioutn) vprobe dec 20 {low:g} {high:g}", "setplot noise1",
                                          "wrdata noise.txt onoise_spectrum"])])
-    commands.simulate(folder, "noise", commands.analog_deck("Output noise at code 255", body))
+    commands.simulate(folder, "noise", commands.analog_deck("Output noise", body))
     table = measure.read_table(Path(folder, "noise.txt"), 2)[1]
-    density = float(table[0, 1]) ** 2
-    if not density > 0:
-        raise MeasureError("the output noise density is not positive")
-    return density
+    frequency, density = table[:, 0], table[:, 1] ** 2
+    if frequency.size < 10 or not np.all(density > 0):
+        raise MeasureError("the output noise spectrum is short or not positive")
+    weight = np.sinc(frequency * PERIOD) ** 2
+    return float(np.interp(1e6, frequency, density)), float(np.trapezoid(density * weight, frequency))
 
 
 def rppd_noise(folder):
@@ -272,10 +310,11 @@ def run(folder, mismatch=True):
     currents = unit_currents(folder) if mismatch else np.array([])
     if mismatch:
         check_sigma(currents)
-    unit_z, gm_over_i = unit_small_signal(folder)
+    current, unit_z, gm_over_i = unit_small_signal(folder)
+    stack_z = stack_resistance(folder)
     pole, delay, walk, peak = output_step(folder)
-    charge_on, charge_off = switched_charge(folder)
+    charge_on, charge_off = switched_charge(folder, delay)
     ratio, _ = rppd_noise(folder)
-    noise = output_noise(folder)
-    return Characterisation(currents, unit_z, gm_over_i, pole, delay, charge_on, charge_off, walk, peak,
-                            noise, ratio)
+    density, period_variance = output_noise(folder)
+    return Characterisation(currents, current, unit_z, stack_z, gm_over_i, pole, delay, charge_on, charge_off, walk, peak,
+                            density, period_variance, ratio)

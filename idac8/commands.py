@@ -203,17 +203,22 @@ SHIPPED_OUTPUTS = {
 def shipped_deck(text, code, header, netlist, source):
     """A committed deck set to trim code, with the sign-off's header and netlist after its title.
 
-    The deck's relative includes are made absolute from its own folder, source.
+    The deck's relative includes are made absolute from its own folder, source. With code
+    None the deck keeps the trim that it sets itself and must hold no '.param trim' line.
     """
-    if not 0 <= code <= trim.HIGHEST_CODE:
-        raise SimulationError(f"trim code {code} lies outside 0 to {trim.HIGHEST_CODE}")
     title, _, body = text.partition("\n")
     if not title.startswith("*"):
         raise SimulationError("the deck does not begin with a title line")
     found = len(TRIM_PARAMETER.findall(body))
-    if found != 1:
-        raise SimulationError(f"the deck holds {found} '.param trim' lines, exactly one expected")
-    body = TRIM_PARAMETER.sub(f".param trim={code}", body)
+    if code is None:
+        if found:
+            raise SimulationError("the deck holds a '.param trim' line but no trim code was given")
+    else:
+        if not 0 <= code <= trim.HIGHEST_CODE:
+            raise SimulationError(f"trim code {code} lies outside 0 to {trim.HIGHEST_CODE}")
+        if found != 1:
+            raise SimulationError(f"the deck holds {found} '.param trim' lines, exactly one expected")
+        body = TRIM_PARAMETER.sub(f".param trim={code}", body)
 
     def absolute(match):
         path = Path(match[2])
@@ -226,6 +231,17 @@ def shipped_deck(text, code, header, netlist, source):
 def deck_figures(log):
     """The "name = number" lines that a deck prints itself."""
     return [f"{match[1]} = {float(match[2]):.6g}" for match in FIGURE.finditer(log)]
+
+
+def sine(folder):
+    """benches/sine.sp at the corner with its own trim code 32; returns the transistor SFDR in dB."""
+    header = _environment_path("SIGNOFF_HEADER")
+    netlist = _environment_path("SIGNOFF_NETLIST")
+    source = Path.cwd() / "benches" / "sine.sp"
+    simulate(folder, "sine", shipped_deck(source.read_text(), None, header, netlist, source.parent))
+    if not Path(folder, "sine.txt").is_file():
+        raise SimulationError("ngspice run sine did not write sine.txt")
+    return analysis.sine(folder)
 
 
 def shipped(folder, bench):

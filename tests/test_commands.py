@@ -76,6 +76,17 @@ def test_committed_decks_rewrite(bench):
     assert not re.search(r"^\.include\s+\.", deck, re.M)
 
 
+def test_deck_with_its_own_trim_keeps_it():
+    text = (BENCHES / "sine.sp").read_text()
+    deck = commands.shipped_deck(text, None, "/run/header.spice", "/run/cells.spice", BENCHES)
+    lines = deck.splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert "vtrim5 trim5 0 {vdd}" in lines
+    assert not re.search(r"^\.include\s+\.", deck, re.M)
+    with pytest.raises(commands.SimulationError, match="no trim code"):
+        commands.shipped_deck(PLAIN_DECK, None, "/run/header.spice", "/run/cells.spice", BENCHES)
+
+
 # trim pins
 
 def pin_deck(bench, code):
@@ -155,6 +166,13 @@ def test_missing_deck_parameter_exits_non_zero(project, capsys):
     (root / "benches" / "loop.sp").write_text(re.sub(r"^\.param trim=.*\n", "", text, flags=re.M))
     assert cli.main(["run", "loop"]) == 1
     assert "'.param trim'" in capsys.readouterr().err
+
+
+def test_sine_without_output_exits_non_zero(project, capsys):
+    root, folder, _ = project
+    (root / "benches" / "sine.sp").write_text("* sine that writes nothing\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    assert cli.main(["run", "sine"]) == 1
+    assert "did not write sine.txt" in capsys.readouterr().err
 
 
 def test_deck_figures_are_passed_on():
