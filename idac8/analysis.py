@@ -114,17 +114,22 @@ def sine_columns():
     return ["time", "v(clk)", "v(ioutp)", "v(ioutn)", "i(vdd)", "i(vddd)"]
 
 
-def sine(folder):
+def sine_record(folder, vdd):
+    """Mean of ioutp - ioutn in V over each period of the record after warm-up, and the mean supply power in W."""
     codes = stimulus.sine_bench_codes()
     table = _columns(Path(folder, "sine.txt"), sine_columns())
     time, clock, outp, outn, analog, digital = (table[:, k] for k in range(6))
-    vdd = _vdd()
     edges = clock_edges(time, clock, len(codes), vdd)
     ends = np.append(edges[1:], edges[-1] + stimulus.PERIOD)
     record = range(stimulus.WARMUP_PERIODS, len(codes))
     samples = [measure.window_mean(time, outp - outn, edges[k], ends[k]) for k in record]
     power = measure.mean_power(time, [-analog, -digital], [vdd, vdd], edges[record[0]], ends[record[-1]])
-    sfdr = measure.spectrum_sfdr(np.array(samples))
+    return np.array(samples), power
+
+
+def sine(folder):
+    samples, power = sine_record(folder, _vdd())
+    sfdr = measure.spectrum_sfdr(samples)
     _report("sfdr_db", sfdr)
     _report("power_mw", power * 1e3)
     return sfdr
