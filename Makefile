@@ -5,7 +5,7 @@ YOSYS ?= yosys
 LOGIC := build/logic
 REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all requirements logic logic-bench layout stimulus check-stimulus check-core test top flow clean
+.PHONY: all requirements logic logic-bench layout stimulus check-stimulus check-core test top flow datasheet datasheet-check clean
 
 all: logic layout
 
@@ -73,6 +73,14 @@ top: all requirements
 flow:
 	@mkdir -p build/flow
 	SIGNOFF_DIR=build/flow $(PYTHON) -m idac8.flow
+
+# Rewrite the datasheet's tables and plots from the last sign-off runs in build/signoff
+datasheet: requirements
+	$(PYTHON) scripts/datasheet.py
+
+# Compare the committed datasheet with the last sign-off runs
+datasheet-check: requirements
+	$(PYTHON) scripts/datasheet.py --check
 
 clean:
 	rm -rf $(LOGIC) build/logic_bench build/stimulus build/layout build/flow
