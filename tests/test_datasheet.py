@@ -315,3 +315,11 @@ def test_model_arrays_plot_and_a_garbled_file(tmp_path):
     arrays.write_text("# header\n0.1 0.05\n0.2\n")
     with pytest.raises(datasheet.DatasheetError, match="garbled"):
         datasheet.model_linearity(arrays, tmp_path / "garbled.png", "ss_cold")
+
+
+def test_check_fails_on_a_report_without_a_verdict(project, capsys):
+    root, runs = project
+    generated(root, runs)
+    (runs / "idac8" / "report.json").write_text('{"version": "1", "name": "idac8"')
+    assert check(root, runs) == 1
+    assert "holds no verdict" in capsys.readouterr().err
