@@ -58,7 +58,12 @@ Findings of the first review
        model would be zero and the yield rows would read 100 %.
      - The model draws its own 40 mismatch runs, prints the sigma it used and
        fails on equal currents or a sigma outside 0.2 to 5 %.
-     - Open: the model is not built yet.
+     - ``tests/test_characterise.py`` (40 equal currents and a sigma outside
+       0.2 to 5 % fail) and ``tests/test_model.py``. The model bench prints
+       ``unit_sigma_pct`` at every corner (0.753 % at ss_cold, where the unit
+       bench's unit_sigma is also 0.753 %). The planted fault
+       ``unit_m1_slip`` (M1 at L = 0.5 um) is caught by linearity_yield at
+       ss_cold (84.8 %).
    * - R4
      - medium
      - On a drawn core, vg and the V-to-I loop would be internal nets that no
@@ -91,8 +96,13 @@ Findings of the first review
        -60 dBc in phase give 47.8 dB.
      - The SFDR budget is a vector sum per bin, -66.5 dBc for each of three
        mechanisms that can align.
-     - sine bench at tt on the extracted core (57.9 dB). The per-mechanism
-       terms belong to the model, which is not built yet.
+     - The model bench prints the complex term of quantization, output
+       resistance, switched charge and loop walk in bins 39 and 63 at every
+       corner (``doc/datasheet.md``). At tt the model's total in bin 39 is
+       -56.5 dBc and its switched-charge term -61.9 dBc, above the budget,
+       while the transistor sine at tt gives -59.2 dBc in bin 39 and an SFDR
+       of 57.9 dB, so its circuit part is about -66.6 dBc. The model's excess
+       stays open in ``signoff/pending`` (``sfdr_bin39_budget``).
    * - R8
      - low
      - The trim procedure rejected a part at I(32) = 530 uA that code 63 trims
@@ -200,8 +210,8 @@ Findings of the review of the corners, the drawn core, the model and the logic
        each 1 %. The script keeps the square with the smallest worst INL.
      - ``tclsh layout/placement.tcl``: square (5, 13) with symbol 15 gives
        0.0197 LSB. ``tests/test_placement.py`` sees the anti-diagonal square
-       fail at 0.1251 LSB. The datasheet's statement that core_inl covers
-       devices and connections only waits for the datasheet.
+       fail at 0.1251 LSB. ``doc/datasheet.md`` says that core_inl covers the
+       drawn devices and their connections, not the gradient cancellation.
    * - R14
      - medium
      - The planned benches, trim searches and faults add up to about
@@ -209,11 +219,13 @@ Findings of the review of the corners, the drawn core, the model and the logic
      - The sine is listed first, the static bench holds each code 50 ns and
        saves only the outputs, and the core bench was measured before it was
        counted.
-     - The CI run in a fresh clone took 204 CPU-minutes, faults included,
-       within the budget, but 43.7 minutes of wall time. signoff started the
-       sine after 11.6 minutes although it is listed first, so the top bench
-       at ss_cold (29.6 minutes) and the sine (26.7 minutes) set the end. The
-       README gives each bench's time. The 30 minute aim is not met.
+     - A whole ``signoff run signoff/idac8.toml`` with the model, logic and
+       flow benches and three planted faults took 207 CPU-minutes and 47.0
+       minutes on 8 cores, within the budget. signoff starts benches in the
+       order of the limits file's rows, so the sine starts after 12.8 minutes
+       and sets the end. The README gives each bench's time and the run's
+       wall and CPU time, and CI prints its own. The 30 minute aim is not met
+       (``ci_wall_time`` in ``signoff/pending``).
    * - R15
      - medium
      - The OTA's inverting input sits on the tap, while the non-inverting

@@ -191,3 +191,47 @@ start-up at ss_cold at 8.2 us. The crossing still shows 0.115 LSB on the
 extracted core, so it stays open. A low-impedance vcas source and less
 coupling from the c lines into vg (80 fF in the drawn core) are the next
 steps.
+
+Model fault too near the sigma check
+------------------------------------
+
+The first planted slip for the error model drew M1 of the unit at
+L = 0.23 um. A trial run of the patched copy at ss_cold gave a unit sigma of
+4.86 %, within 0.15 % of the 5 % at which the model stops, so a small change
+of the kit's models would have turned a caught fault into a crashed run. The
+slip is now L = 0.5 um, which gave 2.7 % in a trial at ss_cold.
+
+Model spread below the transistor spread (open)
+-----------------------------------------------
+
+At ss_cold the model's worst INL over its 10,000 arrays has a mean of about
+0.107 LSB, and the 10 transistor mismatch samples of the static bench have a
+mean of 0.136 LSB (DNL 0.078 against 0.093 LSB). A 10-sample mean as high as
+the transistors' has a chance of about 0.4 % in the model. The unit sizes of
+the extracted core equal the unit schematic's, so the model's 40 unit runs see
+the same devices. Three causes are possible and none was run: the 40-seed
+sigma itself has a standard error of about 11 %, the model leaves out the
+nominal INL profile of the circuit (about 0.03 LSB), which adds to each
+array's random walk, and the transistor samples were taken on the schematic
+design before the core was drawn, while the model's other parameters come from
+the extracted core. A unit sigma 25 % higher reproduces the transistor means
+in the model and still gives a yield of 100 %.
+
+Switched charge above its share of the bin-39 budget (open)
+-----------------------------------------------------------
+
+The model's switched-charge term in bin 39 of the test sine is about
+-62 dBc at tt, against the -66.5 dBc that the SFDR budget gives each
+mechanism, and the model's total in bin 39 is about -56.5 dBc against the
+-57 dBc aim. The term comes from the charge that a switched segment moves as
+its common node settles to the new output's level, which grows with the
+voltage between the outputs and differs between turning on and off.
+
+In the transistor sine at tt (``signoff sim signoff/idac8.toml sine --corner
+tt``) bin 39 holds -59.23 dBc at 146 degrees. Less the model's quantization
+term (-60.03 dBc at 172 degrees), the circuit's own part is about -66.6 dBc,
+within its share of the budget, so the model overstates the switched charge by
+about 5 dB. The forced outputs of its block simulation are the likely
+difference, because they hold each output still while the segment settles,
+but no run has tested this. Both SFDR rows hold their 50 dB with more than
+6 dB to spare, so no circuit change was made.

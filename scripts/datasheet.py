@@ -686,6 +686,9 @@ def check(root, runs):
     blocks = blocks_of(readable(path), path)
     checked, differing = 0, 0
     for block, tables in expected(root, runs).items():
+        # The run block names the run that wrote the datasheet, so a later run is held to its figures only
+        if block == "run":
+            continue
         print(f"datasheet: checking the {block} block")
         if blocks[block] == EMPTY:
             print(f"differs: the {block} block is not generated yet")

@@ -2,7 +2,6 @@
 
 import importlib.util
 import json
-import shutil
 from pathlib import Path
 
 import pytest
@@ -120,7 +119,9 @@ def project(tmp_path):
         write(runs / "idac8" / "spec" / "model" / corner / "command.log", MODEL_LOG)
     write(runs / "idac8" / "spec" / "sine" / "tt" / "command.log", SINE_LOG)
     (root / "doc").mkdir()
-    shutil.copy(ROOT / "doc" / "datasheet.md", root / "doc" / "datasheet.md")
+    text = (ROOT / "doc" / "datasheet.md").read_text()
+    empty = {block: datasheet.EMPTY for block in datasheet.blocks_of(text, ROOT / "doc" / "datasheet.md")}
+    (root / "doc" / "datasheet.md").write_text(datasheet.replace_blocks(text, empty))
     return root, runs
 
 

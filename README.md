@@ -30,7 +30,7 @@ The core (the 255 units with their cascodes, the replica, the OTA, the reference
 
 ## Results
 
-All figures below come from the CI run (`bash .ci/run`, which runs `signoff run` on both configurations) in a fresh clone of commit 9766afb. Later commits changed only documents. idac8_core is simulated from its extracted layout (Magic, capacitance only), and the other blocks from their schematics, with the kit's typical and corner models. Sampled rows use fixed mismatch seeds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case at the fast one. top, loop, startup, compliance and drift run at the trim code that the tester procedure picks for the corner's process at 27 C and 1.2 V.
+All figures below come from `signoff run signoff/idac8.toml` and `signoff run signoff/idac8_core.toml` on commit 8b07db1, run on this 8-core machine (both ended SIGNOFF PASS). Later commits changed only documents, the datasheet script and the CI script, and CI compares the datasheet's tables with its own run (`make datasheet-check`). idac8_core is simulated from its extracted layout (Magic, capacitance only), and the other blocks from their schematics, with the kit's typical and corner models. Sampled rows use fixed mismatch seeds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case at the fast one. top, loop, startup, compliance and drift run at the trim code that the tester procedure picks for the corner's process at 27 C and 1.2 V. The model rows come from the error model, whose parameters come from block simulations at the same corner in the same run (extracted core, schematic unit). `doc/datasheet.md` gives every row with its source, and the model's parameters per corner.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -39,36 +39,43 @@ All figures below come from the CI run (`bash .ci/run`, which runs `signoff run`
 | settling (full-scale step) | at most 15 ns | 8.33 ns | worst of 4 corners (ss_hot) | extracted core | met |
 | inl (static, no mismatch) | at most 0.25 LSB | 0.033 LSB | worst of 4 corners (ff_cold) | extracted core | met |
 | core_inl (drawn core alone) | at most 0.25 LSB | 0.011 LSB | worst of 4 corners (ff_cold) | extracted core | met |
+| linearity_yield (INL and DNL within 0.5 LSB, 10,000 arrays) | at least 99 % | 100 % | ss_cold | model | met |
+| monotonic (10,000 arrays) | 100 % | 100 % | ss_cold | model | met |
 | fs_regulation (0 to 0.32 V, after trim) | at most 0.05 % | 0.016 % | ss_hot | extracted core | met |
 | sfdr (13 cycles in 128 samples) | at least 50 dB | 57.9 dB | tt | extracted core | met |
+| sfdr_model (the same sine) | at least 50 dB | 56.5 dB | worst of 4 corners (tt) | model | met |
+| model_agreement (model against transistor SFDR) | at most 3 dB | 1.44 dB | tt | model and extracted core | met |
 | power (50 MS/s sine) | at most 2.4 mW | 0.94 mW | tt | extracted core | met |
 | trimmed_fs (10 seeds per process) | at most 1 % | 0.55 % | worst of tt, ss_cold, ff_cold at 27 C, 1.2 V (ff_cold) | extracted core | met |
-| untrimmed_fs (reported) | none | -13.6 to +15.6 % | tt, ss_cold, ff_cold, 10 seeds each | extracted core | stretch |
-| unit_sigma (40 seeds) | none | 0.75 % | ss_cold | schematic unit | stretch |
+| untrimmed_fs (reported) | none | -13.6 to +15.6 % | tt, ss_cold, ff_cold, 10 seeds each | extracted core | reported |
+| unit_sigma (40 seeds) | none | 0.75 % (model's own 40 runs: 0.75 %) | ss_cold | schematic unit | reported |
 | fs_drift (after one trim at 27 C) | at most 2 % | 0.84 % | worst of tt, ss_cold, ff_cold (ss_cold) | extracted core | stretch, met |
 | fs_supply (project row, trimmed full scale against supply) | at most 0.2 % | 0.099 % | worst of tt, ss_cold, ff_cold (ff_cold) | extracted core | met |
 | loop_stability (monitoring loop) | at least 45 deg | 67.4 deg | worst of 4 corners (ss_cold) | extracted core | met |
 | bias_stability (V-to-I loop) | at least 45 deg | 69.7 deg | worst of 4 corners (ss_cold) | schematic bias | met |
 | startup (enable and supply ramp) | at most 20 us | 9.6 us | worst of 4 corners (tt) | extracted core | met |
 | DRC and LVS of idac8_core | zero errors, match | no violation; 596 devices and 27 ports match | | drawn core | met |
-| linearity_yield, monotonic, sfdr_model, model_agreement | see limits | not measured | | | the error model is not built yet |
-| logic_bench (RTL in Verilator, gate netlist in Icarus) | 0 failures | 0 of 25,656 checks in each half | tt | RTL and Yosys netlist | met |
-| logic_reset (Icarus, flops start at x) | 0 unknown outputs | 0 | tt | RTL and Yosys netlist | met |
+| logic_bench (RTL in Verilator, gate netlist in Icarus) | 0 failures | 0 of 25,656 checks in each half | once | RTL and Yosys netlist | met |
+| logic_reset (Icarus, flops start at x) | 0 unknown outputs | 0 | once | Yosys netlist | met |
 | flow_setup (OpenROAD flow, 50 MHz, 5 % derate) | at least 0 ns | 5.08 ns | slow Liberty corner | routed logic | met |
 | flow_hold | at least 0 ns | 0.132 ns | fast Liberty corner | routed logic | met |
 | flow_violations | 0 | 0 | | routed logic | met |
 
-The logic and flow rows come from `signoff sim signoff/idac8.toml logic flow` on commit a858667; CI runs the same benches. The planted logic fault `logic_decoder_slip` (a `>=` for `>` in the decoder) gave 46,776 failures in that bench.
+The error model also gives a 4096-point SFDR with its .noise estimate of the thermal noise (61.9 to 63.5 dB over the corners) and the term of each mechanism in bins 39 and 63 of the test sine. Its switched-charge term in bin 39 (-61.4 to -63.2 dBc) is above the -66.5 dBc that the SFDR budget gives each mechanism, while the transistor sine's own circuit part in that bin is about -66.6 dBc at tt. The model's INL spread at ss_cold is about a quarter below that of 10 transistor mismatch samples. Both are listed in `signoff/pending` and described in `doc/model.rst`.
+
+The planted faults are caught in the same run: `no_vg_startup` by startup at ss_cold (21 us, the whole window), `unit_m1_slip` by linearity_yield at ss_cold (84.8 %), `logic_decoder_slip` by logic_bench (46,776 failures), and, in `signoff/idac8_core.toml`, `core_unit_slip` by LVS.
 
 "Extracted core" means that idac8_core came from its extracted layout and the other blocks of the bench from their schematics.
 
-The top bench also prints the peak of the common nodes during the steps (at most 0.581 V, at ss_cold, against 0.68 V of headroom), vg's excursion 10 ns after each full-scale step (at most 11 uV, at ss_cold, against a budget of 98 uV) and vg's largest walk over the carries (at most 38 uV, at ss_hot). The tester picked trim codes 31 (tt), 47 (ss) and 15 (ff) for those benches. The planted fault `no_vg_startup`, which removes the pull-down of the vg start-up from the schematic and the layout, is caught by the startup row at ss_cold (21 us, the whole window). The planted layout fault `core_unit_slip`, which straps one unit of segment 5 to the line of segment 6, is caught by LVS.
+The top bench also prints the peak of the common nodes during the steps (at most 0.581 V, at ss_cold, against 0.68 V of headroom), vg's excursion 10 ns after each full-scale step (at most 11 uV, at ss_cold, against a budget of 98 uV) and vg's largest walk over the carries (at most 38 uV, at ss_hot). The tester picked trim codes 31 (tt), 47 (ss) and 15 (ff) for those benches.
 
 Cases outside the four corners are in `doc/crossings.rst`. At ff, 85 C and 1.08 V three of them still miss or give no figure (fs_regulation 0.0503 %, the start-up reference operating point, and a code error of 0.115 LSB, from a run before the last two core changes, against about 0.03 LSB at the corners), and they are listed in `signoff/pending`.
 
 ![Full-scale steps](doc/top_steps.png)
 
-![Static INL](doc/static_inl.png)
+![Transfer curve and static INL](doc/static_inl.png)
+
+![Test sine, transistors and model](doc/sine_spectra.png)
 
 ## Quick start
 
@@ -94,7 +101,7 @@ The project needs `signoff`, the installed sign-off command (`signoff help`). On
 
 | Configuration | Kind | What it checks |
 |---|---|---|
-| `signoff/idac8.toml` | models | every row of the specification on the whole macro at its four corners, the project row `fs_supply`, and the planted fault `no_vg_startup` |
+| `signoff/idac8.toml` | models | every row of the specification on the whole macro at its four corners, the error model's rows, the logic bench and flow, the project row `fs_supply`, and the planted faults `no_vg_startup`, `unit_m1_slip` and `logic_decoder_slip` |
 | `signoff/idac8_core.toml` | analog | DRC with the kit's KLayout deck, LVS with Magic and Netgen, the extracted core's static INL (`core_inl`) at the four corners, and the planted layout fault `core_unit_slip` |
 
 The limits files are byte-equal copies of the locked limits and are never edited here. `signoff/idac8.toml` adds one row of the project's own, `fs_supply`, which holds the trimmed full scale within 0.2 % (half an LSB) of its 1.2 V value at 1.08 and 1.32 V.
@@ -113,7 +120,7 @@ The limits files are byte-equal copies of the locked limits and are never edited
 | Netgen | LVS of the core, run by signoff |
 | KLayout | DRC of the core, run by signoff; its Python module adds EXTBlock over rs and draws `doc/core_layout.png` |
 | signoff | the sign-off |
-| Python 3.11 with numpy, pytest and klayout | measurements, trim procedure, tests (`requirements.txt`, installed by `make requirements`) |
+| Python 3.11 with numpy, scipy, matplotlib, pytest and klayout | measurements, trim procedure, error model, datasheet script, tests (`requirements.txt`, installed by `make requirements`) |
 
 ## Cells
 
@@ -159,13 +166,16 @@ A code taken on a rising clock edge drives the outputs from that edge until the 
 
 | Bench | Circuit | Rows | Runs | Slowest run |
 |---|---|---|---|---|
-| sine | whole circuit, 8 warm-up periods and 128 periods of the test sine | sfdr, power | tt | 26.7 min |
-| top | command: trim search, then the whole circuit with 1 us holds of codes 0 and 255, full-scale steps and major carries | function_typical, function, settling | 4 corners | 29.6 min (ss_cold) |
-| static | analog part, 256 codes held 50 ns each | inl | 4 corners | 12.9 min (ss_cold) |
-| loop | command: trim search, then the analog part with the monitoring loop broken between vgo and vg, codes 255 and 127 | loop_stability | 4 corners | 1.8 min (ff_cold) |
-| startup | command: trim search, then the analog part at code 255: en high with vg at 0 V, en rising at 2 us, 10 us supply ramp | startup | 4 corners | 5.2 min (ss_cold) |
+| sine | command: whole circuit, 8 warm-up periods and 128 periods of the test sine, then the error model's block simulations and its SFDR of the same sine | sfdr, power, model_agreement | tt | 27.1 min |
+| model | command: the error model's block simulations at the corner (40 mismatch unit runs, output resistance through the switches, full-scale and tap step, switched charge, .noise), then 10,000 arrays and the spectra | linearity_yield, monotonic, sfdr_model | 4 corners | 4.7 min (ss_cold) |
+| logic | command: RTL in Verilator and gate netlist in Icarus against the reference model, and the reset test | logic_bench, logic_reset | once | 0.2 min |
+| flow | command: the OpenROAD flow on idac8_logic | flow_setup, flow_hold, flow_violations | once | 0.9 min |
+| top | command: trim search, then the whole circuit with 1 us holds of codes 0 and 255, full-scale steps and major carries | function_typical, function, settling | 4 corners | 28.8 min (ss_cold) |
+| static | analog part, 256 codes held 50 ns each | inl | 4 corners | 13.6 min (ff_cold) |
+| loop | command: trim search, then the analog part with the monitoring loop broken between vgo and vg, codes 255 and 127 | loop_stability | 4 corners | 1.4 min (ss_cold) |
+| startup | command: trim search, then the analog part at code 255: en high with vg at 0 V, en rising at 2 us, 10 us supply ramp | startup | 4 corners | 4.1 min (ss_cold) |
 | compliance | command: trim search, then ioutp forced from 0 to 0.32 V | fs_regulation | ss_hot | 0.6 min |
-| trim | command: tester trim procedure on the analog part | trimmed_fs, untrimmed_fs | 3 corners, 10 seeds | 1.8 min (ss_cold) |
+| trim | command: tester trim procedure on the analog part | trimmed_fs, untrimmed_fs | 3 corners, 10 seeds | 1.4 min (ss_cold) |
 | drift | command: trim search, then -40, 27 and 85 C at 1.08, 1.2 and 1.32 V | fs_drift, fs_supply | 3 corners | 1.2 min (ff_cold) |
 | bias | idac8_bias, V-to-I loop broken between bvo and bvg | bias_stability | 4 corners | under 5 s |
 | unit | one unit against a 64-unit reference | unit_sigma | ss_cold, 40 seeds | under 5 s each |
@@ -175,7 +185,7 @@ The trim search of a command bench runs the tester procedure at 27 C and 1.2 V w
 
 The static bench holds each of the 256 codes for 50 ns in a transient and averages the last 30 ns of each hold. A DC sweep of the codes with the drivers needed gmin stepping at every driver flip and was slower. The core bench has no drivers: its switch gates ramp between codes, so one DC sweep in quarter-code steps follows a continuous path. The top bench holds codes 0 and 255 for 1 us each before its steps, and the settling band and the code-error line are centred on those static levels, so a slow tail of vg cannot hide. It also prints the peak of the common nodes, vg's excursion 10 ns after each full-scale step, and vg's largest walk over the carries. The start-up bench takes its final value from a separate operating point with the loop running and checked, so a loop that never starts reads as the whole 21 us window. The loop and bias benches break their loops with a series voltage and a shunt current injection (Middlebrook's double injection in Tian's form) and combine the two runs into the loop gain.
 
-In CI (`bash .ci/run` in a fresh clone on 8 cores, with an empty HOME and nothing else running) the whole script took 43.7 minutes of wall time and 204 CPU-minutes, faults included. The sign-off of `signoff/idac8.toml` took 42.8 minutes, of which its spec check took 38.4 and the planted fault 4.4, and `signoff/idac8_core.toml` took 0.8 minutes. The top bench at ss_cold (29.6 minutes) and the sine (26.7 minutes) set the wall time: signoff started the sine only after 11.6 minutes, when the first top and static runs had taken the cores, although the sine is listed first. CI therefore stays within its 240 CPU-minute budget but not within the 30 minutes that it aims at. The run times in the table come from the same CI run.
+The run times in the table are the spans between the first and last file that each bench wrote in its run folder, in the `signoff run signoff/idac8.toml` on commit 8b07db1 on this 8-core machine. That run took 47.0 minutes of wall time and 207 CPU-minutes (user and system time of signoff and its children), of which the spec check took 40.0 minutes and the three planted faults 7.1. For its first 15 minutes a separate sine run of the same bench shared the machine. signoff started the four top and four static runs at once and the sine only after 12.8 minutes, in the order of the rows in the limits file rather than of the benches in the configuration, so the sine (27.1 minutes) set the end of the spec check at 39.9 minutes, with the top bench at ss_cold (28.8 minutes) next. CI's own wall and CPU time are printed at the end of `.ci/run`. The whole stays within the 240 CPU-minute budget but not within the 30 minutes that CI aims at.
 
 ## Runs outside CI
 
@@ -187,6 +197,8 @@ The block benches at the corner crossings, the compliance command at ss_cold, th
 
 ## Documents
 
+- `doc/datasheet.md` is the integrator's datasheet. Its tables and plots are written by `scripts/datasheet.py` (`make datasheet`) from a sign-off run, and CI compares its tables with its own run (`make datasheet-check`).
+- `doc/model.rst` describes the error model, its block simulations and its comparison with the transistor benches.
 - `doc/design_review.rst` lists the failing cases found in review, their fixes and the run that covers each.
 - `doc/failures.rst` keeps each design failure met so far, with its cause and fix.
 - `doc/crossings.rst` records the runs outside CI.
