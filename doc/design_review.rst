@@ -219,9 +219,9 @@ Findings of the review of the corners, the drawn core, the model and the logic
      - The sine is listed first, the static bench holds each code 50 ns and
        saves only the outputs, and the core bench was measured before it was
        counted.
-     - A whole ``signoff run signoff/idac8.toml`` with the model, logic and
-       flow benches and three planted faults took 207 CPU-minutes and 47.0
-       minutes on 8 cores, within the budget. signoff starts benches in the
+     - CI in a fresh clone, with the model, logic and flow benches and all
+       four planted faults, took 199 CPU-minutes and 45.7 minutes on 8 cores,
+       within the budget. signoff starts benches in the
        order of the limits file's rows, so the sine starts after 12.8 minutes
        and sets the end. The README gives each bench's time and the run's
        wall and CPU time, and CI prints its own. The 30 minute aim is not met

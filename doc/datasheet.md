@@ -22,7 +22,7 @@ The ports are listed in the order of the `idac8` subcircuit.
 | ioutp | output | analog | code x 2.5 uA |
 | ioutn | output | analog | (255 - code) x 2.5 uA |
 
-A new code reaches the outputs one clock after it is taken.
+The code present at a rising edge of clk drives the outputs from that edge, after the clock-to-output delay of the register and drivers, until the next rising edge. The register is cleared while en is low, and the outputs stay at code 0 for the first two rising edges after en rises, while the release of en is synchronised to clk.
 
 ## Operating conditions
 
