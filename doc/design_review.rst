@@ -221,9 +221,9 @@ Findings of the review of the corners, the drawn core, the model and the logic
        counted.
      - CI in a fresh clone, with the model, logic and flow benches and all
        four planted faults, took 199 CPU-minutes and 45.7 minutes on 8 cores,
-       within the budget. signoff starts benches in the
-       order of the limits file's rows, so the sine starts after 12.8 minutes
-       and sets the end. The README gives each bench's time and the run's
+       within the budget. In the whole run on 8b07db1 signoff started the
+       sine only after 12.8 minutes, behind the top and static runs, so the
+       sine set the end. The README gives each bench's time and the run's
        wall and CPU time, and CI prints its own. The 30 minute aim is not met
        (``ci_wall_time`` in ``signoff/pending``).
    * - R15

@@ -185,7 +185,7 @@ The trim search of a command bench runs the tester procedure at 27 C and 1.2 V w
 
 The static bench holds each of the 256 codes for 50 ns in a transient and averages the last 30 ns of each hold. A DC sweep of the codes with the drivers needed gmin stepping at every driver flip and was slower. The core bench has no drivers: its switch gates ramp between codes, so one DC sweep in quarter-code steps follows a continuous path. The top bench holds codes 0 and 255 for 1 us each before its steps, and the settling band and the code-error line are centred on those static levels, so a slow tail of vg cannot hide. It also prints the peak of the common nodes, vg's excursion 10 ns after each full-scale step, and vg's largest walk over the carries. The start-up bench takes its final value from a separate operating point with the loop running and checked, so a loop that never starts reads as the whole 21 us window. The loop and bias benches break their loops with a series voltage and a shunt current injection (Middlebrook's double injection in Tian's form) and combine the two runs into the loop gain.
 
-The run times in the table are the spans between the first and last file that each bench wrote in its run folder, in the `signoff run signoff/idac8.toml` on commit 8b07db1 on this 8-core machine. That run took 47.0 minutes of wall time and 207 CPU-minutes (user and system time of signoff and its children), of which the spec check took 40.0 minutes and the three planted faults 7.1. For its first 15 minutes a separate sine run of the same bench shared the machine. signoff started the four top and four static runs at once and the sine only after 12.8 minutes, in the order of the rows in the limits file rather than of the benches in the configuration, so the sine (27.1 minutes) set the end of the spec check at 39.9 minutes, with the top bench at ss_cold (28.8 minutes) next. In CI (`bash .ci/run` in a fresh clone of commit f5b2a25 on this machine's 8 cores, with an empty HOME and nothing else running) the whole script took 45.7 minutes of wall time and 199 CPU-minutes, faults included, as `.ci/run` prints at its end. The sign-off of `signoff/idac8.toml` took 44.6 minutes, of which its spec check took 37.0 and the three planted faults 7.7, and `signoff/idac8_core.toml` took 0.8 minutes. CI therefore stays within its 240 CPU-minute budget but not within the 30 minutes that it aims at.
+The run times in the table are the spans between the first and last file that each bench wrote in its run folder, in the `signoff run signoff/idac8.toml` on commit 8b07db1 on this 8-core machine. That run took 47.0 minutes of wall time and 207 CPU-minutes (user and system time of signoff and its children), of which the spec check took 40.0 minutes and the three planted faults 7.1. For its first 15 minutes a separate sine run of the same bench shared the machine. signoff started the four top and four static runs at once and the sine only after 12.8 minutes. That start order follows the order of the rows in the limits file rather than of the benches in the configuration, which this one run suggests but does not prove. The sine (27.1 minutes) then set the end of the spec check at 39.9 minutes, with the top bench at ss_cold (28.8 minutes) next. In CI (`bash .ci/run` in a fresh clone of commit f5b2a25 on this machine's 8 cores, with an empty HOME and nothing else running) the whole script took 45.7 minutes of wall time and 199 CPU-minutes, faults included, as `.ci/run` prints at its end. The sign-off of `signoff/idac8.toml` took 44.6 minutes, of which its spec check took 37.0 and the three planted faults 7.7, and `signoff/idac8_core.toml` took 0.8 minutes. CI therefore stays within its 240 CPU-minute budget but not within the 30 minutes that it aims at.
 
 ## Runs outside CI
 
