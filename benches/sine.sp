@@ -26,6 +26,9 @@ cloadp ioutp 0 2p
 rloadn ioutn 0 500
 cloadn ioutn 0 2p
 
+* KLU, which runs this transient faster than the default solver
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

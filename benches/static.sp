@@ -26,11 +26,14 @@ cloadp ioutp 0 2p
 rloadn ioutn 0 500
 cloadn ioutn 0 2p
 
+* KLU, which runs this transient faster than the default solver
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ioutp) v(ioutn)
-tran 1n 13u 0 5n
+tran 1n 9.15u 0 5n
 wrdata static.txt v(ioutp) v(ioutn)
 .endc
 .end

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from idac8 import analysis, commands, model, stimulus
+from idac8 import analysis, commands, model, spice, stimulus
 from idac8.measure import MeasureError
 from idac8.trim import TrimError
 
@@ -44,7 +44,7 @@ def main(argv=None):
             commands.shipped(folder, arguments.bench)
         else:
             {"compliance": commands.compliance, "trim": commands.trim_bench, "drift": commands.drift}[arguments.bench](folder)
-    except (MeasureError, TrimError, commands.SimulationError) as error:
+    except (MeasureError, TrimError, spice.SimulationError) as error:
         print(f"failed: {error}", file=sys.stderr)
         return 1
     return 0

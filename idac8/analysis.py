@@ -12,6 +12,9 @@ LOAD_OHMS = 500.0
 SEGMENTS = 19
 STATIC_PERIODS = 5
 SETTLE_PROBE = 10e-9
+FULL_SCALE = 637.5e-6
+LEVEL_TOLERANCE = 0.05
+START_TOLERANCE_LSB = 0.5
 
 
 def _report(name, value):
@@ -58,6 +61,22 @@ def top_columns():
             + [f"v(xdut.xanalog.c{k})" for k in range(SEGMENTS)])
 
 
+def top_level_columns():
+    return [None, "v(ioutp)", "v(ioutn)", "v(vg)", "v(xdut.c7)", "v(xdut.xcore.dr)"]
+
+
+def top_levels(folder, code):
+    """Outputs and vg of the analog part held at a code, from its operating point, checked as a running loop."""
+    row = _columns(Path(folder, f"top_op{code}.txt"), top_level_columns())[0]
+    outp, outn, vg, tap, drain = row[1:]
+    full_scale = (outp + outn) / LOAD_OHMS
+    if not (tap > RUNNING_TAP and abs(tap - drain) < BALANCE
+            and abs(full_scale / FULL_SCALE - 1) < LEVEL_TOLERANCE):
+        raise MeasureError(f"the operating point at code {code} is not a running loop: {full_scale * 1e6:.1f} uA, "
+                           f"tap {tap:.3f} V, dr {drain:.3f} V")
+    return {"p": outp, "n": outn, "d": outp - outn, "g": vg}
+
+
 def top(folder):
     codes = stimulus.top_codes()
     table = _columns(Path(folder, "top.txt"), top_columns())
@@ -67,19 +86,21 @@ def top(folder):
     ends = np.append(edges[1:], edges[-1] + stimulus.PERIOD)
     differential = outp - outn
 
-    # static levels at the end of each 1 us hold
-    hold_zero = stimulus.HOLD_PERIODS
-    hold_full = 2 * stimulus.HOLD_PERIODS
+    # static levels from the operating points at codes 0 and 255
+    low, high = top_levels(folder, 0), top_levels(folder, 255)
+    statics = {name: (low[name], high[name]) for name in low}
+    lsb = (statics["d"][1] - statics["d"][0]) / 255
 
-    def static(wave, last):
-        return measure.window_mean(time, wave, edges[last - STATIC_PERIODS], ends[last - 1])
-
-    statics = {}
-    for name, wave in (("p", outp), ("n", outn), ("d", differential), ("g", vg)):
-        statics[name] = (static(wave, hold_zero), static(wave, hold_full))
+    # the transient must start on the operating point's code 0
+    first = stimulus.START_PERIODS
+    start_level = measure.window_mean(time, differential, edges[first - STATIC_PERIODS], ends[first - 1])
+    start_error = abs(start_level - statics["d"][0]) / lsb
+    _report("start_error_lsb", start_error)
+    if start_error > START_TOLERANCE_LSB:
+        raise MeasureError(f"the transient starts {start_error:.3f} LSB away from the operating point at code 0")
 
     # settled code error against the static line
-    dynamic = range(hold_full, len(codes))
+    dynamic = range(first, len(codes))
     settled = [measure.window_mean(time, differential, ends[k] - 0.2 * stimulus.PERIOD, ends[k]) for k in dynamic]
     settled_vg = [measure.window_mean(time, vg, ends[k] - 0.2 * stimulus.PERIOD, ends[k]) for k in dynamic]
     worst_error, _ = measure.code_error_lsb(np.array(settled), np.array([codes[k] for k in dynamic]), *statics["d"])
@@ -91,14 +112,14 @@ def top(folder):
             continue
         index = 0 if codes[k] == 0 else 1
         for name, wave in (("p", outp), ("n", outn)):
-            lsb = abs(statics[name][1] - statics[name][0]) / 255
-            settle.append(measure.settle_time(time, wave, edges[k], ends[k], statics[name][index], 0.5 * lsb))
+            band = 0.5 * abs(statics[name][1] - statics[name][0]) / 255
+            settle.append(measure.settle_time(time, wave, edges[k], ends[k], statics[name][index], band))
         probe = float(np.interp(edges[k] + SETTLE_PROBE, time, vg))
         excursion.append(abs(probe - statics["g"][index]))
     if not settle:
         raise MeasureError("the code sequence holds no full-scale step")
 
-    start = np.searchsorted(time, edges[hold_full])
+    start = np.searchsorted(time, edges[first])
     full_scale = (statics["p"][1] - statics["p"][0]) / LOAD_OHMS
     _report("code_error_lsb", worst_error)
     _report("settle_ns", max(settle) * 1e9)
@@ -137,11 +158,11 @@ def sine(folder):
 
 # static bench
 
-STATIC_WINDOW = 30e-9
+STATIC_WINDOW = 10e-9
 
 
 def static_levels(folder):
-    """Levels of ioutp and ioutn for codes 0..255, each the mean of the last 30 ns of its hold."""
+    """Levels of ioutp and ioutn for codes 0..255, each the mean of the last 10 ns of its hold."""
     table = _columns(Path(folder, "static.txt"), ["time", "v(ioutp)", "v(ioutn)"])
     time = table[:, 0]
     outputs = []

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from idac8 import commands, measure
-from idac8.commands import SimulationError
+from idac8 import measure, spice, stimulus
+from idac8.spice import SimulationError
 from idac8.measure import MeasureError
 
 MISMATCH_SEEDS = range(1, 41)
@@ -100,16 +100,16 @@ def _unit_deck(header_path, netlist, body):
 
 def unit_currents(folder):
     """Unit current in uA at each of the 40 mismatch seeds, one ngspice run each."""
-    header = commands._environment_path("SIGNOFF_HEADER").read_text()
-    netlist = commands._environment_path("SIGNOFF_NETLIST")
+    header = spice.environment_path("SIGNOFF_HEADER").read_text()
+    netlist = spice.environment_path("SIGNOFF_NETLIST")
     body = "\n".join(["xdut d vg vcas vdd idac8_unit", f"vd d 0 {UNIT_DRAIN}",
-                      commands._control(["op", "wrdata unit_SEED.txt i(vd)"])])
+                      spice.control(["op", "wrdata unit_SEED.txt i(vd)"])])
     currents = []
     for seed in MISMATCH_SEEDS:
         header_path = Path(folder, f"header_mismatch_{seed}.spice")
         header_path.write_text(mismatch_header(header, seed))
         name = f"unit_{seed}"
-        commands.simulate(folder, name, _unit_deck(header_path, netlist, body.replace("SEED", str(seed))))
+        spice.simulate(folder, name, _unit_deck(header_path, netlist, body.replace("SEED", str(seed))))
         names, table = measure.read_table(Path(folder, f"{name}.txt"), 2)
         currents.append(float(table[0, 1]) * 1e6)
     return np.array(currents)
@@ -117,15 +117,15 @@ def unit_currents(folder):
 
 def unit_small_signal(folder):
     """Current, output resistance at the drain and gm/I of one nominal unit, from two DC sweeps."""
-    header = commands._environment_path("SIGNOFF_HEADER")
-    netlist = commands._environment_path("SIGNOFF_NETLIST")
+    header = spice.environment_path("SIGNOFF_HEADER")
+    netlist = spice.environment_path("SIGNOFF_NETLIST")
     step = 0.01
     body = "\n".join([
         "xdut d gate vcas vdd idac8_unit", f"vd d 0 {UNIT_DRAIN}", "vgate gate vg 0",
-        commands._control([f"dc vd {UNIT_DRAIN - step:g} {UNIT_DRAIN + step:g} {step:g}",
+        spice.control([f"dc vd {UNIT_DRAIN - step:g} {UNIT_DRAIN + step:g} {step:g}",
                            "wrdata unit_drain.txt i(vd)",
                            "dc vgate -0.001 0.001 0.001", "wrdata unit_gate.txt i(vd)"])])
-    commands.simulate(folder, "unit_small_signal", _unit_deck(header, netlist, body))
+    spice.simulate(folder, "unit_small_signal", _unit_deck(header, netlist, body))
     names, drain = measure.read_table(Path(folder, "unit_drain.txt"), 2)
     names, gate = measure.read_table(Path(folder, "unit_gate.txt"), 2)
     if drain.shape[0] != 3 or gate.shape[0] != 3:
@@ -148,9 +148,9 @@ def stack_resistance(folder):
     change of its units' currents, which the model needs for the side away from the tap.
     """
     low, high = STACK_VOLTS
-    body = "\n".join([commands.code_inputs(STACK_CODE), commands.fixed_trim(32), commands.loads(forced=True),
-                      commands._control([f"dc vout {low:g} {high:g} {high - low:g}", "wrdata stack.txt i(vout)"])])
-    commands.simulate(folder, "stack", commands.analog_deck("Output resistance through the switches", body))
+    body = "\n".join([spice.code_inputs(STACK_CODE), spice.fixed_trim(32), spice.loads(forced=True),
+                      spice.control([f"dc vout {low:g} {high:g} {high - low:g}", "wrdata stack.txt i(vout)"])])
+    spice.simulate(folder, "stack", spice.analog_deck("Output resistance through the switches", body))
     table = measure.read_table(Path(folder, "stack.txt"), 2)[1]
     if table.shape[0] != 2:
         raise MeasureError("the stack sweep does not hold two points")
@@ -164,16 +164,11 @@ def _pwl_inputs(events):
     """Driver inputs as PWL sources with 50 ps edges; events are (time, code) with the first at time 0."""
     lines = []
     for k in range(19):
-        bit = (lambda code, k=k: (code >> 4) > k) if k < 15 else (lambda code, k=k: (code >> (18 - k)) & 1)
-        points = []
-        for index, (time, code) in enumerate(events):
-            level = "{vdd}" if bit(code) else "0"
-            if index:
-                points.append(f"{time:.4g} {previous}")
-                points.append(f"{time + 50e-12:.4g} {level}")
-            else:
-                points.append(f"0 {level}")
-            previous = level
+        levels = ["{vdd}" if stimulus.driver_levels(code)[k] else "0" for _, code in events]
+        points = [f"0 {levels[0]}"]
+        for index in range(1, len(events)):
+            time = events[index][0]
+            points += [f"{time:.4g} {levels[index - 1]}", f"{time + 50e-12:.4g} {levels[index]}"]
         lines.append(f"vin{k} in{k} 0 pwl({' '.join(points)})")
     return "\n".join(lines)
 
@@ -187,17 +182,17 @@ def output_step(folder):
     tap_edge = STEP_EDGE + STEP_HOLD
     stop = tap_edge + WALK_HOLD
     events = [(0, 0), (STEP_EDGE, 255), (tap_edge, 128)]
-    body = "\n".join([_pwl_inputs(events), commands.fixed_trim(32), commands.loads(),
-                      commands._control(["save v(loadp) v(vg)", f"tran 0.02n {stop:.4g} 0 {STEP_MAX_STEP:.4g}",
+    body = "\n".join([_pwl_inputs(events), spice.fixed_trim(32), spice.loads(),
+                      spice.control(["save v(loadp) v(vg)", f"tran 0.02n {stop:.4g} 0 {STEP_MAX_STEP:.4g}",
                                          "wrdata step.txt v(loadp) v(vg)"])])
-    commands.simulate(folder, "step", commands.analog_deck("Full-scale step and tap step", body))
+    spice.simulate(folder, "step", spice.analog_deck("Full-scale step and tap step", body))
     table = measure.read_table(Path(folder, "step.txt"), 3)[1]
     time, outp, gate = (table[:, k] for k in range(3))
 
     # final vg at code 128
-    body = "\n".join([commands.code_inputs(128), commands.fixed_trim(32), commands.loads(),
-                      commands._control(["op", "wrdata hold.txt v(vg)"])])
-    commands.simulate(folder, "hold", commands.analog_deck("Code 128 held", body))
+    body = "\n".join([spice.code_inputs(128), spice.fixed_trim(32), spice.loads(),
+                      spice.control(["op", "wrdata hold.txt v(vg)"])])
+    spice.simulate(folder, "hold", spice.analog_deck("Code 128 held", body))
     final_gate = float(measure.read_table(Path(folder, "hold.txt"), 2)[1][0, 1])
 
     # pole and delay from the 10, 50 and 90 % crossings of ioutp
@@ -238,12 +233,12 @@ def switched_charge(folder, delay):
     for index, (high_side, low_side) in enumerate(FORCED_CASES):
         events = [(0, 0), (FORCED_EDGE, 16), (FORCED_EDGE + FORCED_HOLD, 0)]
         stop = FORCED_EDGE + 2 * FORCED_HOLD
-        body = "\n".join([_pwl_inputs(events), commands.fixed_trim(32),
+        body = "\n".join([_pwl_inputs(events), spice.fixed_trim(32),
                           f"vforcep ioutp 0 {high_side:g}", f"vforcen ioutn 0 {low_side:g}",
-                          commands._control(["save i(vforcep) i(vforcen)",
+                          spice.control(["save i(vforcep) i(vforcen)",
                                              f"tran 0.01n {stop:.4g} 0 {FORCED_MAX_STEP:.4g}",
                                              f"wrdata forced{index}.txt i(vforcep) i(vforcen)"])])
-        commands.simulate(folder, f"forced{index}", commands.analog_deck("Segment 0 into forced outputs", body))
+        spice.simulate(folder, f"forced{index}", spice.analog_deck("Segment 0 into forced outputs", body))
         table = measure.read_table(Path(folder, f"forced{index}.txt"), 3)[1]
         time = table[:, 0]
         difference = table[:, 1] - table[:, 2]
@@ -274,13 +269,13 @@ def output_noise(folder):
     and the code that switches units from one output to the other is held at one value.
     """
     low, high = NOISE_BAND
-    body = "\n".join([commands.code_inputs(NOISE_CODE), commands.fixed_trim(32),
+    body = "\n".join([spice.code_inputs(NOISE_CODE), spice.fixed_trim(32),
                       "rloadp ioutp 0 500 noisy=0", "cloadp ioutp 0 2p",
                       "rloadn ioutn 0 500 noisy=0", "cloadn ioutn 0 2p",
                       "vprobe probe 0 0 ac 1", "rprobe probe 0 1k noisy=0", ".options klu=0",
-                      commands._control([f"noise v(ioutp,ioutn) vprobe dec 20 {low:g} {high:g}", "setplot noise1",
+                      spice.control([f"noise v(ioutp,ioutn) vprobe dec 20 {low:g} {high:g}", "setplot noise1",
                                          "wrdata noise.txt onoise_spectrum"])])
-    commands.simulate(folder, "noise", commands.analog_deck("Output noise", body))
+    spice.simulate(folder, "noise", spice.analog_deck("Output noise", body))
     table = measure.read_table(Path(folder, "noise.txt"), 2)[1]
     frequency, density = table[:, 0], table[:, 1] ** 2
     if frequency.size < 10 or not np.all(density > 0):
@@ -291,14 +286,14 @@ def output_noise(folder):
 
 def rppd_noise(folder):
     """Ratio of an rppd resistor's .noise density to 4kTR; a silent model gives near zero."""
-    header = commands._environment_path("SIGNOFF_HEADER")
-    netlist = commands._environment_path("SIGNOFF_NETLIST")
+    header = spice.environment_path("SIGNOFF_HEADER")
+    netlist = spice.environment_path("SIGNOFF_NETLIST")
     deck = "\n".join(["* rppd noise", f".include {header}", f".include {netlist}",
                       "xr node 0 0 rppd w=0.5u l=29u b=3", "ibias 0 node 1u ac 1", ".options klu=0",
-                      commands._control(["op", "wrdata rppd_op.txt v(node)",
+                      spice.control(["op", "wrdata rppd_op.txt v(node)",
                                          "noise v(node) ibias dec 5 1meg 1meg", "setplot noise1",
                                          "wrdata rppd_noise.txt onoise_spectrum"]), ".end", ""])
-    commands.simulate(folder, "rppd", deck)
+    spice.simulate(folder, "rppd", deck)
     resistance = float(measure.read_table(Path(folder, "rppd_op.txt"), 2)[1][0, 1]) / 1e-6
     density = float(measure.read_table(Path(folder, "rppd_noise.txt"), 2)[1][0, 1]) ** 2
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15

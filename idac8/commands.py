@@ -1,105 +1,21 @@
 """idac8 command benches"""
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from idac8 import analysis, measure, trim
 from idac8.measure import MeasureError
+from idac8.spice import (SimulationError, analog_deck, code_inputs, control, environment_path, fixed_trim, loads,
+                         simulate)
 
-LOAD_OHMS = 500
 COMPLIANCE_VOLTS = 0.32
 COMPLIANCE_STEP = 0.01
 DRIFT_TEMPS = (-40.0, 85.0)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 SUPPLY_LEVELS = (1.08, 1.32)
-
-_ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|"
-                     r"Unable to open|^Undefined parameter|Too (few|many) parameters", re.M)
-
-
-class SimulationError(RuntimeError):
-    """An ngspice run that failed or wrote nothing usable."""
-
-
-def _environment_path(name):
-    value = os.environ.get(name)
-    if not value or not Path(value).is_file():
-        raise SimulationError(f"${name} does not name a file")
-    return Path(value)
-
-
-def analog_deck(title, body, vdd=None):
-    """A deck around the analog part of the macro with its loops closed.
-
-    Inputs named in the body: trim0..5 and in0..18 nets, ioutp/ioutn loads. The
-    header and netlist come from the sign-off run; the top level from the project.
-    The supply is the corner's {vdd} unless vdd is given in volts.
-    """
-    header = _environment_path("SIGNOFF_HEADER")
-    netlist = _environment_path("SIGNOFF_NETLIST")
-    top = Path.cwd() / "cells" / "idac8.spice"
-    inputs = " ".join(f"in{k}" for k in range(19))
-    return "\n".join([
-        f"* {title}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {top}",
-        f"xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 {inputs} ioutp ioutn vg vg bv bv idac8_analog",
-        f"vsupply vdd 0 {'{vdd}' if vdd is None else f'{vdd:g}'}",
-        "ven en vdd 0",
-        "vref vref_src 0 0.6",
-        "rref vref_src vref 1k",
-        body,
-        ".end",
-        "",
-    ])
-
-
-def code_inputs(code):
-    """Driver inputs for a code, tied to vdd or ground: thermometer in0..14, binary in15..18 = b3..b0."""
-    lines = []
-    for k in range(15):
-        lines.append(f"vin{k} in{k} {'vdd' if (code >> 4) > k else '0'} 0")
-    for k, bit in enumerate((3, 2, 1, 0)):
-        lines.append(f"vin{15 + k} in{15 + k} {'vdd' if (code >> bit) & 1 else '0'} 0")
-    return "\n".join(lines)
-
-
-def fixed_trim(code):
-    return "\n".join(f"vtrim{bit} trim{bit} {'vdd' if (code >> bit) & 1 else '0'} 0" for bit in range(6))
-
-
-def loads(forced=False):
-    """Output loads: ioutp into 500 ohm through the meter vmeas, or forced by vout."""
-    lines = [f"rloadn ioutn 0 {LOAD_OHMS}", "cloadn ioutn 0 2p"]
-    if forced:
-        lines.append("vout ioutp 0 0")
-    else:
-        lines += ["vmeas ioutp loadp 0", f"rloadp loadp 0 {LOAD_OHMS}", "cloadp loadp 0 2p"]
-    return "\n".join(lines)
-
-
-def simulate(folder, name, deck):
-    """Run one deck in the folder; any ngspice error raises SimulationError."""
-    path = Path(folder, f"{name}.sp")
-    path.write_text(deck)
-    print(f"running {name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    Path(folder, f"{name}.log").write_text(log)
-    found = _ERRORS.search(log)
-    if done.returncode != 0 or found:
-        reason = found[0] if found else f"exit code {done.returncode}"
-        raise SimulationError(f"ngspice run {name} failed ({reason}); see {path.with_suffix('.log')}")
-
-
-def _control(lines):
-    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", *lines, ".endc"])
 
 
 def full_scale(folder, name, code, temp=None, vdd=None):
@@ -109,10 +25,18 @@ def full_scale(folder, name, code, temp=None, vdd=None):
     """
     setting = [] if temp is None else [f"option temp={temp:g}"]
     body = "\n".join([code_inputs(255), fixed_trim(code), loads(),
-                      _control([*setting, "op", f"wrdata {name}.txt i(vmeas)"])])
+                      control([*setting, "op", f"wrdata {name}.txt i(vmeas)"])])
     simulate(folder, name, analog_deck(f"Full scale at trim code {code}", body, vdd))
     names, table = measure.read_table(Path(folder, f"{name}.txt"), 2)
     return float(table[0, 1]) * 1e6
+
+
+def code_levels(folder, code, trim_code):
+    """Operating point of the analog part with its driver inputs tied to a code, at the corner."""
+    name = f"top_op{code}"
+    body = "\n".join([code_inputs(code), fixed_trim(trim_code), loads(),
+                      control(["op", f"wrdata {name}.txt v(ioutp) v(ioutn) v(vg) v(xdut.c7) v(xdut.xcore.dr)"])])
+    simulate(folder, name, analog_deck(f"Analog part held at code {code}", body))
 
 
 def tester(folder, prefix, temp=None, vdd=None):
@@ -141,7 +65,7 @@ def compliance(folder):
     result = tester(folder, "trim", TRIM_TEMP, TRIM_VDD)
     steps = int(round(COMPLIANCE_VOLTS / COMPLIANCE_STEP))
     body = "\n".join([code_inputs(255), fixed_trim(result.code), loads(forced=True),
-                      _control([f"dc vout 0 {COMPLIANCE_VOLTS} {COMPLIANCE_STEP}", "wrdata compliance.txt i(vout)"])])
+                      control([f"dc vout 0 {COMPLIANCE_VOLTS} {COMPLIANCE_STEP}", "wrdata compliance.txt i(vout)"])])
     simulate(folder, "compliance", analog_deck("Full scale against output voltage", body))
     names, table = measure.read_table(Path(folder, "compliance.txt"), 2)
     if table.shape[0] != steps + 1 or abs(table[-1, 0] - COMPLIANCE_VOLTS) > 1e-9:
@@ -166,7 +90,7 @@ def drift(folder):
 
     # trim at 27 C and 1.2 V, then keep the code
     result = tester(folder, "trim", TRIM_TEMP, TRIM_VDD)
-    body = "\n".join([code_inputs(255), fixed_trim(result.code), loads(), _control(lines)])
+    body = "\n".join([code_inputs(255), fixed_trim(result.code), loads(), control(lines)])
     simulate(folder, "drift", analog_deck("Trimmed full scale against temperature and supply", body))
     full = {}
     for index, temp in enumerate(temps):
@@ -194,7 +118,7 @@ INCLUDE = re.compile(r"^(\.include\s+)(\S+)[ \t]*$", re.I | re.M)
 FIGURE = re.compile(r"^([a-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$", re.I | re.M)
 
 SHIPPED_OUTPUTS = {
-    "top": ["top.txt"],
+    "top": ["top_op0.txt", "top_op255.txt", "top.txt"],
     "loop": ["loop255_v.txt", "loop255_i.txt", "loop127_v.txt", "loop127_i.txt"],
     "startup": ["startup_ref.txt", "startup_enable_high.txt", "startup_enable_low.txt", "startup_supply.txt"],
 }
@@ -235,8 +159,8 @@ def deck_figures(log):
 
 def sine(folder):
     """benches/sine.sp at the corner with its own trim code 32; returns the transistor SFDR in dB."""
-    header = _environment_path("SIGNOFF_HEADER")
-    netlist = _environment_path("SIGNOFF_NETLIST")
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
     source = Path.cwd() / "benches" / "sine.sp"
     simulate(folder, "sine", shipped_deck(source.read_text(), None, header, netlist, source.parent))
     if not Path(folder, "sine.txt").is_file():
@@ -247,10 +171,15 @@ def sine(folder):
 def shipped(folder, bench):
     """Trim at 27 C and 1.2 V, then run benches/BENCH.sp at the corner with that code."""
     result = tester(folder, "trim", TRIM_TEMP, TRIM_VDD)
-    header = _environment_path("SIGNOFF_HEADER")
-    netlist = _environment_path("SIGNOFF_NETLIST")
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
     source = Path.cwd() / "benches" / f"{bench}.sp"
     deck = shipped_deck(source.read_text(), result.code, header, netlist, source.parent)
+
+    # static levels of the top bench from the analog part alone, whose operating point is unique
+    if bench == "top":
+        for code in (0, 255):
+            code_levels(folder, code, result.code)
     simulate(folder, bench, deck)
 
     # check every output before the figures are made

@@ -8,17 +8,18 @@ PERIOD = 20e-9
 FIRST_EDGE = 10e-9
 EDGE_TIME = 100e-12
 SOURCE_OHMS = 100
-HOLD_PERIODS = 50
+START_PERIODS = 10
 WARMUP_PERIODS = 8
 
-# Full-scale steps, then the major carries in both directions
-STEPS = [0, 255, 0, 255, 0]
+# Full-scale steps, the major carries in both directions, then each binary group stepped alone
+STEPS = [255, 0, 255, 0]
 CARRIES = [127, 128, 127, 128, 63, 64, 63, 191, 192, 191, 31, 32, 15, 16, 239, 240, 0]
+BINARY = [1, 3, 7, 15, 16]
 
 
 def top_codes():
-    """Codes of the top bench, one a clock period: 1 us holds of 0 and 255, then the steps."""
-    return [0] * HOLD_PERIODS + [255] * HOLD_PERIODS + STEPS + CARRIES
+    """Codes of the top bench, one a clock period: code 0 to check the start, then the steps."""
+    return [0] * START_PERIODS + STEPS + CARRIES + BINARY
 
 
 def sine_bench_codes():
@@ -61,7 +62,7 @@ def pwl_deck(codes, title):
     return "\n".join(lines) + "\n"
 
 
-STATIC_HOLD = 50e-9
+STATIC_HOLD = 35e-9
 STATIC_START = 200e-9
 STATIC_EDGE = 1e-9
 

@@ -540,7 +540,7 @@ def sine_spectra(folder, model_path, vdd, out, label):
 def top_steps(folder, out, label):
     table = analysis._columns(Path(folder, "top.txt"), analysis.top_columns())
     time, outp, outn, vg = table[:, 0], table[:, 2], table[:, 3], table[:, 4]
-    start = stimulus.edge_time(2 * stimulus.HOLD_PERIODS) - 5e-9
+    start = stimulus.edge_time(stimulus.START_PERIODS) - 5e-9
     keep = (time >= start) & (time <= start + 120e-9)
     plt = pyplot()
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)

@@ -64,18 +64,26 @@ def top_waves(codes, tau_p, tau_n, points=60):
     return time, clock, outp, outn
 
 
-def run_top(tmp_path, capsys, monkeypatch, tau_p, tau_n, vg_walk=0.0):
+def write_top_levels(folder, code, tap=0.5, drain=0.5, vg=0.65, scale=1.0):
+    outp, outn = code * LSB_VOLTS * scale, (255 - code) * LSB_VOLTS * scale
+    write_table(folder / f"top_op{code}.txt", ["index", *analysis.top_level_columns()[1:]],
+                [np.zeros(1), [outp], [outn], [vg], [tap], [drain]])
+
+
+def run_top(tmp_path, capsys, monkeypatch, tau_p, tau_n, vg_walk=0.0, offset=0.0):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     codes = stimulus.top_codes()
     time, clock, outp, outn = top_waves(codes, tau_p, tau_n)
     vg = np.full_like(time, 0.65)
 
-    # a walk that starts with the first carry and decays over 300 ns
-    first_carry = stimulus.edge_time(2 * stimulus.HOLD_PERIODS)
-    later = time >= first_carry
-    vg[later] += vg_walk * np.exp(-(time[later] - first_carry) / 300e-9)
+    # a walk that starts with the first step and decays over 300 ns
+    first_step = stimulus.edge_time(stimulus.START_PERIODS)
+    later = time >= first_step
+    vg[later] += vg_walk * np.exp(-(time[later] - first_step) / 300e-9)
     common = [np.full_like(time, 0.5)] * analysis.SEGMENTS
-    write_table(tmp_path / "top.txt", analysis.top_columns(), [time, clock, outp, outn, vg, *common])
+    write_table(tmp_path / "top.txt", analysis.top_columns(), [time, clock, outp + offset, outn, vg, *common])
+    for code in (0, 255):
+        write_top_levels(tmp_path, code)
     analysis.top(tmp_path)
     return figures(capsys)
 
@@ -91,7 +99,7 @@ def test_top_settling_of_known_output_poles(tmp_path, capsys, monkeypatch):
 def test_top_vg_walk_of_a_known_decay(tmp_path, capsys, monkeypatch):
     walk = 280e-6
     found = run_top(tmp_path, capsys, monkeypatch, 1e-9, 1e-9, vg_walk=walk)
-    first = math.exp(-0.9 * stimulus.PERIOD / 300e-9)
+    first = math.exp(-(1 - 0.1) * stimulus.PERIOD / 300e-9)
     assert found["vg_walk_uv"] == pytest.approx(walk * first * 1e6, rel=0.05)
     assert run_top(tmp_path, capsys, monkeypatch, 1e-9, 1e-9)["vg_walk_uv"] < 1
 
@@ -102,6 +110,46 @@ def test_top_takes_the_slower_output(tmp_path, capsys, monkeypatch, slow):
     tau_p, tau_n = (lag, fast) if slow == "p" else (fast, lag)
     found = run_top(tmp_path, capsys, monkeypatch, tau_p, tau_n)
     assert found["settle_ns"] == pytest.approx(lag * math.log(255 / 0.5) * 1e9, rel=0.05)
+
+
+def test_top_start_on_the_operating_point(tmp_path, capsys, monkeypatch):
+    assert run_top(tmp_path, capsys, monkeypatch, 1e-9, 1e-9)["start_error_lsb"] < 0.01
+
+
+def test_top_start_away_from_the_operating_point_fails(tmp_path, capsys, monkeypatch):
+    with pytest.raises(MeasureError, match="away from the operating point"):
+        run_top(tmp_path, capsys, monkeypatch, 1e-9, 1e-9, offset=2 * 0.6 * LSB_VOLTS)
+
+
+def test_top_start_just_within_half_an_lsb_passes(tmp_path, capsys, monkeypatch):
+    found = run_top(tmp_path, capsys, monkeypatch, 1e-9, 1e-9, offset=2 * 0.4 * LSB_VOLTS)
+    assert found["start_error_lsb"] == pytest.approx(0.4, rel=0.02)
+
+
+@pytest.mark.parametrize("level", [{"tap": 0.1, "drain": 0.1}, {"tap": 0.5, "drain": 0.45}, {"scale": 0.9}])
+def test_top_levels_of_a_loop_that_does_not_run_fail(tmp_path, level):
+    write_top_levels(tmp_path, 255, **level)
+    with pytest.raises(MeasureError, match="not a running loop"):
+        analysis.top_levels(tmp_path, 255)
+
+
+def test_top_levels_of_a_running_loop(tmp_path):
+    write_top_levels(tmp_path, 255)
+    levels = analysis.top_levels(tmp_path, 255)
+    assert levels["d"] == pytest.approx(255 * LSB_VOLTS)
+    assert levels["g"] == pytest.approx(0.65)
+
+
+def test_top_needs_its_operating_points(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    codes = stimulus.top_codes()
+    time, clock, outp, outn = top_waves(codes, 1e-9, 1e-9)
+    vg = np.full_like(time, 0.65)
+    common = [np.full_like(time, 0.5)] * analysis.SEGMENTS
+    write_table(tmp_path / "top.txt", analysis.top_columns(), [time, clock, outp, outn, vg, *common])
+    write_top_levels(tmp_path, 0)
+    with pytest.raises(MeasureError):
+        analysis.top(tmp_path)
 
 
 def test_top_needs_its_columns(tmp_path, monkeypatch):

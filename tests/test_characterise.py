@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from idac8 import characterise
-from idac8.commands import SimulationError
+from idac8.spice import SimulationError
 from idac8.measure import MeasureError
 
 HEADER = """* ss_cold

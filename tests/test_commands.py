@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from idac8 import __main__ as cli
-from idac8 import commands, trim
+from idac8 import commands, measure, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -47,24 +47,24 @@ def test_relative_includes_become_absolute():
 
 def test_deck_without_trim_parameter_fails():
     deck = PLAIN_DECK.replace(".param trim=32\n", "")
-    with pytest.raises(commands.SimulationError, match="0 '.param trim' lines"):
+    with pytest.raises(spice.SimulationError, match="0 '.param trim' lines"):
         rewrite(deck)
 
 
 def test_deck_with_two_trim_parameters_fails():
     deck = PLAIN_DECK.replace(".param trim=32\n", ".param trim=32\n.param trim=40\n")
-    with pytest.raises(commands.SimulationError, match="2 '.param trim' lines"):
+    with pytest.raises(spice.SimulationError, match="2 '.param trim' lines"):
         rewrite(deck)
 
 
 def test_deck_without_title_fails():
-    with pytest.raises(commands.SimulationError, match="title"):
+    with pytest.raises(spice.SimulationError, match="title"):
         rewrite(".param trim=32\n.end\n")
 
 
 @pytest.mark.parametrize("code", [-1, 64])
 def test_code_outside_range_fails(code):
-    with pytest.raises(commands.SimulationError, match="outside"):
+    with pytest.raises(spice.SimulationError, match="outside"):
         rewrite(PLAIN_DECK, code)
 
 
@@ -83,7 +83,7 @@ def test_deck_with_its_own_trim_keeps_it():
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert "vtrim5 trim5 0 {vdd}" in lines
     assert not re.search(r"^\.include\s+\.", deck, re.M)
-    with pytest.raises(commands.SimulationError, match="no trim code"):
+    with pytest.raises(spice.SimulationError, match="no trim code"):
         commands.shipped_deck(PLAIN_DECK, None, "/run/header.spice", "/run/cells.spice", BENCHES)
 
 
@@ -102,8 +102,8 @@ def pin_deck(bench, code):
 @pytest.mark.parametrize("bench", SHIPPED)
 @pytest.mark.parametrize("code", [0, 1, 30, 32, 45, 63])
 def test_trim_pins_follow_the_code(tmp_path, bench, code):
-    commands.simulate(tmp_path, "pins", pin_deck(bench, code))
-    names, table = commands.measure.read_table(tmp_path / "pins.txt", 7)
+    spice.simulate(tmp_path, "pins", pin_deck(bench, code))
+    names, table = measure.read_table(tmp_path / "pins.txt", 7)
     levels = [round(value / 1.2, 6) for value in table[0, 1:]]
     assert levels == [(code >> bit) & 1 for bit in range(6)]
 
@@ -112,8 +112,8 @@ def test_trim_pins_follow_the_code(tmp_path, bench, code):
 
 def test_failing_simulation_fails(tmp_path):
     deck = "* broken\nv1 a 0 1\nx1 a 0 missing_cell\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(commands.SimulationError, match="failed"):
-        commands.simulate(tmp_path, "broken", deck)
+    with pytest.raises(spice.SimulationError, match="failed"):
+        spice.simulate(tmp_path, "broken", deck)
 
 
 @pytest.fixture
@@ -145,7 +145,7 @@ def test_missing_output_fails(project, capsys):
     (root / "benches" / "loop.sp").write_text(
         "* loop without output\n.param trim=32\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
         "wrdata loop255_v.txt v(a)\n.endc\n.end\n")
-    with pytest.raises(commands.SimulationError, match="did not write loop255_i.txt"):
+    with pytest.raises(spice.SimulationError, match="did not write loop255_i.txt"):
         commands.shipped(folder, "loop")
     assert cli.main(["run", "loop"]) == 1
     assert "did not write" in capsys.readouterr().err
@@ -183,5 +183,14 @@ def test_deck_figures_are_passed_on():
 # trim search supply
 
 def test_trim_search_supply_is_fixed_or_the_corner(project):
-    assert "vsupply vdd 0 1.2\n" in commands.analog_deck("full scale", "", vdd=1.2)
-    assert "vsupply vdd 0 {vdd}\n" in commands.analog_deck("full scale", "")
+    assert "vsupply vdd 0 1.2\n" in spice.analog_deck("full scale", "", vdd=1.2)
+    assert "vsupply vdd 0 {vdd}\n" in spice.analog_deck("full scale", "")
+
+
+# driver inputs of a code
+
+@pytest.mark.parametrize("code, high", [(0, []), (37, [0, 1, 16, 18]), (255, list(range(19))), (16, [0])])
+def test_code_inputs_of_known_codes(code, high):
+    tied = {line.split()[1]: line.split()[2] for line in spice.code_inputs(code).splitlines()}
+    assert sorted(tied) == sorted(f"in{k}" for k in range(19))
+    assert sorted(int(net[2:]) for net, level in tied.items() if level == "vdd") == high

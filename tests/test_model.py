@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from idac8 import characterise, commands, measure, model
+from idac8 import characterise, measure, model, spice
 from idac8.measure import MeasureError
 
 NO_POLE = 1e-15
@@ -129,11 +129,11 @@ def environment(tmp_path, monkeypatch):
 
 
 def fake_simulation(monkeypatch, outputs):
-    """commands.simulate replaced by one that writes the given text files, or nothing."""
+    """spice.simulate replaced by one that writes the given text files, or nothing."""
     def simulate(folder, name, deck):
         for file_name, text in outputs.items():
             Path(folder, file_name).write_text(text)
-    monkeypatch.setattr(commands, "simulate", simulate)
+    monkeypatch.setattr(spice, "simulate", simulate)
 
 
 def test_missing_stack_output_fails(environment, monkeypatch):
