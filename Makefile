@@ -92,7 +92,7 @@ CROSSING_CORNERS := ff_hot_low ss_bcs_cold ff_wcs_cold
 CROSSING_BENCHES := loop bias startup compliance
 SIM_JOBS ?= 3
 
-.PHONY: crossings compliance-ss-cold startup-mismatch static-mismatch
+.PHONY: crossings compliance-ss-cold startup-mismatch static-mismatch core-mismatch
 
 # Block benches at the three crossing corners, one run at a time
 crossings: all
@@ -131,4 +131,13 @@ static-mismatch: all
 	  > build/crossings/static_mismatch.log 2>&1; status=$$?; \
 	  grep -E "^(row|static_mismatch)" build/crossings/static_mismatch.log; \
 	  grep -H -E "^(inl|dnl)_lsb" build/crossings/static_mismatch/spec/static_mismatch/*/post.log; \
+	  exit $$status
+
+# Extracted core bench with 40 mismatch seeds at ss_cold, INL and DNL of each sample
+core-mismatch: all
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) core_mismatch -j $(SIM_JOBS) --out build/crossings/core_mismatch \
+	  > build/crossings/core_mismatch.log 2>&1; status=$$?; \
+	  grep -E "^(row|core_mismatch)" build/crossings/core_mismatch.log; \
+	  grep -H -E "^(inl|dnl)_lsb" build/crossings/core_mismatch/spec/core_mismatch/*/post.log; \
 	  exit $$status

@@ -10,7 +10,7 @@ from idac8.measure import MeasureError
 
 LOAD_OHMS = 500.0
 SEGMENTS = 19
-STATIC_PERIODS = 5
+START_CHECK_PERIODS = 3
 SETTLE_PROBE = 10e-9
 FULL_SCALE = 637.5e-6
 LEVEL_TOLERANCE = 0.05
@@ -93,7 +93,7 @@ def top(folder):
 
     # the transient must start on the operating point's code 0
     first = stimulus.START_PERIODS
-    start_level = measure.window_mean(time, differential, edges[first - STATIC_PERIODS], ends[first - 1])
+    start_level = measure.window_mean(time, differential, edges[first - START_CHECK_PERIODS], ends[first - 1])
     start_error = abs(start_level - statics["d"][0]) / lsb
     _report("start_error_lsb", start_error)
     if start_error > START_TOLERANCE_LSB:
@@ -173,13 +173,18 @@ def static_levels(folder):
     return outputs
 
 
-def static(folder):
-    outputs = static_levels(folder)
+def _report_linearity(outputs):
+    """Worst endpoint INL and DNL over both outputs, and the full scale from ioutp."""
     worst, _ = measure.worst_inl(outputs)
     dnl = max(float(np.max(np.abs(measure.endpoint_inl(levels)[1]))) for levels in outputs)
     _report("inl_lsb", worst)
     _report("dnl_lsb", dnl)
     _report("full_scale_ua", (outputs[0][-1] - outputs[0][0]) / LOAD_OHMS * 1e6)
+
+
+def static(folder):
+    outputs = static_levels(folder)
+    _report_linearity(outputs)
 
 
 # loop gain
@@ -242,6 +247,4 @@ def core(folder):
     if settled.shape[0] != 256 or not np.allclose(settled[:, 0], np.arange(256)):
         raise MeasureError(f"core.txt holds {settled.shape[0]} settled codes, not 0 to 255")
     outputs = [settled[:, 1], settled[:, 2]]
-    worst, _ = measure.worst_inl(outputs)
-    _report("inl_lsb", worst)
-    _report("full_scale_ua", (outputs[0][-1] - outputs[0][0]) / LOAD_OHMS * 1e6)
+    _report_linearity(outputs)

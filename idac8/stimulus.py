@@ -8,7 +8,7 @@ PERIOD = 20e-9
 FIRST_EDGE = 10e-9
 EDGE_TIME = 100e-12
 SOURCE_OHMS = 100
-START_PERIODS = 10
+START_PERIODS = 6
 WARMUP_PERIODS = 8
 
 # Full-scale steps, the major carries in both directions, then each binary group stepped alone
@@ -64,7 +64,7 @@ def pwl_deck(codes, title):
 
 STATIC_HOLD = 35e-9
 STATIC_START = 200e-9
-STATIC_EDGE = 1e-9
+STATIC_EDGE = 100e-12
 
 
 def static_start(code):

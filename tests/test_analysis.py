@@ -284,6 +284,19 @@ def test_core_inl_of_a_known_bow(tmp_path, capsys):
     assert found["full_scale_ua"] == pytest.approx(637.5, rel=1e-3)
 
 
+@pytest.mark.parametrize("column", [1, 2])
+def test_core_dnl_of_one_wide_step_on_either_output(tmp_path, capsys, column):
+    columns = list(core_sweep(0.0))
+    sweep = columns[0]
+    wide = sweep >= 100 - 1e-9
+    shift = 0.4 * LSB_VOLTS * (1 if column == 1 else -1)
+    columns[column] = np.where(wide, columns[column] + shift, columns[column])
+    write_table(tmp_path / "core.txt", ["v-sweep", "v(ioutp)", "v(ioutn)"], columns)
+    analysis.core(tmp_path)
+    found = figures(capsys)
+    assert found["dnl_lsb"] == pytest.approx(0.4, abs=0.01)
+
+
 def test_core_needs_every_code(tmp_path):
     write_table(tmp_path / "core.txt", ["v-sweep", "v(ioutp)", "v(ioutn)"], core_sweep(0.0, last=254))
     with pytest.raises(MeasureError):
