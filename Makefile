@@ -124,20 +124,11 @@ startup-mismatch-%: all
 	  grep -H "^settle_us" build/crossings/startup_mismatch_$*/spec/startup_mismatch/*/post.log | sort -t= -k2 -g | tail -3; \
 	  exit $$status
 
-# Static bench with 10 mismatch seeds at ss_cold, INL and DNL of each sample
-static-mismatch: all
+# Static bench (10 seeds) and extracted core bench (40 seeds) with mismatch at ss_cold, INL and DNL of each sample
+static-mismatch core-mismatch: %-mismatch: all
 	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) static_mismatch -j $(SIM_JOBS) --out build/crossings/static_mismatch \
-	  > build/crossings/static_mismatch.log 2>&1; status=$$?; \
-	  grep -E "^(row|static_mismatch)" build/crossings/static_mismatch.log; \
-	  grep -H -E "^(inl|dnl)_lsb" build/crossings/static_mismatch/spec/static_mismatch/*/post.log; \
-	  exit $$status
-
-# Extracted core bench with 40 mismatch seeds at ss_cold, INL and DNL of each sample
-core-mismatch: all
-	@mkdir -p build/crossings
-	signoff sim $(CROSSINGS) core_mismatch -j $(SIM_JOBS) --out build/crossings/core_mismatch \
-	  > build/crossings/core_mismatch.log 2>&1; status=$$?; \
-	  grep -E "^(row|core_mismatch)" build/crossings/core_mismatch.log; \
-	  grep -H -E "^(inl|dnl)_lsb" build/crossings/core_mismatch/spec/core_mismatch/*/post.log; \
+	signoff sim $(CROSSINGS) $*_mismatch -j $(SIM_JOBS) --out build/crossings/$*_mismatch \
+	  > build/crossings/$*_mismatch.log 2>&1; status=$$?; \
+	  grep -E "^(row|$*_mismatch)" build/crossings/$*_mismatch.log; \
+	  grep -H -E "^(inl|dnl)_lsb" build/crossings/$*_mismatch/spec/$*_mismatch/*/post.log; \
 	  exit $$status
