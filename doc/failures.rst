@@ -205,17 +205,16 @@ Model spread below the transistor spread (open)
 -----------------------------------------------
 
 At ss_cold the model's worst INL over its 10,000 arrays has a mean of about
-0.107 LSB, and the 10 transistor mismatch samples of the static bench have a
-mean of 0.136 LSB (DNL 0.078 against 0.093 LSB). A 10-sample mean as high as
-the transistors' has a chance of about 0.4 % in the model. The unit sizes of
-the extracted core equal the unit schematic's, so the model's 40 unit runs see
-the same devices. Three causes are possible and none was run: the 40-seed
-sigma itself has a standard error of about 11 %, the model leaves out the
-nominal INL profile of the circuit (about 0.03 LSB), which adds to each
-array's random walk, and the transistor samples were taken on the schematic
-design before the core was drawn, while the model's other parameters come from
-the extracted core. A unit sigma 25 % higher reproduces the transistor means
-in the model and still gives a yield of 100 %.
+0.107 LSB, and the 10 transistor mismatch samples of the static bench had a
+mean of 0.136 LSB (DNL 0.078 against 0.093 LSB), with a chance of about 0.4 %
+in the model. Forty samples of the extracted core bench (a DC sweep, so no
+settling error) give 0.118 LSB and 0.088 LSB, still above the model by more
+than its sampling error. The cause is the unit sigma: the segment currents of
+those samples give 0.793 % per unit, against the 0.753 % that the model's own
+40 unit runs measure and use. A 40-seed sigma has a standard error of about
+11 %, and with 0.793 % the model's means fall within its sampling error
+(``doc/model.rst``). The model keeps the 40-seed sigma, because the
+specification names that run as its input, and the case stays listed.
 
 Switched charge above its share of the bin-39 budget (open)
 -----------------------------------------------------------

@@ -127,9 +127,45 @@ sigma 0.753 %).
      - 0.057 to 0.151 LSB
 
 Ten arrays drawn from the model reach an INL mean as high as the transistors'
-in 0.4 % of 100,000 resampled sets, and a DNL mean as high in 1.6 %. The model
-therefore reproduces the transistor spread only to within about 25 %, not
-within its own sampling error. A unit sigma 25 % higher gives the transistor
-means (0.133 and 0.097 LSB) and still a yield of 100 %. The possible causes
-are given with the design failures, and the case stays open in
-``signoff/pending`` (``model_static_spread``).
+in 0.4 % of 100,000 resampled sets, and a DNL mean as high in 1.6 %.
+
+The comparison was repeated with 40 mismatch samples of the core bench at
+ss_cold (``make core-mismatch``, seeds 1 to 40, the drawn core from its
+extracted layout with the schematic switches and bias at trim 32, one DC
+sweep, so no settling error enters). The model column comes from the model
+bench at ss_cold on the same commit (``signoff sim signoff/idac8.toml model
+--corner ss_cold``, unit sigma 0.753 %).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Worst over both outputs
+     - Model, 10,000 arrays
+     - Extracted core, 40 samples
+   * - INL mean and standard deviation
+     - 0.107 and 0.032 LSB
+     - 0.118 and 0.033 LSB
+   * - DNL mean and standard deviation
+     - 0.078 and 0.022 LSB
+     - 0.088 and 0.025 LSB
+   * - INL range
+     - 0.063 to 0.164 LSB (5 to 95 %)
+     - 0.066 to 0.188 LSB
+
+The spreads agree and the means do not: 40 model arrays reach the
+transistors' INL mean in 1.5 % of 100,000 resampled sets and their DNL mean in
+0.2 %. The missing term was found in the unit sigma itself. The segment
+currents of the 40 samples, each divided by its own sample's mean unit current
+so that the bias's gain spread drops out, give a unit sigma of 0.793 % over
+600 segment draws, and all 19 groups give 0.818 % over 760 draws. That is 5 to
+9 % above the 0.753 % of the model's 40 unit runs, which lies inside the 95 %
+interval of a 40-seed estimate (0.62 to 0.97 %). Scaled to 0.793 %, the model
+gives means of 0.112 and 0.082 LSB, which 40 arrays reach in 15 % (INL) and
+5 % (DNL) of resampled sets. The model therefore misses no mechanism that
+these runs can show, but its 40-seed sigma, which the specification sets as
+its input, reads about 5 % low on these seeds. The four binary groups alone
+give 0.85 to 1.03 %, each from 40 draws, which this run cannot resolve from the
+segments' figure. The case stays open in ``signoff/pending``
+(``model_static_spread``), because the model with its specified input still
+misses the transistor means by more than its sampling error.
