@@ -7,20 +7,13 @@ xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 in0 in1 in2 in3 in4 in5 i
 vi vg vgo dc 0 ac 1
 ii 0 vgo dc 0 ac 0
 
-* supplies and static inputs
+* supplies and enable
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vref vref_src 0 0.6
-rref vref_src vref 1k
 
-* trim pins from the trim code (32 is nominal)
+* reference, trim pins (32 is nominal) and loads
 .param trim=32
-vtrim0 trim0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}
-vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
-vtrim3 trim3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
-vtrim4 trim4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
-vtrim5 trim5 0 {vdd*(floor(trim/32)-2*floor(trim/64))}
+.include pins.inc
 
 * driver inputs at code 255
 vin0 in0 0 {vdd}
@@ -42,12 +35,6 @@ vin15 in15 0 {vdd}
 vin16 in16 0 {vdd}
 vin17 in17 0 {vdd}
 vin18 in18 0 {vdd}
-
-* loads outside the macro
-rloadp ioutp 0 500
-cloadp ioutp 0 2p
-rloadn ioutn 0 500
-cloadn ioutn 0 2p
 
 .control
 set wr_singlescale

@@ -4,27 +4,15 @@
 
 xdut vdd 0 vddd 0 d0 d1 d2 d3 d4 d5 d6 d7 clk en vref trim0 trim1 trim2 trim3 trim4 trim5 ioutp ioutn idac8
 
-* supplies and static inputs
+* supplies and enable
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 100
-vref vref_src 0 0.6
-rref vref_src vref 1k
 
-* trim code 32
-vtrim5 trim5 0 {vdd}
-vtrim4 trim4 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-
-* loads outside the macro
-rloadp ioutp 0 500
-cloadp ioutp 0 2p
-rloadn ioutn 0 500
-cloadn ioutn 0 2p
+* reference, trim pins and loads
+.param trim=32
+.include pins.inc
 
 * KLU, which runs this transient faster than the default solver
 .options klu

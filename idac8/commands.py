@@ -16,6 +16,7 @@ DRIFT_TEMPS = (-40.0, 85.0)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 SUPPLY_LEVELS = (1.08, 1.32)
+SINE_TRIM = 32
 
 
 def full_scale(folder, name, code, temp=None, vdd=None):
@@ -127,22 +128,17 @@ SHIPPED_OUTPUTS = {
 def shipped_deck(text, code, header, netlist, source):
     """A committed deck set to trim code, with the sign-off's header and netlist after its title.
 
-    The deck's relative includes are made absolute from its own folder, source. With code
-    None the deck keeps the trim that it sets itself and must hold no '.param trim' line.
+    The deck's relative includes are made absolute from its own folder, source.
     """
     title, _, body = text.partition("\n")
     if not title.startswith("*"):
         raise SimulationError("the deck does not begin with a title line")
     found = len(TRIM_PARAMETER.findall(body))
-    if code is None:
-        if found:
-            raise SimulationError("the deck holds a '.param trim' line but no trim code was given")
-    else:
-        if not 0 <= code <= trim.HIGHEST_CODE:
-            raise SimulationError(f"trim code {code} lies outside 0 to {trim.HIGHEST_CODE}")
-        if found != 1:
-            raise SimulationError(f"the deck holds {found} '.param trim' lines, exactly one expected")
-        body = TRIM_PARAMETER.sub(f".param trim={code}", body)
+    if not 0 <= code <= trim.HIGHEST_CODE:
+        raise SimulationError(f"trim code {code} lies outside 0 to {trim.HIGHEST_CODE}")
+    if found != 1:
+        raise SimulationError(f"the deck holds {found} '.param trim' lines, exactly one expected")
+    body = TRIM_PARAMETER.sub(f".param trim={code}", body)
 
     def absolute(match):
         path = Path(match[2])
@@ -158,11 +154,11 @@ def deck_figures(log):
 
 
 def sine(folder):
-    """benches/sine.sp at the corner with its own trim code 32; returns the transistor SFDR in dB."""
+    """benches/sine.sp at the corner and trim code 32; returns the transistor SFDR in dB."""
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     source = Path.cwd() / "benches" / "sine.sp"
-    simulate(folder, "sine", shipped_deck(source.read_text(), None, header, netlist, source.parent))
+    simulate(folder, "sine", shipped_deck(source.read_text(), SINE_TRIM, header, netlist, source.parent))
     if not Path(folder, "sine.txt").is_file():
         raise SimulationError("ngspice run sine did not write sine.txt")
     return analysis.sine(folder)

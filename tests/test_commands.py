@@ -12,6 +12,7 @@ from idac8 import commands, measure, spice, trim
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 SHIPPED = ["top", "loop", "startup"]
+TRIMMED = [*SHIPPED, "sine", "static"]
 
 PLAIN_DECK = """* plain deck
 .include ../cells/idac8.spice
@@ -76,15 +77,12 @@ def test_committed_decks_rewrite(bench):
     assert not re.search(r"^\.include\s+\.", deck, re.M)
 
 
-def test_deck_with_its_own_trim_keeps_it():
-    text = (BENCHES / "sine.sp").read_text()
-    deck = commands.shipped_deck(text, None, "/run/header.spice", "/run/cells.spice", BENCHES)
+def test_sine_deck_runs_at_its_own_trim():
+    deck = rewrite((BENCHES / "sine.sp").read_text(), commands.SINE_TRIM)
     lines = deck.splitlines()
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    assert "vtrim5 trim5 0 {vdd}" in lines
+    assert ".param trim=32" in lines
     assert not re.search(r"^\.include\s+\.", deck, re.M)
-    with pytest.raises(spice.SimulationError, match="no trim code"):
-        commands.shipped_deck(PLAIN_DECK, None, "/run/header.spice", "/run/cells.spice", BENCHES)
 
 
 # trim pins
@@ -92,14 +90,14 @@ def test_deck_with_its_own_trim_keeps_it():
 def pin_deck(bench, code):
     """The trim lines of a rewritten committed deck, fed from a 1.2 V supply."""
     deck = rewrite((BENCHES / f"{bench}.sp").read_text(), code)
-    kept = [line for line in deck.splitlines() if re.match(r"\.param trim=|[ve]trim\d ", line)]
+    kept = [line for line in deck.splitlines() if re.match(r"\.param trim=|[ve]trim\d |\.include \S+/pins\.inc$", line)]
     pins = " ".join(f"v(trim{bit})" for bit in range(6))
     return "\n".join([f"* trim pins of {bench} at code {code}", ".param vdd=1.2", "vsupply vdd 0 {vdd}", *kept,
                       ".control", "set wr_singlescale", "set wr_vecnames", "op", f"wrdata pins.txt {pins}",
                       ".endc", ".end", ""])
 
 
-@pytest.mark.parametrize("bench", SHIPPED)
+@pytest.mark.parametrize("bench", TRIMMED)
 @pytest.mark.parametrize("code", [0, 1, 30, 32, 45, 63])
 def test_trim_pins_follow_the_code(tmp_path, bench, code):
     spice.simulate(tmp_path, "pins", pin_deck(bench, code))
@@ -170,7 +168,7 @@ def test_missing_deck_parameter_exits_non_zero(project, capsys):
 
 def test_sine_without_output_exits_non_zero(project, capsys):
     root, folder, _ = project
-    (root / "benches" / "sine.sp").write_text("* sine that writes nothing\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    (root / "benches" / "sine.sp").write_text("* sine that writes nothing\n.param trim=32\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
     assert cli.main(["run", "sine"]) == 1
     assert "did not write sine.txt" in capsys.readouterr().err
 
