@@ -5,7 +5,7 @@ vt5 trim5 0 {vdd}
 vref vref_source 0 0.6
 rref vref_source vref 1k
 
-xbias vdd 0 en vref 0 0 0 0 0 trim5 bvo bvg iref ibias vcas vsw idac8_bias
+xbias vdd 0 en vref 0 0 0 0 0 trim5 bvo bvg iref ibias vcas vsw xy xy idac8_bias
 
 * load iref and ibias with the core diodes
 xdiode_iref iref iref 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -4,7 +4,7 @@
 
 * core with its loop closed, bias at trim 32
 xcore vdd 0 en vg vg vcas iref ibias c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 idac8_core
-xbias vdd 0 en vref 0 0 0 0 0 trim5 bv bv iref ibias vcas vsw idac8_bias
+xbias vdd 0 en vref 0 0 0 0 0 trim5 bv bv iref ibias vcas vsw xy xy idac8_bias
 
 * supplies and static inputs
 vdd vdd 0 {vdd}

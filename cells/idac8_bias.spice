@@ -1,5 +1,5 @@
 * idac8 bias generator
-.subckt idac8_bias vdd vss en vref trim0 trim1 trim2 trim3 trim4 trim5 bvo bvg iref ibias vcas vsw
+.subckt idac8_bias vdd vss en vref trim0 trim1 trim2 trim3 trim4 trim5 bvo bvg iref ibias vcas vsw xy xg
 
 * invert en
 XMEP enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -124,15 +124,17 @@ XMPN nsw bvg vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9
 XMNS nsw nsw vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one 1.25 uA unit for the regulator sinks
 
 * regulate vsw
+* xy and xg are joined only outside the cell, so a testbench can break the loop there.
 * A full-scale step takes about 0.8 pC from vsw in 0.5 ns. XMCD carries the step (about 25 mV), then the
-* 20 to 30 MHz loop recharges it through XMPP within about 10 ns.
+* loop recharges it through XMPP within about 10 ns. Its crossover is 7 to 15 MHz idle and 32 to 53 MHz
+* at the 83 uA of the recharge, where the xy pole leaves 51 deg of margin at ff_cold.
 XMIA xa vsw xt vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; weak inversion at 10 uA
 XMIB xy vswref xt vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 XMIT xt nsw vss vss sg13_lv_nmos w=8u l=2u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u ; 20 uA, sixteen nsw units
 XMLA xa xa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; L 0.5 um keeps the load resistance in XRY
 XMLB xy xa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 XRY xy xa vss rppd w=0.5u l=30u b=9 ; 156 kOhm, gain near 10 with the xy pole above the crossover
-XMPP vsw xy vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; pass device, weak inversion when idle for the most gm per uA
+XMPP vsw xg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; pass device, weak inversion when idle for the most gm per uA
 XMSK vsw nsw vss vss sg13_lv_nmos w=4u l=2u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; 10 uA, keeps XMPP biased without a load
 XMCD1 vss vsw vss vss sg13_lv_nmos w=340u l=2u ng=34 as=115.6p ad=115.6p ps=748u pd=748u ; 680 um2, 8 pF, short L for a fast channel
 XMCD2 vss vsw vss vss sg13_lv_nmos w=340u l=2u ng=34 as=115.6p ad=115.6p ps=748u pd=748u
