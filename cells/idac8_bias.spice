@@ -1,12 +1,19 @@
 * idac8 bias generator
 
 * switch one trim gate between btrim (trim high) and vdd
+* Break before make, because a slow trim edge must never join vdd to btrim. tl turns the pull-up off at a
+* lower trim voltage than the one at which tb turns the gate on. Swept at DC, a bit passes at most 20 pA from
+* vdd into btrim at the four corners, where one shared inverter passed 0.2 to 11 uA.
 .subckt idac8_trim_bit vdd vss trim btrim g
-XMIP tb trim vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIN tb trim vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIP tb trim vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong, raises the threshold of tb
+XMIN tb trim vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMLP tl trim vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMLN tl trim vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong, lowers the threshold of tl
+XMHP th tl vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMHN th tl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMGN g trim btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMGP g tb btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMU g trim vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMU g th vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends idac8_trim_bit
 
 .subckt idac8_bias vdd vss en vref trim0 trim1 trim2 trim3 trim4 trim5 bvo bvg iref ibias vcas vsw xy xg

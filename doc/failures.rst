@@ -235,3 +235,20 @@ about 5 dB. The forced outputs of its block simulation are the likely
 difference, because they hold each output still while the segment settles,
 but no run has tested this. Both SFDR rows hold their 50 dB with more than
 6 dB to spare, so no circuit change was made.
+
+Slow trim edge joined vdd to btrim
+----------------------------------
+
+Each trim bit first had one inverter, a transmission gate from btrim and a
+pull-up to vdd whose gate was the trim pin itself. While a trim pin passed
+through mid-supply, the pull-up and the gate conducted together. A DC sweep of
+one bit passed 0.22 to 11 uA from vdd into btrim over the four corners, up to
+nine times the 1.25 uA that feeds the trim diode. In the trim-change bench at
+tt, 1 us edges on the trim pins lifted btrim by 369 mV, the full scale fell to
+141 uA, and the wait after the change grew from 1.53 to 2.39 us. In a one-off
+run of the same deck, edges of 100 ns still doubled the step of btrim (72
+against 30 mV). The bit now breaks before it makes. A low-threshold inverter
+pair drives the pull-up's gate and a high-threshold inverter drives the
+transmission gate, so the pull-up is off before the gate turns on and on only
+after it is off. The same sweep now gives at most 20 pA, and 1 us edges move
+btrim by 25 mV.
