@@ -92,7 +92,7 @@ CROSSING_CORNERS := ff_hot_low ss_bcs_cold ff_wcs_cold
 CROSSING_BENCHES := loop bias startup compliance
 SIM_JOBS ?= 3
 
-.PHONY: crossings compliance-ss-cold startup-mismatch static-mismatch
+.PHONY: crossings compliance-ss-cold startup-mismatch static-mismatch trim-change
 
 # Block benches at the three crossing corners, one run at a time
 crossings: all
@@ -132,3 +132,13 @@ static-mismatch: all
 	  grep -E "^(row|static_mismatch)" build/crossings/static_mismatch.log; \
 	  grep -H -E "^(inl|dnl)_lsb" build/crossings/static_mismatch/spec/static_mismatch/*/post.log; \
 	  exit $$status
+
+# Full scale after a trim change at code 255, at tt and ss_hot, one run at a time
+trim-change: all
+	@mkdir -p build/crossings
+	@status=0; for corner in tt ss_hot; do \
+	  echo "trim-change: trim_change at $$corner, log in build/crossings/trim_change_$$corner.log"; \
+	  signoff sim $(CROSSINGS) trim_change --corner $$corner -j 1 --out build/crossings/trim_change_$$corner \
+	    > build/crossings/trim_change_$$corner.log 2>&1 || status=1; \
+	  grep -E "^(row|trim_change)" build/crossings/trim_change_$$corner.log; \
+	done; exit $$status

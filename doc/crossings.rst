@@ -357,3 +357,74 @@ start-up reference guided to vdd - 0.5 V or with the enable source held
 above vdd, so the start-up row is not measured there. Its three transients
 finish, and the case is listed in ``signoff/pending`` with the five mismatch
 samples that stop at the same node.
+
+Trim change with the part running
+---------------------------------
+
+The tester changes the trim code while the macro runs and then measures the
+full scale again, so the datasheet gives the wait between the two.
+``benches/trim_change.sp`` holds idac8_analog at code 255 into the 500 ohm
+and 2 pF loads, starts at trim code 32 and at 1 us moves the six trim pins to
+the new code. Each pin is driven through 100 ohm by a source that ramps in
+10 ns. The deck runs the steps to 31 (every bit switches, the largest step of
+btrim inside the expected codes), to 15 and to 47, and repeats the step to 31
+with 1 us ramps. Each step takes its final full scale from an operating point
+at the new code with the loop running, checked as the startup bench checks
+its reference. Its post-processing (``python3 -m idac8 post trim_change``)
+gives the time from the 50 % point of the trim0 edge until I(ioutp) last
+leaves 0.1 % of that final value, and the largest excursion of btrim from its
+starting value.
+
+``make trim-change`` runs ``signoff sim crossings/idac8_crossings.toml
+trim_change --corner CORNER -j 1`` at tt and then at ss_hot, about 2.5 minutes
+each, and writes ``build/crossings/trim_change_CORNER/``. The figures below
+come from that target, with idac8_core from its extracted layout and the bias,
+drivers and switches from their schematics. ss_cold and ff_cold were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Step of the trim code
+     - Wait at tt
+     - Final at tt
+     - Wait at ss_hot
+     - Final at ss_hot
+   * - 32 to 31
+     - 1.51 us
+     - 636.8 uA
+     - 1.82 us
+     - 572.7 uA
+   * - 32 to 15
+     - 1.30 us
+     - 572.1 uA
+     - 1.58 us
+     - 514.6 uA
+   * - 32 to 47
+     - 1.41 us
+     - 701.5 uA
+     - 1.70 us
+     - 630.9 uA
+   * - 32 to 31, 1 us edges
+     - 1.59 us
+     - 636.8 uA
+     - 1.88 us
+     - 572.7 uA
+
+Switching the bits shares their gate charge with btrim, which moves by 28 mV
+at tt and 30 mV at ss_hot in the step to 31. The full scale dips by about a
+fifth (to 511 uA at tt and 465 uA at ss_hot) and recovers through the 1.25 uA feed of the trim
+diode and then the monitoring loop. With 1 us edges btrim moves by 25 and
+28 mV, and the wait grows by less than 0.1 us.
+
+The datasheet states a wait of 2 us after the last trim pin reaches its new
+level, for edges of up to 1 us. It covers the longest wait of these runs,
+1.82 us at ss_hot.
+
+Each trim bit breaks before it makes, so a slow edge on a trim pin never joins
+vdd to btrim. Before that change the same bench gave 1.53 us at tt with
+10 ns edges, but btrim rose by 369 mV with 1 us edges, close to vdd, the
+full scale fell to 141 uA and the wait was 2.39 us. A one-off DC sweep of one
+bit's trim pin from 0 V to vdd, with btrim held at 0.62 to 0.98 V (schematic,
+four corners, not a committed bench), gave a peak current from vdd into btrim
+of 0.22 to 11 uA with the old bit and at most 20 pA with the new one.

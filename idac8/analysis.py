@@ -224,3 +224,45 @@ def core(folder):
     worst, _ = measure.worst_inl(outputs)
     _report("inl_lsb", worst)
     _report("full_scale_ua", (outputs[0][-1] - outputs[0][0]) / LOAD_OHMS * 1e6)
+
+
+# full scale after a trim change
+
+TRIM_BAND = 1e-3
+trim_steps = {"to31": 31, "to15": 15, "to47": 47}
+
+
+def running_reference(path):
+    """Full scale of an operating point that must hold a running loop."""
+    reference = _columns(path, [None, "i(vmeas)", "v(xdut.c7)", "v(xdut.xcore.dr)"])
+    final, tap, drain = reference[0, 1], reference[0, 2], reference[0, 3]
+    if not (tap > RUNNING_TAP and abs(tap - drain) < BALANCE and 300e-6 < final < 1300e-6):
+        raise MeasureError(f"{path.name} is not a running loop: {final * 1e6:.1f} uA, tap {tap:.3f} V, dr {drain:.3f} V")
+    return final
+
+
+def rising_edge(time, pin):
+    """Time at which a pin first crosses half of its final level on the way up."""
+    level = pin[-1] / 2
+    above = np.nonzero(pin > level)[0]
+    if pin[-1] <= 0 or above.size == 0 or above[0] == 0:
+        raise MeasureError("trim0 does not rise during the run")
+    k = above[0]
+    return time[k - 1] + (level - pin[k - 1]) / (pin[k] - pin[k - 1]) * (time[k] - time[k - 1])
+
+
+def trim_change(folder, cases=("to31", "to15", "to47", "to31_slow")):
+    times = []
+    for name in cases:
+        final = running_reference(Path(folder, f"trim_change_ref_{name}.txt"))
+        table = _columns(Path(folder, f"trim_change_{name}.txt"),
+                         ["time", "i(vmeas)", "v(trim0)", "v(xdut.xbias.btrim)"])
+        time, current, btrim = table[:, 0], table[:, 1], table[:, 3]
+        edge = rising_edge(time, table[:, 2])
+        settle = measure.startup_time(time, current, edge, final, TRIM_BAND * final)
+        _report(f"final_{name}_ua", final * 1e6)
+        _report(f"settle_{name}_us", settle * 1e6)
+        _report(f"btrim_{name}_mv", np.max(np.abs(btrim - btrim[0])) * 1e3)
+        if name in trim_steps:
+            times.append(settle)
+    _report("settle_us", max(times) * 1e6)

@@ -4,18 +4,7 @@ import math
 
 import pytest
 
-from idac8.__main__ import main
 from test_analysis import write_loop
-
-
-def post(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = main(["post", "vsw"])
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
-    return status, found
 
 
 def write_runs(folder):
@@ -23,9 +12,9 @@ def write_runs(folder):
     write_loop(folder, "vsw_load", 1e3, gain=1e3, second=20e6)
 
 
-def test_worse_run_is_the_margin(tmp_path, monkeypatch, capsys):
+def test_worse_run_is_the_margin(tmp_path, post):
     write_runs(tmp_path)
-    status, found = post(tmp_path, monkeypatch, capsys)
+    status, found = post("vsw", tmp_path)
     assert status == 0
     loaded = 180 - 90 - math.degrees(math.atan(1e6 / 20e6))
     assert found["pm_vsw_load_deg"] == pytest.approx(loaded, abs=0.5)
@@ -34,16 +23,13 @@ def test_worse_run_is_the_margin(tmp_path, monkeypatch, capsys):
     assert found["phase_margin_deg"] == found["pm_vsw_load_deg"]
 
 
-def test_missing_loaded_run_fails(tmp_path, monkeypatch, capsys):
+def test_missing_loaded_run_fails(tmp_path, post):
     write_runs(tmp_path)
     (tmp_path / "vsw_load_i.txt").unlink()
-    assert post(tmp_path, monkeypatch, capsys)[0] == 1
+    assert post("vsw", tmp_path)[0] == 1
 
 
-def test_garbled_idle_run_fails(tmp_path, monkeypatch, capsys):
+def test_garbled_idle_run_fails(tmp_path, post, garble):
     write_runs(tmp_path)
-    path = tmp_path / "vsw_idle_v.txt"
-    lines = path.read_text().splitlines()
-    lines[40] = lines[40].split()[0] + " 0.5 x 0.1"
-    path.write_text("\n".join(lines) + "\n")
-    assert post(tmp_path, monkeypatch, capsys)[0] == 1
+    garble(tmp_path / "vsw_idle_v.txt", 40, "1e6 0.5 x 0.1 0.2")
+    assert post("vsw", tmp_path)[0] == 1
