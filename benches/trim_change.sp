@@ -62,6 +62,7 @@ save i(vmeas) v(trim0) v(xdut.xbias.btrim) v(xdut.c7) v(xdut.xcore.dr)
 
 * Each step first takes its final full scale from an operating point at the new code,
 * then runs from code 32 through the edge.
+
 * 32 to 31, every bit switches
 alterparam first=31
 alterparam second=31

@@ -78,9 +78,9 @@ rloadn ioutn 0 500
 cloadn ioutn 0 2p
 
 * recovery load, set in the second run
-* A full-scale step takes 0.75 to 0.83 pC from vsw over the four corners (a transient of these
-* drivers and switches from a fixed vsw). Returned within the 10 ns that the settling budget
-* leaves the vsw tail, the largest is 83 uA above idle.
+* A full-scale step takes 0.75 to 0.83 pC from vsw over the four corners, in a one-off transient
+* of these drivers and switches from a fixed vsw. Returned within the 10 ns that the settling
+* budget leaves the vsw tail, the largest is 83 uA above idle.
 iload vsw 0 dc 0
 
 * break the loop between amplifier output and pass gate

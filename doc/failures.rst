@@ -241,14 +241,14 @@ Slow trim edge joined vdd to btrim
 
 Each trim bit first had one inverter, a transmission gate from btrim and a
 pull-up to vdd whose gate was the trim pin itself. While a trim pin passed
-through mid-supply, the pull-up and the gate conducted together. A DC sweep of
-one bit passed 0.22 to 11 uA from vdd into btrim over the four corners, up to
-nine times the 1.25 uA that feeds the trim diode. In the trim-change bench at
-tt, 1 us edges on the trim pins lifted btrim by 369 mV, the full scale fell to
-141 uA, and the wait after the change grew from 1.53 to 2.39 us. In a one-off
-run of the same deck, edges of 100 ns still doubled the step of btrim (72
-against 30 mV). The bit now breaks before it makes. A low-threshold inverter
-pair drives the pull-up's gate and a high-threshold inverter drives the
-transmission gate, so the pull-up is off before the gate turns on and on only
-after it is off. The same sweep now gives at most 20 pA, and 1 us edges move
-btrim by 25 mV.
+through mid-supply, the pull-up and the gate conducted together. A one-off DC
+sweep of one bit's schematic passed 0.22 to 11 uA from vdd into btrim over the
+four corners, up to nine times the 1.25 uA that feeds the trim diode. In the
+trim-change bench at tt (extracted core, schematic bias), 1 us edges on the
+trim pins lifted btrim by 369 mV, the full scale fell to 141 uA, and the wait
+after the change grew from 1.53 to 2.39 us. In a one-off run of the same deck,
+edges of 100 ns still doubled the step of btrim (72 against 30 mV). The bit now
+breaks before it makes. A low-threshold inverter pair drives the pull-up's gate
+and a high-threshold inverter drives the transmission gate, so the pull-up is
+off before the gate turns on and on only after it is off. The same sweep now
+gives at most 20 pA, and 1 us edges move btrim by 25 mV.
