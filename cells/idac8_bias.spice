@@ -1,5 +1,22 @@
 * idac8 bias generator
-.subckt idac8_bias vdd vss en vref trim0 trim1 trim2 trim3 trim4 trim5 bvo bvg iref ibias vcas vsw
+
+* switch one trim gate between btrim (trim high) and vdd
+* Break before make, because a slow trim edge must never join vdd to btrim. tl turns the pull-up off at a
+* lower trim voltage than the one at which tb turns the gate on. Swept at DC, a bit passes at most 20 pA from
+* vdd into btrim at the four corners, where one shared inverter passed 0.2 to 11 uA.
+.subckt idac8_trim_bit vdd vss trim btrim g
+XMIP tb trim vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong, raises the threshold of tb
+XMIN tb trim vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMLP tl trim vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMLN tl trim vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong, lowers the threshold of tl
+XMHP th tl vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMHN th tl vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMGN g trim btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMGP g tb btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMU g th vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends idac8_trim_bit
+
+.subckt idac8_bias vdd vss en vref trim0 trim1 trim2 trim3 trim4 trim5 bvo bvg iref ibias vcas vsw xy xg
 
 * invert en
 XMEP enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -63,47 +80,13 @@ XMTC iref pcas it vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd
 XMPC pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; narrow diode for a low pcas, sized by DC sweeps of the full scale against supply
 XMNC pcas nb vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1.25 uA, one nb unit
 
-* switch the trim0 gate
-XMI0P tb0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI0N tb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG0N g0 trim0 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG0P g0 tb0 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMU0 g0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* switch the trim1 gate
-XMI1P tb1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI1N tb1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG1N g1 trim1 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG1P g1 tb1 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMU1 g1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* switch the trim2 gate
-XMI2P tb2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI2N tb2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG2N g2 trim2 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG2P g2 tb2 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMU2 g2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* switch the trim3 gate
-XMI3P tb3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI3N tb3 trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG3N g3 trim3 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG3P g3 tb3 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMU3 g3 trim3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* switch the trim4 gate
-XMI4P tb4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI4N tb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG4N g4 trim4 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG4P g4 tb4 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMU4 g4 trim4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* switch the trim5 gate
-XMI5P tb5 trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMI5N tb5 trim5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG5N g5 trim5 btrim vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMG5P g5 tb5 btrim vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMU5 g5 trim5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* switch the trim gates
+XBIT0 vdd vss trim0 btrim g0 idac8_trim_bit
+XBIT1 vdd vss trim1 btrim g1 idac8_trim_bit
+XBIT2 vdd vss trim2 btrim g2 idac8_trim_bit
+XBIT3 vdd vss trim3 btrim g3 idac8_trim_bit
+XBIT4 vdd vss trim4 btrim g4 idac8_trim_bit
+XBIT5 vdd vss trim5 btrim g5 idac8_trim_bit
 
 * set vcas from a resistor ratio
 * The unit stack allows only 0.73 V +- 0.02 V from vdd to vcas, less than a replica of M1 and M2 moves with VT
@@ -124,15 +107,17 @@ XMPN nsw bvg vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9
 XMNS nsw nsw vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one 1.25 uA unit for the regulator sinks
 
 * regulate vsw
+* xy and xg are joined only outside the cell, so a testbench can break the loop there.
 * A full-scale step takes about 0.8 pC from vsw in 0.5 ns. XMCD carries the step (about 25 mV), then the
-* 20 to 30 MHz loop recharges it through XMPP within about 10 ns.
+* loop recharges it through XMPP within about 10 ns. Its crossover is 7 to 15 MHz idle and 32 to 53 MHz
+* at the 83 uA of the recharge, where the xy pole leaves 51 deg of margin at ff_cold.
 XMIA xa vsw xt vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; weak inversion at 10 uA
 XMIB xy vswref xt vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 XMIT xt nsw vss vss sg13_lv_nmos w=8u l=2u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u ; 20 uA, sixteen nsw units
 XMLA xa xa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; L 0.5 um keeps the load resistance in XRY
 XMLB xy xa vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 XRY xy xa vss rppd w=0.5u l=30u b=9 ; 156 kOhm, gain near 10 with the xy pole above the crossover
-XMPP vsw xy vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; pass device, weak inversion when idle for the most gm per uA
+XMPP vsw xg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; pass device, weak inversion when idle for the most gm per uA
 XMSK vsw nsw vss vss sg13_lv_nmos w=4u l=2u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; 10 uA, keeps XMPP biased without a load
 XMCD1 vss vsw vss vss sg13_lv_nmos w=340u l=2u ng=34 as=115.6p ad=115.6p ps=748u pd=748u ; 680 um2, 8 pF, short L for a fast channel
 XMCD2 vss vsw vss vss sg13_lv_nmos w=340u l=2u ng=34 as=115.6p ad=115.6p ps=748u pd=748u
