@@ -56,10 +56,16 @@ test: requirements
 	$(PYTHON) -m pytest -v tests
 
 # Draw the core in batch Magic and stream it out
+# The script exits non-zero when a supply path breaks its limits. Magic exits 0 on a
+# Tcl error, so the stream file is checked as well.
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/idac8_core.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/idac8_core.tcl < /dev/null > magic.log 2>&1; tail -n 3 magic.log
+	@echo "layout: drawing idac8_core, log in build/layout/magic.log"
+	@cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/idac8_core.tcl < /dev/null > magic.log 2>&1; \
+	  status=$$?; \
+	  grep "^idac8_core: " magic.log; \
+	  if [ $$status -ne 0 ]; then echo "layout: magic exited with status $$status"; exit $$status; fi
 	@test -s build/layout/idac8_core.gds || { grep -i -B2 -A5 error build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py build/layout/idac8_core.gds
 

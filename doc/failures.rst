@@ -235,3 +235,17 @@ about 5 dB. The forced outputs of its block simulation are the likely
 difference, because they hold each output still while the segment settles,
 but no run has tested this. Both SFDR rows hold their 50 dB with more than
 6 dB to spare, so no circuit change was made.
+
+Core supply fed through one narrow line and one via
+---------------------------------------------------
+
+The first drawn core took the whole array current (0.64 mA at full scale) from
+its vdd pin on a 0.3 um Metal4 line 151 um long and one Via3 cut. That is over
+the kit's 0.6 mA for such a line and 0.4 mA for one cut, and the line dropped
+30 to 45 mV, which the unit stack's 0.73 +- 0.02 V from vdd to vcas cannot
+spare. No bench showed it, because Magic extracts capacitance only. vdd now
+enters on an 8 um Metal5 bar with a 2 um Metal5 strap over every column and a
+via array down to every row rail, and the busy periphery rails have Metal5
+feeders of their own. ``layout/idac8_core.tcl`` prints the table of every
+supply path and fails ``make layout`` when a path carries more than half of
+the kit's limit or drops more than 5 mV.

@@ -1,6 +1,7 @@
 # idac8 core layout
 
 source [file join [file dirname [file normalize [info script]]] placement.tcl]
+source [file join [file dirname [file normalize [info script]]] supply.tcl]
 puts "idac8_core: choosing the array square"
 lassign [placement::choose] square_a square_b square_symbol
 set cell_net [placement::table $square_a $square_b $square_symbol]
@@ -31,8 +32,32 @@ proc via {n x y {low 0.4} {high 0.4}} {
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc stack {from to x y} {
-    for {set n $from} {$n < $to} {incr n} {via $n $x $y}
+# Via arrays of cols x rows cuts from metal from up to metal to, centred at x y
+# Each cut is its own 0.2 um square at 0.42 um pitch, so the count is exact.
+set cut_pitch 0.42
+proc array_span {count} {
+    global cut_pitch
+    return [expr {0.2 + ($count - 1) * $cut_pitch}]
+}
+
+proc via_stack {from to x y cols rows} {
+    global cut_pitch
+    set x0 [expr {$x - [array_span $cols] / 2.0 + 0.1}]
+    set y0 [expr {$y - [array_span $rows] / 2.0 + 0.1}]
+    for {set n $from} {$n < $to} {incr n} {
+        for {set i 0} {$i < $cols} {incr i} {
+            for {set j 0} {$j < $rows} {incr j} {
+                set xc [expr {$x0 + $i * $cut_pitch}]
+                set yc [expr {$y0 + $j * $cut_pitch}]
+                rect via$n [expr {$xc - 0.1}] [expr {$yc - 0.1}] [expr {$xc + 0.1}] [expr {$yc + 0.1}]
+            }
+        }
+    }
+    for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
+        set half_x [expr {[array_span $cols] / 2.0 + 0.1}]
+        set half_y [expr {max([array_span $rows] / 2.0 + 0.1, 0.25)}]
+        rect metal$n [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
 }
 
 proc place {cell x y {orient ""}} {
@@ -66,6 +91,29 @@ set unit_width 5.2
 set row_pitch 15.2
 set pitch 0.6
 
+# Supply plan: vdd pin bar and straps on metal5 over the array, and the
+# periphery rails fed from metal5 at their west ends (widths and lengths in um)
+set rail_low 6.9
+set rail_high 7.5
+set tie_x0 0.23
+set tie_x1 0.49
+set tie_y0 5.2
+set vdd_pin_width 8.0
+set strap_width 2.0
+set strap_offset 2.6
+set strap_cuts 4
+set supply_x 0.8
+set feeder_width 1.6
+set feeder_cuts 3
+set vss_pin_width 4.0
+
+# Largest DC currents in mA: trim 63 at ff_cold, code 255, from an operating point of
+# the extracted core (859 uA in 255 units, 18 uA of vdd and 28 uA of vss besides)
+set unit_current 0.0034
+set array_current [expr {256 * $unit_current}]
+set periphery_vdd_current 0.020
+set periphery_vss_current 0.030
+
 # Unit cell: M1 4.6u/2.3u source beside M2 6u/0.4u cascode
 # M1 has its gate contact below, M2 above, so the vg and vcas straps run under and over the row.
 set m1x 1.7
@@ -78,8 +126,8 @@ foreach kind {unit dummy} {
     place $cascode_cell $m2x 3.095
 
     # Tie the source to the vdd rail and tap the n-well
-    rect metal1 0.23 5.2 0.49 6.95
-    rect metal1 0 6.9 $unit_width 7.5
+    rect metal1 $tie_x0 $tie_y0 $tie_x1 [expr {$rail_low + 0.05}]
+    rect metal1 0 $rail_low $unit_width $rail_high
     rect nsd 0.3 7.0 [expr {$unit_width - 0.3}] 7.4
     rect nsc 0.45 7.08 [expr {$unit_width - 0.45}] 7.32
     rect nwell -0.3 -0.5 [expr {$unit_width + 0.3}] 7.9
@@ -199,6 +247,11 @@ load idac8_core
 # run east to the bus. A source on the row's supply drops to the rail instead.
 set row_order {B1 B2 A R1 R2 N2 N1 P}
 set row_start 4.0
+set periphery_rail 0.6
+set device_base 1.2
+set source_tie_width 0.26
+set supply_rows {P N1 N2}
+set supply_rails [dict create]
 foreach row $row_order {
     foreach {name kind w l d g s} [dict get $periphery $row] {
         if {$kind ne "rppd"} {device $kind $w $l}
@@ -251,7 +304,7 @@ foreach row $row_order {
         }
 
         set x0 [expr {$x + 0.8 + $l / 2.0 + 0.34}]
-        set db [expr {$yb + 1.2}]
+        set db [expr {$yb + $device_base}]
         set dt [expr {$db + $w}]
         place [device $kind $w $l] $x0 [expr {$db + $w / 2.0 + 0.095}]
         set xd [expr {$x0 - $l / 2.0 - 0.19}]
@@ -263,7 +316,8 @@ foreach row $row_order {
         # Drain and source: down to the rail, or a via for the riser
         foreach net [list $d $s] xt [list $xd $xs] {
             if {$net eq $rail} {
-                rect metal1 [expr {$xt - 0.13}] [expr {$yb + 0.3}] [expr {$xt + 0.13}] [expr {$db + 0.2}]
+                set half [expr {$source_tie_width / 2.0}]
+                rect metal1 [expr {$xt - $half}] [expr {$yb + 0.3}] [expr {$xt + $half}] [expr {$db + 0.2}]
             } else {
                 rect metal1 [expr {$xt - 0.13}] [expr {$dt - 0.4}] [expr {$xt + 0.13}] [expr {$dt - 0.07}]
                 rect via1 [expr {$xt - 0.1}] [expr {$dt - 0.32}] [expr {$xt + 0.1}] [expr {$dt - 0.12}]
@@ -293,7 +347,18 @@ foreach row $row_order {
     set max_x [expr {max($max_x, $row_end)}]
 
     # Rail with its taps, and a riser from the rail to the supply track
-    rect metal1 [expr {$row_start - 1.5}] $yb $row_end [expr {$yb + 0.6}]
+    rect metal1 [expr {$row_start - 1.5}] $yb $row_end [expr {$yb + $periphery_rail}]
+
+    # Rows that draw current take it from a metal5 feeder at the west end of the rail
+    if {[lsearch $supply_rows $row] >= 0} {
+        set xf [expr {$supply_x + $feeder_width / 2.0}]
+        set yf [expr {$yb + $periphery_rail / 2.0}]
+        set half [expr {[array_span $feeder_cuts] / 2.0 + 0.1}]
+        rect metal1 $supply_x $yb [expr {$row_start - 1.5}] [expr {$yb + $periphery_rail}]
+        rect metal1 [expr {$xf - $half}] [expr {$yf - $half}] [expr {$xf + $half}] [expr {$yf + $half}]
+        via_stack 1 5 $xf $yf $feeder_cuts $feeder_cuts
+        dict set supply_rails $row [list $yf $row_end]
+    }
     if {$rail eq "vdd"} {
         rect nsd [expr {$row_start - 1.4}] [expr {$yb + 0.1}] [expr {$row_end - 0.1}] [expr {$yb + 0.5}]
         rect nsc [expr {$row_start - 1.25}] [expr {$yb + 0.18}] [expr {$row_end - 0.25}] [expr {$yb + 0.42}]
@@ -393,12 +458,13 @@ for {set i 0} {$i < 18} {incr i} {
         place [expr {$real ? "unit" : "dummy"}] $xc $yb
     }
 
-    # vdd rail out to the west spine and the east bus
-    rect metal1 [expr {$array_x - 1.0}] [expr {$yb + 6.9}] [dict get $bus vdd] [expr {$yb + 7.5}]
-    stack 1 3 [dict get $bus vdd] [expr {$yb + 7.2}]
-    bus_reach vdd [expr {$yb + 7.2}]
+    # vdd rail across the row, fed only by the metal5 straps
+    rect metal1 [expr {$array_x - 1.0}] [expr {$yb + $rail_low}] [expr {$array_right + 0.3}] [expr {$yb + $rail_high}]
     if {$i == 0 || $i == 17} continue
     set r [expr {$i - 1}]
+
+    # Tie the shields to the rail of their own row only, so no metal1 runs parallel to the straps
+    rect metal1 [expr {$array_x - 1.0}] [expr {$yb - 0.6}] [expr {$array_x - 0.4}] [expr {$yb + $rail_high}]
 
     # vg and vcas straps, from the west spines to the bus
     foreach net {vg vcas} ys [list 0.25 6.40] xw [list [expr {$array_x - 2.6}] [expr {$array_x - 2.0}]] {
@@ -437,35 +503,51 @@ for {set i 0} {$i < 18} {incr i} {
     }
 }
 
-# West spines: vdd on metal1, vg and vcas on metal3
-set spine_low [expr {[lindex $row_y 0] + 6.9}]
-set spine_high [expr {[lindex $row_y 17] + 7.5}]
-rect metal1 [expr {$array_x - 1.0}] $spine_low [expr {$array_x - 0.4}] $spine_high
+# West spines of vg and vcas on metal3
 foreach xw [list [expr {$array_x - 2.6}] [expr {$array_x - 2.0}]] {
     rect metal3 [expr {$xw - 0.15}] [expr {[lindex $row_y 1] + 0.1}] [expr {$xw + 0.15}] [expr {[lindex $row_y 16] + 6.7}]
 }
 
-# vdd grid on metal5, tied to the rail of every row
-for {set j 1} {$j < $columns} {incr j 2} {
-    set xs [expr {$array_x + $j * $unit_width + 2.6}]
+# vdd pin bar on metal5 over the lower dummy row, a strap over every column,
+# and a via array from each strap down to the rail of every row
+set rail_y [expr {($rail_low + $rail_high) / 2.0}]
+set pin_top [expr {$array_y + $rail_high}]
+set pin_bottom [expr {$pin_top - $vdd_pin_width}]
+set pin_east [expr {$array_right + 0.3}]
+rect metal5 $supply_x $pin_bottom $pin_east $pin_top
+set strap_top [expr {[lindex $row_y 17] + $rail_high}]
+for {set j 0} {$j < $columns} {incr j} {
+    set xs [expr {$array_x + $j * $unit_width + $strap_offset}]
     foreach yb $row_y {
-        stack 1 5 $xs [expr {$yb + 7.2}]
+        via_stack 1 5 $xs [expr {$yb + $rail_y}] $strap_cuts 1
     }
-    rect metal5 [expr {$xs - 0.5}] $spine_low [expr {$xs + 0.5}] $spine_high
+    rect metal5 [expr {$xs - $strap_width / 2.0}] $pin_bottom [expr {$xs + $strap_width / 2.0}] $strap_top
 }
+
+# Feeders of the periphery rails: vdd down from the pin bar, vss up from its own pin bar
+set vss_pin_top -1.0
+set vss_pin_bottom [expr {$vss_pin_top - $vss_pin_width}]
+rect metal5 $supply_x $vss_pin_bottom $pin_east $vss_pin_top
+set feeder_reach [expr {[array_span $feeder_cuts] / 2.0 + 0.1}]
+set p_rail [lindex [dict get $supply_rails P] 0]
+rect metal5 $supply_x [expr {$p_rail - $feeder_reach}] [expr {$supply_x + $feeder_width}] $pin_bottom
+set n_top [expr {max([lindex [dict get $supply_rails N1] 0], [lindex [dict get $supply_rails N2] 0])}]
+rect metal5 $supply_x $vss_pin_bottom [expr {$supply_x + $feeder_width}] [expr {$n_top + $feeder_reach}]
 
 # Shared n-well of the array
 rect nwell [expr {$array_x - 1.3}] [expr {$array_y - 0.6}] [expr {$array_right + 0.3}] [expr {$array_top + 0.5}]
 
-# Ports: c0 to c18, vg and vgo in one row at the top of the bus, the rest at its foot
+# Ports: c0 to c18, vg and vgo in one row at the top of the bus, vdd and vss
+# on their metal5 bars, the rest at the foot of the bus
 set north {vg vgo c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18}
+set pin_bars [dict create vdd [list $pin_bottom $pin_top] vss [list $vss_pin_bottom $vss_pin_top]]
 foreach net $north {bus_reach $net [expr {$array_top + 1.0}]}
 foreach net $ports {
-    if {[lsearch $north $net] < 0} {bus_reach $net -2.0}
+    if {[lsearch $north $net] < 0 && ![dict exists $pin_bars $net]} {bus_reach $net -2.0}
 }
 
 # Bus lines: metal3 beside the array for its own nets, metal4 below and for the rest
-set array_nets {vdd vg vcas dr c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18}
+set array_nets {vg vcas dr c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18}
 set array_foot [expr {$array_y + 6.2}]
 dict for {net xb} $bus {
     if {![dict exists $bus_low $net]} continue
@@ -484,6 +566,14 @@ dict for {net xb} $bus {
 
 set index 1
 foreach net $ports {
+    if {[dict exists $pin_bars $net]} {
+        lassign [dict get $pin_bars $net] low high
+        box values [um $supply_x] [um $low] [um $pin_east] [um $high]
+        label $net c metal5
+        port make $index
+        incr index
+        continue
+    }
     set xb [dict get $bus $net]
     set yl [expr {[lsearch $north $net] < 0 ? [dict get $bus_low $net] : [dict get $bus_high $net]}]
     box values [um [expr {$xb - 0.15}]] [um [expr {$yl - 0.1}]] [um [expr {$xb + 0.15}]] [um [expr {$yl + 0.1}]]
@@ -492,11 +582,59 @@ foreach net $ports {
     incr index
 }
 
+# Supply table from the drawn dimensions
+set row_1_rail [expr {[lindex $row_y 1] + $rail_y}]
+set pin_length [expr {$pin_east - $supply_x}]
+set feeder_x [expr {$supply_x + $feeder_width / 2.0}]
+set rail_width [expr {$rail_high - $rail_low}]
+set tie_width [expr {$tie_x1 - $tie_x0}]
+set tie_length [expr {$rail_low - $tie_y0}]
+set strap_reach [expr {$unit_width - $strap_offset + ($tie_x0 + $tie_x1) / 2.0}]
+set periphery_tie [expr {$device_base + 0.2 - $periphery_rail}]
+
+# Each path is worked alone with the whole current that it feeds, which bounds the drop
+# of the meshed network. A strap takes two units a row, one from each side.
+set path "vdd array"
+supply::wire $path "pin bar" metal5 $vdd_pin_width $pin_length [expr {$array_current + $periphery_vdd_current}]
+supply::ladder $path "strap" metal5 $strap_width [expr {$row_1_rail - $pin_top}] $row_pitch 16 [expr {2 * $unit_current}]
+foreach level {via4 via3 via2 via1} {
+    supply::cuts $path "strap array" $level $strap_cuts [expr {2 * $unit_current}]
+}
+supply::wire $path "row rail" metal1 $rail_width $strap_reach [expr {2 * $unit_current}]
+supply::wire $path "source tie" metal1 $tie_width $tie_length $unit_current
+supply::cuts $path "source" contact 1 $unit_current
+
+foreach row $supply_rows {
+    lassign [dict get $supply_rails $row] rail_center row_end
+    if {$row eq "P"} {
+        set path "vdd P row"
+        set current $periphery_vdd_current
+        supply::wire $path "pin bar" metal5 $vdd_pin_width $pin_length [expr {$array_current + $current}]
+        supply::wire $path "feeder" metal5 $feeder_width [expr {$pin_bottom - $rail_center}] $current
+    } else {
+        set path "vss $row row"
+        set current $periphery_vss_current
+        supply::wire $path "pin bar" metal5 $vss_pin_width $pin_length $current
+        supply::wire $path "feeder" metal5 $feeder_width [expr {$rail_center - $vss_pin_top}] $current
+    }
+    foreach level {via4 via3 via2 via1} {
+        supply::cuts $path "feeder array" $level [expr {$feeder_cuts * $feeder_cuts}] $current
+    }
+    supply::wire $path "row rail" metal1 $periphery_rail [expr {$row_end - $feeder_x}] $current
+    supply::wire $path "source tie" metal1 $source_tie_width $periphery_tie $current
+    supply::cuts $path "source" contact 1 $current
+}
+set broken [supply::report "idac8_core:"]
+if {$broken > 0} {
+    puts "idac8_core: $broken supply limits broken, no stream file written"
+    exit 1
+}
+
 # Write the cells and the stream file
 select clear
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "."}]
 load idac8_core
-puts [format "idac8_core: %.1f x %.1f um" $bus_end [expr {$array_top + 1.2}]]
+puts [format "idac8_core: %.1f x %.1f um" $bus_end [expr {$array_top + 1.2 - $vss_pin_bottom}]]
 gds write [file join $out idac8_core.gds]
 puts "idac8_core: wrote [file join $out idac8_core.gds]"
 quit -noprompt
