@@ -10,20 +10,24 @@ XM2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 * gate mesh to vdd while disabled, L=0.5u to keep its leakage low when off
 XM3 vg en vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* local bias, 1.25 uA copies of ibias
+* local bias, a 1.25 uA copy of ibias
 XM4 pcore ibias vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM5 pcore pcore vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6 vcn pcore vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* The diode sets vcn between two limits: at ss and 85 C the sink's lower devices need sb high, and at
-* ff, 85 C and 1.08 V dr falls to 0.42 V, where the cascode of dr needs sb low (0.5u gave 0.13 % there).
-XM7 vcn vcn vss vss sg13_lv_nmos w=0.7u l=8u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * reference sink, pulls iref out of dr
-* lower devices 4u/12u for matching, cascodes 8u/2u for output resistance (about 60 MOhm)
+* lower devices 4u/12u for matching, cascodes 8u/2u
+* Each cascode gate is driven by an NMOS amplifier (2u/4u on a 0.6 uA load) that holds its lower device's
+* drain at one VGS, 0.22 to 0.34 V over the corners. The plain cascode on a diode bias left about 40 MOhm,
+* and the full scale moved 0.05 % as dr followed the output at ff, 85 C and 1.08 V, where dr sits lowest.
+* Both branches are regulated alike, so sa and sb stay equal.
+XM6 ga pcore vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7 ga sa vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM8 sa iref vss vss sg13_lv_nmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM9 iref vcn sa vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM9 iref ga sa vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM20 gb pcore vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM21 gb sb vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM10 sb iref vss vss sg13_lv_nmos w=4u l=12u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM11 dr vcn sb vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM11 dr gb sb vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * sense resistor, 200 kOhm puts the dr pole near 10 MHz
 XR1 dr c7 vss rppd w=0.5e-6 l=48e-6 b=7

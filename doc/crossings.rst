@@ -178,6 +178,105 @@ and picked code 46 (637.05 uA, -0.070 %). The full scale then moved by
 limit of 0.05 %. This is the recorded ss_cold run of the design review's
 finding R6.
 
+Compliance margin at every corner
+---------------------------------
+
+fs_regulation holds the trimmed full scale within 0.05 % as ioutp is forced
+from 0 to 0.32 V. The design keeps half of that, 0.025 %, at the four
+sign-off corners, the three crossings and two skew corners. The skew corners
+are in ``crossings/idac8_crossings.toml`` with typical passives:
+``sf_hot_low`` pairs slow NMOS with fast PMOS at 85 C and 1.08 V, where the
+PMOS-set tap sits low while the sink's NMOS need the most headroom, and
+``fs_hot_low`` is the opposite skew at the same temperature and supply.
+
+Each figure below comes from ``signoff sim signoff/idac8.toml compliance
+--corner CORNER -j 1`` at a sign-off corner or ``signoff sim
+crossings/idac8_crossings.toml compliance --corner CORNER -j 1`` at the
+others, with ``--out build/r21/TAG_CORNER``. idac8_core is simulated from its
+extracted layout (``make layout`` of the same design), and the bias, drivers
+and switches from their schematics. The tester procedure picks the trim code
+in each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 22 16 24
+
+   * - Corner
+     - Trim code, before
+     - fs_regulation, before
+     - Trim code, after
+     - fs_regulation, after
+   * - ``tt``
+     - 31
+     - 0.0107 %
+     - 31
+     - 0.00058 %
+   * - ``ss_cold``
+     - 47
+     - 0.0152 %
+     - 47
+     - 0.00006 %
+   * - ``ss_hot``
+     - 47
+     - 0.0162 %
+     - 47
+     - 0.00002 %
+   * - ``ff_cold``
+     - 15
+     - 0.0088 %
+     - 15
+     - 0.0010 %
+   * - ``ff_hot_low``
+     - 15
+     - **0.0503 %, missed**
+     - 15
+     - 0.0012 %
+   * - ``ss_bcs_cold``
+     - 16
+     - 0.0092 %
+     - 16
+     - 0.00005 %
+   * - ``ff_wcs_cold``
+     - 46
+     - 0.0109 %
+     - 46
+     - 0.0011 %
+   * - ``sf_hot_low``
+     - 31
+     - 0.0237 %
+     - 32
+     - 0.00005 %
+   * - ``fs_hot_low``
+     - 31
+     - 0.0124 %
+     - 31
+     - 0.00058 %
+
+"Before" is the plain cascoded sink with its cascode gates on the vcn diode
+(XM7 at 0.7u/8u), on the core with the Metal5 supply. Two scratch decks, not
+kept in the project, found the cause. The same compliance sweep on the
+schematic core with the cascode of dr (XM11) replaced by an ideal current
+source gave 0.0012 % at ``ff_hot_low`` instead of 0.050 %, so nearly all of
+the change came from the sink's output conductance. The sink alone, with dr
+swept from 0.3 to 0.65 V and ideal bias currents, moved about 1 %/V at tt
+(about 40 MOhm). Its 4u/12u lower device moves 18 to 20 %/V in this kit's
+model even at 0.3 V of drain voltage, and the 8u/2u cascode shields it by a
+factor of about 31 only, less where dr falls close to the cascode's own
+saturation voltage.
+
+"After" is the first attempt, which met the aim at every corner. Each
+cascode gate is driven by an NMOS amplifier (2u/4u on a 1u/2u PMOS load from
+pcore, about 0.6 uA) that holds its lower device's drain at one VGS, so the
+sink's output resistance is multiplied by the amplifier's gain. The reference
+branch gets the same amplifier, so sa and sb stay equal. The vcn diode is
+gone. On the schematic core, sa and sb agree within 1 mV and sit at 0.22 to
+0.34 V over the nine corners, and the cascode of dr keeps at least 0.17 V at
+``ff_hot_low``, where dr is lowest (0.395 V at 0 V out). The sink alone now
+moves 0.02 %/V at tt and 0.15 to 0.18 %/V at ``ff_hot_low``. The same change
+took core_inl of the extracted core from 0.008 to 0.011 LSB down to 0.0007
+to 0.0016 LSB (``signoff run signoff/idac8_core.toml``), because dr also
+follows the code.
+
 Start-up with mismatch
 ----------------------
 
@@ -348,8 +447,8 @@ had only 80 mV of drain-source voltage, so the sink current rose 0.125 % as dr
 followed the tap up. A wider vcn diode (XM7) lowers the cascode bias. At
 1u/8u the crossing gave 0.049 %, but fs_regulation at ss_hot rose from
 0.0087 % to 0.049 %, because the lower devices then lose their own margin.
-At 0.7u/8u the two give 0.0503 % and 0.016 %, and that size is kept. The case
-is listed in ``signoff/pending``.
+At 0.7u/8u the two give 0.0503 % and 0.016 %. The regulated sink of the
+section on compliance margin replaced that bias, and gives 0.0012 % here.
 
 The start-up bench's reference operating point still fails at this crossing
 with "timestep too small" at the bias block's enable inverter, also with the

@@ -249,3 +249,16 @@ via array down to every row rail, and the busy periphery rails have Metal5
 feeders of their own. ``layout/idac8_core.tcl`` prints the table of every
 supply path and fails ``make layout`` when a path carries more than half of
 the kit's limit or drops more than 5 mV.
+
+Full scale following the output through the reference sink
+----------------------------------------------------------
+
+At ff, 85 C and 1.08 V the trimmed full scale moved 0.050 % as ioutp was
+forced from 0 to 0.32 V, against a design aim of 0.025 %, and 0.024 % at the
+slow-NMOS, fast-PMOS skew at the same temperature and supply. dr follows the
+tap, and the cascoded reference sink that pulls iref out of dr had only about
+40 MOhm: its 4u/12u lower device moves 18 to 20 %/V with its drain voltage in
+this kit's model, and the 8u/2u cascode on a diode bias shielded it by a
+factor of about 31, less where dr fell near the cascode's saturation voltage.
+Both cascode gates of the sink are now driven by NMOS amplifiers that hold the
+lower devices' drains at one VGS. The worst of the nine corners is 0.0012 %.

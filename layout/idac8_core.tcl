@@ -108,7 +108,7 @@ set feeder_cuts 3
 set vss_pin_width 4.0
 
 # Largest DC currents in mA: trim 63 at ff_cold, code 255, from an operating point of
-# the extracted core (859 uA in 255 units, 18 uA of vdd and 28 uA of vss besides)
+# the extracted core (858 uA in 255 units, 18 uA of vdd and 28 uA of vss besides)
 set unit_current 0.0034
 set array_current [expr {256 * $unit_current}]
 set periphery_vdd_current 0.020
@@ -157,7 +157,8 @@ set periphery {
         XM1 pmos 0.5 0.13 enb en vdd
         XM3 pmos 2 0.5 vg en vdd
         XM5 pmos 2 2 pcore pcore vdd
-        XM6 pmos 2 2 vcn pcore vdd
+        XM6 pmos 1 2 ga pcore vdd
+        XM20 pmos 1 2 gb pcore vdd
         XM12 pmos 1 2 kick pcore vdd
         XM15 pmos 0.5 0.13 kickb kick vdd
         XM17 pmos 2 0.5 pull kickb vg
@@ -178,11 +179,12 @@ set periphery {
     N1 {
         XM2 nmos 0.5 0.13 enb en vss
         XM4 nmos 2 2 pcore ibias vss
-        XM7 nmos 0.7 8 vcn vcn vss
+        XM7 nmos 2 4 ga sa vss
+        XM21 nmos 2 4 gb sb vss
         XM8 nmos 4 12 sa iref vss
-        XM9 nmos 8 2 iref vcn sa
+        XM9 nmos 8 2 iref ga sa
         XM10 nmos 4 12 sb iref vss
-        XM11 nmos 8 2 dr vcn sb
+        XM11 nmos 8 2 dr gb sb
         XM13 nmos 0.5 4 kick c7 vss
         XM14 nmos 0.5 0.13 kick enb vss
         XM16 nmos 0.5 0.13 kickb kick vss

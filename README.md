@@ -138,7 +138,7 @@ The limits files are byte-equal copies of the locked limits and are never edited
 
 ## Layout of the core
 
-`make layout` runs `layout/idac8_core.tcl` in batch Magic and writes `build/layout/idac8_core.gds` in a few seconds. The core is 130.8 x 407.4 um (52,799 um2 in the sign-off report).
+`make layout` runs `layout/idac8_core.tcl` in batch Magic and writes `build/layout/idac8_core.gds` in a few seconds. The core is 131.4 x 408.6 um.
 
 The 256 units fill a 16 x 16 array inside a ring of 68 dummy units whose every terminal, the node between M1 and M2 too, is tied to vdd. The segments follow the Latin square L(r, c) = (5 r + 13 c) mod 16. The sixteenth symbol (15) holds the binary groups in point-symmetric pairs, with c18 and the replica on the two cells nearest the centre. `layout/placement.tcl` picks that square as the one with the smallest worst endpoint INL over a gradient set of eight 1 % linear gradients, a 1 % bowl and a 1 % saddle (0.0197 LSB, against a limit of 0.05 LSB). The anti-diagonal square gives 0.125 LSB, and `tests/test_placement.py` checks that it fails. Because Magic extracts capacitance only, the `core_inl` row confirms the drawn devices and their connections, not the gradient cancellation.
 
@@ -153,7 +153,7 @@ Magic extracts capacitance only, so no simulated figure sees these paths. The sc
 - Every wire and via array carries its largest DC current at no more than half of the kit's limit (SG13G2 Process Specification, section 2.15, 11 years at 105 C): 2 mA per um on Metal2 to Metal5 above 0.3 um and 0.6 mA at 0.2 to 0.3 um, 1 mA per um on Metal1 (0.36 mA up to 0.36 um), 0.4 mA per Via1 to Via4 cut and 0.3 mA per contact.
 - A via array counts all of its cuts, because a cut's 20 ohm is far above the spreading resistance of the plates between the cuts. A source counts one contact.
 - The drop from the pin to the farthest device is at most 5 mV. It uses the worst sheet resistance (135 mOhm per square on Metal1, 103 on Metal2 to Metal5, section 2.13) raised by its TC1 (3400 and 3500 ppm/K from 300 K, section 2.13) to 85 C, and the worst via and contact resistance (20 and 22 ohm, section 2.14), for which the kit gives no temperature coefficient.
-- The currents are the largest that the core draws: trim 63 at ff_cold with code 255, where an operating point of the extracted core gives 859 uA in the 255 units, 18 uA of other vdd current and 28 uA of vss current. The table takes 3.4 uA a unit, 20 uA and 30 uA.
+- The currents are the largest that the core draws: trim 63 at ff_cold with code 255, where an operating point of the extracted core gives 858 uA in the 255 units, 18 uA of other vdd current and 28 uA of vss current. The table takes 3.4 uA a unit, 20 uA and 30 uA.
 - Each path is worked alone with the whole current that it feeds, which bounds the drop of the meshed network. A pin bar carries its whole current over its whole length, as if fed at one end. A strap takes two units a row, one from each side, and its drop sums the current left in each row pitch.
 
 The table as `make layout` prints it:
@@ -171,12 +171,12 @@ vdd array  row rail      metal1       0.60     4.9 sq     0.0068      2.3    0.0
 vdd array  source tie    metal1       0.26     6.5 sq     0.0034      1.9    0.004
 vdd array  source        contact         -      1 cut     0.0034      2.3    0.075
 vdd P row  pin bar       metal5       8.00    12.4 sq     0.8904     11.1    1.367
-vdd P row  feeder        metal5       1.60    14.0 sq     0.0200      1.2    0.035
+vdd P row  feeder        metal5       1.60    14.4 sq     0.0200      1.2    0.036
 vdd P row  feeder array  via4            -     9 cuts     0.0200      1.1    0.044
 vdd P row  feeder array  via3            -     9 cuts     0.0200      1.1    0.044
 vdd P row  feeder array  via2            -     9 cuts     0.0200      1.1    0.044
 vdd P row  feeder array  via1            -     9 cuts     0.0200      1.1    0.044
-vdd P row  row rail      metal1       0.60   137.2 sq     0.0200      6.7    0.444
+vdd P row  row rail      metal1       0.60   144.3 sq     0.0200      6.7    0.467
 vdd P row  source tie    metal1       0.26     3.1 sq     0.0200     11.1    0.010
 vdd P row  source        contact         -      1 cut     0.0200     13.3    0.440
 vss N1 row pin bar       metal5       4.00    24.8 sq     0.0300      0.8    0.092
@@ -185,7 +185,7 @@ vss N1 row feeder array  via4            -     9 cuts     0.0300      1.7    0.0
 vss N1 row feeder array  via3            -     9 cuts     0.0300      1.7    0.067
 vss N1 row feeder array  via2            -     9 cuts     0.0300      1.7    0.067
 vss N1 row feeder array  via1            -     9 cuts     0.0300      1.7    0.067
-vss N1 row row rail      metal1       0.60   132.0 sq     0.0300     10.0    0.640
+vss N1 row row rail      metal1       0.60   135.8 sq     0.0300     10.0    0.659
 vss N1 row source tie    metal1       0.26     3.1 sq     0.0300     16.7    0.015
 vss N1 row source        contact         -      1 cut     0.0300     20.0    0.660
 vss N2 row pin bar       metal5       4.00    24.8 sq     0.0300      0.8    0.092
@@ -198,36 +198,9 @@ vss N2 row row rail      metal1       0.60    87.5 sq     0.0300     10.0    0.4
 vss N2 row source tie    metal1       0.26     3.1 sq     0.0300     16.7    0.015
 vss N2 row source        contact         -      1 cut     0.0300     20.0    0.660
 vdd array  drop 2.456 mV from the pin to the farthest device, limit 5.0 mV: pass
-vdd P row  drop 2.474 mV from the pin to the farthest device, limit 5.0 mV: pass
-vss N1 row drop 1.906 mV from the pin to the farthest device, limit 5.0 mV: pass
+vdd P row  drop 2.498 mV from the pin to the farthest device, limit 5.0 mV: pass
+vss N1 row drop 1.924 mV from the pin to the farthest device, limit 5.0 mV: pass
 vss N2 row drop 1.640 mV from the pin to the farthest device, limit 5.0 mV: pass
-130.8 x 407.4 um
-   Generating output for cell pmos_6_0p4_0
-   Generating output for cell pmos_4p6_2p3_1
-   Generating output for cell dummy
-   Generating output for cell unit
-   Generating output for cell pmos_0p5_0p13_0
-   Generating output for cell pmos_2_2_0
-   Generating output for cell pmos_1_5_0
-   Generating output for cell pmos_4_2_0
-   Generating output for cell pmos_4_0p5_0
-   Generating output for cell pmos_4p6_2p3_0
-   Generating output for cell pmos_2_0p5_0
-   Generating output for cell pmos_1_2_0
-   Generating output for cell nmos_4_2_0
-   Generating output for cell nmos_8_2_0
-   Generating output for cell nmos_0p5_0p13_0
-   Generating output for cell nmos_0p5_4_0
-   Generating output for cell nmos_4_12_0
-   Generating output for cell nmos_0p7_8_0
-   Generating output for cell nmos_2_2_0
-   Generating output for cell nmos_0p5_2_0
-   Generating output for cell nmos_4_1_0
-   Generating output for cell nmos_8_1_0
-   Generating output for cell rppd_segment
-   Generating output for cell rs
-   Generating output for cell idac8_core
-wrote ./idac8_core.gds
 ```
 
 ![Core layout](doc/core_layout.png)
