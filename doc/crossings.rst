@@ -275,7 +275,11 @@ gone. On the schematic core, sa and sb agree within 1 mV and sit at 0.22 to
 moves 0.02 %/V at tt and 0.15 to 0.18 %/V at ``ff_hot_low``. The same change
 took core_inl of the extracted core from 0.008 to 0.011 LSB down to 0.0007
 to 0.0016 LSB (``signoff run signoff/idac8_core.toml``), because dr also
-follows the code.
+follows the code. With the new sink, ``signoff sim signoff/idac8.toml loop``
+gave 66.4 deg of phase margin at ss_cold and 69.1 deg at ff_cold (67.6 deg at
+ss_cold before), and ``signoff sim signoff/idac8.toml startup`` settled in
+8.2 us at ss_cold and 8.8 us at ff_cold. The other corners of these two
+benches, and the top, static and sine benches, were not run on it.
 
 Start-up with mismatch
 ----------------------

@@ -124,8 +124,8 @@ come last after ibias, and the largest coupling from a segment line into dr
 or ri is the tap's own 15 fF on both. The static bench at ff_cold then gave
 0.033 LSB of INL and 0.022 LSB of DNL on the extracted core.
 
-Reference sink out of saturation at ff, 85 C and 1.08 V (open)
---------------------------------------------------------------
+Reference sink out of saturation at ff, 85 C and 1.08 V
+-------------------------------------------------------
 
 The compliance command at the crossing of ff transistors, bcs passives, 85 C
 and 1.08 V gave 0.125 % against the 0.05 % of fs_regulation. A copy of the
@@ -134,8 +134,18 @@ tap from 0.396 to 0.421 V. An operating point there put the cascode of dr at
 80 mV of drain-source voltage, because the vcn diode (XM7, 0.5u/8u) held the
 cascode gates 0.55 V up. A 1u/8u diode gave 0.049 % at the crossing but
 0.049 % at ss_hot, where the sink's lower devices then ran short of drain
-voltage. XM7 is now 0.7u/8u: 0.0503 % at the crossing and 0.016 % at ss_hot
-(extracted core). A cascode bias that follows dr would serve both.
+voltage. XM7 was then made 0.7u/8u: 0.0503 % at the crossing and 0.016 % at
+ss_hot (extracted core).
+
+That left no margin against the design aim of 0.025 %, and the slow-NMOS,
+fast-PMOS skew at 85 C and 1.08 V gave 0.024 %. The cause was the sink's
+output conductance as a whole, about 40 MOhm: its 4u/12u lower device moves
+18 to 20 %/V with its drain voltage in this kit's model, and the 8u/2u cascode
+on a diode bias shielded it by a factor of about 31 only, less where dr fell
+near the cascode's saturation voltage. Instead of a cascode bias that follows
+dr, both cascode gates are now driven by NMOS amplifiers that hold the lower
+devices' drains at one VGS, and the worst of the nine compliance corners is
+0.0012 % (extracted core). The vcn diode is gone.
 
 Code error at ff, 85 C and 1.08 V (open)
 ----------------------------------------
@@ -249,16 +259,3 @@ via array down to every row rail, and the busy periphery rails have Metal5
 feeders of their own. ``layout/idac8_core.tcl`` prints the table of every
 supply path and fails ``make layout`` when a path carries more than half of
 the kit's limit or drops more than 5 mV.
-
-Full scale following the output through the reference sink
-----------------------------------------------------------
-
-At ff, 85 C and 1.08 V the trimmed full scale moved 0.050 % as ioutp was
-forced from 0 to 0.32 V, against a design aim of 0.025 %, and 0.024 % at the
-slow-NMOS, fast-PMOS skew at the same temperature and supply. dr follows the
-tap, and the cascoded reference sink that pulls iref out of dr had only about
-40 MOhm: its 4u/12u lower device moves 18 to 20 %/V with its drain voltage in
-this kit's model, and the 8u/2u cascode on a diode bias shielded it by a
-factor of about 31, less where dr fell near the cascode's saturation voltage.
-Both cascode gates of the sink are now driven by NMOS amplifiers that hold the
-lower devices' drains at one VGS. The worst of the nine corners is 0.0012 %.

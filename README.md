@@ -138,7 +138,7 @@ The limits files are byte-equal copies of the locked limits and are never edited
 
 ## Layout of the core
 
-`make layout` runs `layout/idac8_core.tcl` in batch Magic and writes `build/layout/idac8_core.gds` in a few seconds. The core is 131.4 x 408.6 um.
+`make layout` runs `layout/idac8_core.tcl` in batch Magic and writes `build/layout/idac8_core.gds` in a few seconds. The core is 131.4 x 408.6 um (53,200 um2 in the sign-off report).
 
 The 256 units fill a 16 x 16 array inside a ring of 68 dummy units whose every terminal, the node between M1 and M2 too, is tied to vdd. The segments follow the Latin square L(r, c) = (5 r + 13 c) mod 16. The sixteenth symbol (15) holds the binary groups in point-symmetric pairs, with c18 and the replica on the two cells nearest the centre. `layout/placement.tcl` picks that square as the one with the smallest worst endpoint INL over a gradient set of eight 1 % linear gradients, a 1 % bowl and a 1 % saddle (0.0197 LSB, against a limit of 0.05 LSB). The anti-diagonal square gives 0.125 LSB, and `tests/test_placement.py` checks that it fails. Because Magic extracts capacitance only, the `core_inl` row confirms the drawn devices and their connections, not the gradient cancellation.
 
