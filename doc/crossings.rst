@@ -278,8 +278,33 @@ to 0.0016 LSB (``signoff run signoff/idac8_core.toml``), because dr also
 follows the code. With the new sink, ``signoff sim signoff/idac8.toml loop``
 gave 66.4 deg of phase margin at ss_cold and 69.1 deg at ff_cold (67.6 deg at
 ss_cold before), and ``signoff sim signoff/idac8.toml startup`` settled in
-8.2 us at ss_cold and 8.8 us at ff_cold. The other corners of these two
-benches, and the top, static and sine benches, were not run on it.
+8.2 us at ss_cold and 8.8 us at ff_cold. ``signoff sim signoff/idac8.toml
+drift`` gave the figures below. The other corners of the loop and start-up
+benches, and the top, static and sine benches, were not run on the new sink.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (row, limit)
+     - ``tt``
+     - ``ss_cold``
+     - ``ff_cold``
+   * - fs_drift (at most 2 %)
+     - 0.74 %
+     - 0.80 % (0.84 % before)
+     - 0.74 %
+   * - fs_supply (at most 0.2 %)
+     - 0.093 %
+     - 0.130 % (0.096 % before)
+     - 0.077 %
+
+fs_supply rose at ss_cold, and it is still within its row. An operating point
+of the schematic core at ss_cold, code 255 and trim 47 shows why: iref from
+the bias rises 0.19 % from 1.08 to 1.32 V with either sink, and the old sink's
+ratio fell 0.065 % over the same range, because vcn came from pcore and moved
+with the supply. The regulated sink holds its ratio within 0.001 %, so the
+bias's own supply dependence now reaches the full scale whole.
 
 Start-up with mismatch
 ----------------------
