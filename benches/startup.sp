@@ -1,12 +1,21 @@
 * idac8 start-up of bias and monitoring loop at code 255
 .include ../cells/idac8.spice
 
-xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 ioutp ioutn vg vg bv bv idac8_analog
+xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 ioutp ioutn vgo vg bv bv idac8_analog
+
+* meter from the loop amplifier's output into the vg mesh
+vgmeter vgo vg 0
+
+* hold=1 ties kickb to vdd, which holds the pull-down off; hold=0 leaves about 1 fA
+.param hold=0
+rhold xdut.xcore.kickb vdd {1 + (1-hold)*1e15}
 
 * run selection: enlow holds en low until 2 us, ramp ramps the supply over 10 us
+* Each source repeats its start value as its DC value, because ngspice's source stepping in op
+* scales only DC values, and without them the operating point at ff, 85 C and 1.08 V fails.
 .param enlow=0 ramp=0
-vsupply vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
-venable en_set 0 pwl(0 {vdd*(1-enlow)} 2u {vdd*(1-enlow)} 2.1u {vdd})
+vsupply vdd 0 dc {vdd*(1-ramp)} pwl(0 {vdd*(1-ramp)} 10u {vdd})
+venable en_set 0 dc {vdd*(1-enlow)} pwl(0 {vdd*(1-enlow)} 2u {vdd*(1-enlow)} 2.1u {vdd})
 ben en_src 0 v = min(v(vdd), v(en_set))
 ren en_src en 100
 vref vref_src 0 0.6
@@ -56,26 +65,37 @@ cloadn ioutn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
+save i(vmeas) i(vgmeter) v(vdd) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb)
 
 * reference: loop running, same corner, seed and trim
 op
-wrdata startup_ref.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr)
+wrdata startup_ref.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
+
+* same operating point with the pull-down's gate held off
+alterparam hold=1
+reset
+op
+wrdata startup_held.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 
 * en high with vg at 0 V
+alterparam hold=0
+reset
 tran 10n 21u
-wrdata startup_enable_high.txt i(vmeas)
+wrdata startup_enable_high.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 
 * en rising at 2 us after vg has been pulled to vdd
 alterparam enlow=1
 reset
 tran 10n 23u
-wrdata startup_enable_low.txt i(vmeas)
+wrdata startup_enable_low.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 
 * supply ramp over 10 us with en high
+* The ramp starts from a discharged part, so every node starts at 0 V without an operating point,
+* which at -40 C has no devices on and does not converge.
 alterparam enlow=0
 alterparam ramp=1
 reset
-tran 10n 31u
-wrdata startup_supply.txt i(vmeas)
+tran 10n 31u uic
+wrdata startup_supply.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 .endc
 .end

@@ -1,12 +1,20 @@
 * idac8 start-up from a disabled loop, en rising at 2 us
 .include ../cells/idac8.spice
 
-xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 ioutp ioutn vg vg bv bv idac8_analog
+xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 ioutp ioutn vgo vg bv bv idac8_analog
+
+* meter from the loop amplifier's output into the vg mesh
+vgmeter vgo vg 0
+
+* hold=1 ties kickb to vdd, which holds the pull-down off; hold=0 leaves about 1 fA
+.param hold=0
+rhold xdut.xcore.kickb vdd {1 + (1-hold)*1e15}
 
 * en low for 2 us holds vg at vdd, then rises over 100 ns; enlow=0 keeps en high for the reference
 .param enlow=0
 vsupply vdd 0 {vdd}
-venable en_src 0 pwl(0 {vdd*(1-enlow)} 2u {vdd*(1-enlow)} 2.1u {vdd})
+* The DC value repeats the start value, because ngspice's source stepping in op scales only DC values.
+venable en_src 0 dc {vdd*(1-enlow)} pwl(0 {vdd*(1-enlow)} 2u {vdd*(1-enlow)} 2.1u {vdd})
 ren en_src en 100
 vref vref_src 0 0.6
 rref vref_src vref 1k
@@ -52,16 +60,23 @@ cloadn ioutn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vmeas) v(xdut.c7) v(xdut.xcore.dr)
+save i(vmeas) i(vgmeter) v(vdd) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb)
 
 * reference: loop running, same corner and seed
 op
-wrdata startup_ref.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr)
+wrdata startup_ref.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
+
+* same operating point with the pull-down's gate held off
+alterparam hold=1
+reset
+op
+wrdata startup_held.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 
 * en rising at 2 us
+alterparam hold=0
 alterparam enlow=1
 reset
 tran 10n 23u
-wrdata startup_enable_low.txt i(vmeas)
+wrdata startup_enable_low.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 .endc
 .end

@@ -235,3 +235,28 @@ about 5 dB. The forced outputs of its block simulation are the likely
 difference, because they hold each output still while the segment settles,
 but no run has tested this. Both SFDR rows hold their 50 dB with more than
 6 dB to spare, so no circuit change was made.
+
+Start-up reference with no operating point at ff, 85 C and 1.08 V
+-----------------------------------------------------------------
+
+The reference operating point of the startup bench did not converge at the
+ff_hot_low crossing. Gmin and source stepping failed, and the transient
+operating point that ngspice then tried stopped with "timestep too small" at
+the bias block's enable inverter. A nodeset of vg at its running value and
+nodesets of the bias nodes did not help. The cause was in the deck: the supply
+and enable sources were given as PWL waveforms alone, and ngspice's source
+stepping in an op analysis scales only a source's DC value. The supply stayed
+at 1.08 V while the other sources stepped up from zero, so source stepping had
+no path to follow. The sources now repeat their start value as a DC value, and
+source stepping finds the running loop at the same corner. The mismatch deck's
+enable source got the same fix.
+
+Supply ramp started from a failed operating point at ss_cold
+------------------------------------------------------------
+
+Once a failed operating point counted as a failed run, the startup bench
+failed at ss_cold. The supply-ramp case begins with vdd at 0 V, and at -40 C
+no device conducts there, so gmin and source stepping both failed and ngspice
+took a transient operating point without a word in the figures. That case now
+starts with ``uic`` from the discharged part, every node at 0 V, which is the
+state that the ramp describes.

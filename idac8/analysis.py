@@ -190,26 +190,69 @@ def loop(folder, stems):
 
 RUNNING_TAP = 0.3
 BALANCE = 0.02
+STARTUP_POINT = [None, "i(vmeas)", "v(xdut.c7)", "v(xdut.xcore.dr)", "v(xdut.xcore.kickb)", "v(vdd)", "i(vgmeter)"]
+STARTUP_WAVES = ["time", "i(vmeas)", "v(xdut.xcore.kickb)", "v(vdd)", "i(vgmeter)"]
+
+# ngspice logs of the command bench and of the plain deck
+STARTUP_LOGS = ("startup.log", "run.log")
 
 # Start-up triggers: vg preset to 0 V with en high at 0; en rising at 2 us; supply ramp ending at 10 us
 stimulus_startup = {"enable_high": 0.0, "enable_low": 2e-6, "supply": 10e-6}
 
 
-def startup(folder, cases=tuple(stimulus_startup)):
-    reference = _columns(Path(folder, "startup_ref.txt"), [None, "i(vmeas)", "v(xdut.c7)", "v(xdut.xcore.dr)"])
-    final, tap, drain = reference[0, 1], reference[0, 2], reference[0, 3]
+def startup_logs_converged(folder):
+    """Fail unless every operating point in the bench's ngspice log converged."""
+    logs = [Path(folder, name) for name in STARTUP_LOGS if Path(folder, name).is_file()]
+    if not logs:
+        raise MeasureError(f"{folder} holds no ngspice log ({' or '.join(STARTUP_LOGS)})")
+    for path in logs:
+        line = measure.failed_operating_point(path.read_text(errors="replace"))
+        if line:
+            raise MeasureError(f"{path}: an operating point did not converge ({line})")
+
+
+def _running_point(path):
+    point = _columns(path, STARTUP_POINT)
+    if point.shape[0] != 1:
+        raise MeasureError(f"{path} holds {point.shape[0]} rows, one operating point expected")
+    final, tap, drain = point[0, 1], point[0, 2], point[0, 3]
     if not (tap > RUNNING_TAP and abs(tap - drain) < BALANCE and 300e-6 < final < 1300e-6):
-        raise MeasureError(f"the reference operating point is not a running loop: {final * 1e6:.1f} uA, tap {tap:.3f} V, dr {drain:.3f} V")
+        raise MeasureError(f"{path.name} is not a running loop: {final * 1e6:.1f} uA, tap {tap:.3f} V, dr {drain:.3f} V")
+    return point[0]
+
+
+def startup(folder, cases=tuple(stimulus_startup)):
+    startup_logs_converged(folder)
+    reference = _running_point(Path(folder, "startup_ref.txt"))
+    held = _running_point(Path(folder, "startup_held.txt"))
+    final = reference[1]
     band = 0.5 * final / 255
     _report("reference_ua", final * 1e6)
+
+    # release at the reference and at the end of each case
+    # The pull-down is the only path from vg that kickb gates, so the loop amplifier's drive into vg,
+    # less the drive with kickb held at vdd on the same netlist, is its current. At the end of a case
+    # the figure also holds any current that still charges the vg mesh.
+    drops, currents = {}, {}
+    drops["ref"], currents["ref"] = measure.release(reference[4], reference[5], reference[6], held[6])
     times = []
     for name in cases:
         trigger = stimulus_startup[name]
-        table = _columns(Path(folder, f"startup_{name}.txt"), ["time", "i(vmeas)"])
+        table = _columns(Path(folder, f"startup_{name}.txt"), STARTUP_WAVES)
         settle = measure.startup_time(table[:, 0], table[:, 1], trigger, final, band)
         _report(f"settle_{name}_us", settle * 1e6)
         times.append(settle)
+        drops[name], currents[name] = measure.release(table[-1, 2], table[-1, 3], table[-1, 4], held[6])
     _report("settle_us", max(times) * 1e6)
+
+    # worst release figures and the full scale with the pull-down held off
+    for name, drop in drops.items():
+        _report(f"kickb_drop_v_{name}", drop)
+    for name, current in currents.items():
+        _report(f"pull_na_{name}", current * 1e9)
+    _report("kickb_drop_v", max(drops.values()))
+    _report("pull_na", max(currents.values()) * 1e9)
+    _report("fs_held_pct", abs(final - held[1]) / held[1] * 100)
 
 
 

@@ -19,7 +19,7 @@ TRIM_VDD = 1.2
 SUPPLY_LEVELS = (1.08, 1.32)
 
 _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|"
-                     r"Unable to open|^Undefined parameter|Too (few|many) parameters", re.M)
+                     r"Unable to open|^Undefined parameter|Too (few|many) parameters|" + measure.FAILED_OPERATING_POINT, re.M)
 
 
 class SimulationError(RuntimeError):

@@ -1,6 +1,7 @@
 """idac8 measurements"""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -235,3 +236,23 @@ def startup_time(time, current, trigger, final, band):
         raise MeasureError(f"reference full scale {final!r} is not a running loop's current")
     time = _finite("time", time)
     return settle_time(time, current, trigger, float(time[-1]), final, band)
+
+
+# ngspice prints these once gmin and source stepping have failed and it falls back to a transient operating point
+FAILED_OPERATING_POINT = r"source stepping failed|Transient op started"
+
+
+def failed_operating_point(log):
+    """The first line of an ngspice log that shows a failed operating point, or None."""
+    found = re.search(f"^.*({FAILED_OPERATING_POINT}).*$", log, re.M)
+    return found[0].strip() if found else None
+
+
+def release(kickb, vdd, drive, held_drive):
+    """How far kickb sits from vdd in V, and the current in the vg pull-down in A.
+
+    drive is the current that the loop amplifier sends into the vg mesh, held_drive the
+    same on the same netlist with the pull-down's gate held at vdd. Both are magnitudes.
+    """
+    kickb, vdd, drive, held_drive = (float(value) for value in _finite("release point", [kickb, vdd, drive, held_drive]))
+    return abs(vdd - kickb), abs(drive - held_drive)

@@ -186,19 +186,40 @@ def test_loop_margin_of_a_known_two_pole_loop(tmp_path, capsys):
 
 # start-up bench
 
-def write_startup(folder, taus, final=645e-6, reference=None):
-    write_table(folder / "startup_ref.txt", ["xdut.xbias.enb", "i(vmeas)", "v(xdut.c7)", "v(xdut.xcore.dr)"],
-                [np.array([0.0]), np.array([final if reference is None else reference]), np.array([0.5]), np.array([0.5])])
+STARTUP_LIMITS = {"kickb_drop_v": 0.1, "pull_na": 1.0, "fs_held_pct": 0.01}
+CONVERGED_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+FAILED_LOG = ("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+              "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def startup_point(path, current, kickb=1.2, drive=-3e-9):
+    write_table(path, ["vmeas#branch", "i(vmeas)", "v(xdut.c7)", "v(xdut.xcore.dr)", "v(xdut.xcore.kickb)", "v(vdd)", "i(vgmeter)"],
+                [np.array([current]), np.array([current]), np.array([0.5]), np.array([0.5]),
+                 np.array([kickb]), np.array([1.2]), np.array([drive])])
+
+
+def write_startup(folder, taus, final=645e-6, reference=None, held=None, kickb=None, drive=None):
+    """Start-up output: each case rises with its time constant, kickb and the drive into vg end as given."""
+    startup_point(folder / "startup_ref.txt", final if reference is None else reference,
+                  **({} if kickb is None else {"kickb": kickb["ref"]}), **({} if drive is None else {"drive": drive["ref"]}))
+    startup_point(folder / "startup_held.txt", final if held is None else held)
     for name, tau in taus.items():
         trigger = analysis.stimulus_startup[name]
         time = np.linspace(0, trigger + 21e-6, 4001)
         current = np.where(time < trigger, 0.0, final * (1 - np.exp(-(time - trigger) / tau)))
-        write_table(folder / f"startup_{name}.txt", ["time", "i(vmeas)"], [time, current])
+        gate = np.full_like(time, 1.2 if kickb is None else kickb.get(name, 1.2))
+        into_vg = np.full_like(time, -3e-9 if drive is None else drive.get(name, -3e-9))
+        write_table(folder / f"startup_{name}.txt", ["time", "i(vmeas)", "v(xdut.xcore.kickb)", "v(vdd)", "i(vgmeter)"],
+                    [time, current, gate, np.full_like(time, 1.2), into_vg])
+    (folder / "startup.log").write_text(CONVERGED_LOG)
+
+
+ALL_CASES = {"enable_high": 0.3e-6, "enable_low": 0.3e-6, "supply": 0.3e-6}
 
 
 @pytest.mark.parametrize("slow", ["enable_high", "enable_low", "supply"])
 def test_startup_reports_the_slowest_run(tmp_path, capsys, slow):
-    taus = {"enable_high": 0.3e-6, "enable_low": 0.3e-6, "supply": 0.3e-6}
+    taus = dict(ALL_CASES)
     taus[slow] = 1e-6
     write_startup(tmp_path, taus)
     analysis.startup(tmp_path)
@@ -217,6 +238,73 @@ def test_startup_of_a_dead_loop_reads_the_whole_window(tmp_path, capsys):
     write_startup(tmp_path, {"enable_high": 0.3e-6, "enable_low": 1e3, "supply": 0.3e-6})
     analysis.startup(tmp_path)
     assert figures(capsys)["settle_us"] == pytest.approx(21.0, rel=1e-3)
+
+
+def test_startup_known_release(tmp_path, capsys):
+    kickb = {"ref": 1.2 - 2e-3, "enable_high": 1.2 - 1e-3, "enable_low": 1.2 - 5e-3, "supply": 1.2}
+    drive = {"ref": -3e-9 + 0.2e-9, "enable_high": -3e-9 - 0.4e-9, "enable_low": -3e-9 + 0.1e-9, "supply": -3e-9}
+    write_startup(tmp_path, ALL_CASES, final=645e-6, held=645e-6 * (1 - 2e-5), kickb=kickb, drive=drive)
+    analysis.startup(tmp_path)
+    found = figures(capsys)
+    assert found["kickb_drop_v_ref"] == pytest.approx(2e-3)
+    assert found["kickb_drop_v_enable_low"] == pytest.approx(5e-3)
+    assert found["kickb_drop_v"] == pytest.approx(5e-3)
+    assert found["pull_na_ref"] == pytest.approx(0.2)
+    assert found["pull_na_enable_high"] == pytest.approx(0.4)
+    assert found["pull_na_supply"] == pytest.approx(0.0, abs=1e-9)
+    assert found["pull_na"] == pytest.approx(0.4)
+    assert found["fs_held_pct"] == pytest.approx(2e-3, rel=1e-3)
+    assert all(found[name] <= limit for name, limit in STARTUP_LIMITS.items())
+
+
+def test_startup_stuck_pull_down_fails_its_rows(tmp_path, capsys):
+    kickb = {"ref": 0.45, "enable_low": 0.45}
+    drive = {"ref": 600e-9, "enable_low": 600e-9}
+    write_startup(tmp_path, ALL_CASES, final=620e-6, held=645e-6, kickb=kickb, drive=drive)
+    analysis.startup(tmp_path)
+    found = figures(capsys)
+    assert found["kickb_drop_v"] == pytest.approx(0.75)
+    assert found["pull_na"] == pytest.approx(603.0)
+    assert found["fs_held_pct"] == pytest.approx(25 / 645 * 100)
+    assert all(found[name] > limit for name, limit in STARTUP_LIMITS.items())
+
+
+@pytest.mark.parametrize("name", ["startup_held.txt", "startup_enable_low.txt"])
+def test_startup_missing_output_fails(tmp_path, name):
+    write_startup(tmp_path, ALL_CASES)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match="was not written"):
+        analysis.startup(tmp_path)
+
+
+def test_startup_garbled_held_point_fails(tmp_path):
+    write_startup(tmp_path, ALL_CASES)
+    path = tmp_path / "startup_held.txt"
+    header, values = path.read_text().splitlines()
+    path.write_text(header + "\n" + values.replace("1.200000000000e+00", "1.2V", 1) + "\n")
+    with pytest.raises(MeasureError, match="not numeric"):
+        analysis.startup(tmp_path)
+
+
+def test_startup_old_columns_fail(tmp_path):
+    write_startup(tmp_path, ALL_CASES)
+    write_table(tmp_path / "startup_supply.txt", ["time", "i(vmeas)"], [np.linspace(0, 31e-6, 10), np.full(10, 645e-6)])
+    with pytest.raises(MeasureError, match="columns"):
+        analysis.startup(tmp_path)
+
+
+def test_startup_failed_operating_point_fails(tmp_path):
+    write_startup(tmp_path, ALL_CASES)
+    (tmp_path / "startup.log").write_text(CONVERGED_LOG + FAILED_LOG)
+    with pytest.raises(MeasureError, match="source stepping failed"):
+        analysis.startup(tmp_path)
+
+
+def test_startup_without_a_log_fails(tmp_path):
+    write_startup(tmp_path, ALL_CASES)
+    (tmp_path / "startup.log").unlink()
+    with pytest.raises(MeasureError, match="no ngspice log"):
+        analysis.startup(tmp_path)
 
 
 # core bench

@@ -116,6 +116,14 @@ def test_failing_simulation_fails(tmp_path):
         commands.simulate(tmp_path, "broken", deck)
 
 
+def test_failed_operating_point_fails(tmp_path):
+    deck = ("* no operating point\ni1 0 a 1m\nb1 a 0 i = 1u*tanh(v(a))\nc1 a 0 1p\n"
+            ".control\nop\nwrdata nop.txt v(a)\n.endc\n.end\n")
+    with pytest.raises(commands.SimulationError, match="source stepping failed"):
+        commands.simulate(tmp_path, "nop", deck)
+    assert "Transient op started" in (tmp_path / "nop.log").read_text()
+
+
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     """A project root with its own benches, a run folder and a part that trims to code 30."""
