@@ -78,9 +78,11 @@ op
 wrdata startup_held.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 
 * en high with vg at 0 V
+* This case settles last (16 us at ff, 85 C and 1.08 V), and the release is read at its end,
+* so it runs to 31 us to let the charging current of the vg mesh die away first.
 alterparam hold=0
 reset
-tran 10n 21u
+tran 10n 31u
 wrdata startup_enable_high.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 
 * en rising at 2 us after vg has been pulled to vdd
