@@ -5,12 +5,12 @@ import re
 import subprocess
 from pathlib import Path
 
-from idac8 import stimulus
+from idac8 import measure, stimulus
 
 LOAD_OHMS = 500
 
 _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|"
-                     r"Unable to open|^Undefined parameter|Too (few|many) parameters", re.M)
+                     r"Unable to open|^Undefined parameter|Too (few|many) parameters|" + measure.FAILED_OPERATING_POINT, re.M)
 
 
 class SimulationError(RuntimeError):
