@@ -18,17 +18,10 @@ vsupply vdd 0 dc {vdd*(1-ramp)} pwl(0 {vdd*(1-ramp)} 10u {vdd})
 venable en_set 0 dc {vdd*(1-enlow)} pwl(0 {vdd*(1-enlow)} 2u {vdd*(1-enlow)} 2.1u {vdd})
 ben en_src 0 v = min(v(vdd), v(en_set))
 ren en_src en 100
-vref vref_src 0 0.6
-rref vref_src vref 1k
 
-* trim pins from the trim code (32 is nominal)
+* reference, trim pins (32 is nominal) and loads
 .param trim=32
-etrim0 trim0 0 vdd 0 {floor(trim/1)-2*floor(trim/2)}
-etrim1 trim1 0 vdd 0 {floor(trim/2)-2*floor(trim/4)}
-etrim2 trim2 0 vdd 0 {floor(trim/4)-2*floor(trim/8)}
-etrim3 trim3 0 vdd 0 {floor(trim/8)-2*floor(trim/16)}
-etrim4 trim4 0 vdd 0 {floor(trim/16)-2*floor(trim/32)}
-etrim5 trim5 0 vdd 0 {floor(trim/32)-2*floor(trim/64)}
+.include pins.inc
 
 * code 255, following the supply
 vin0 in0 vdd 0
@@ -51,16 +44,12 @@ vin16 in16 vdd 0
 vin17 in17 vdd 0
 vin18 in18 vdd 0
 
-* loads outside the macro
-vmeas ioutp loadp 0
-rloadp loadp 0 500
-cloadp loadp 0 2p
-rloadn ioutn 0 500
-cloadn ioutn 0 2p
-
 * vg starts at 0 V; the reference operating point is guided to the running loop
 .ic v(vg)=0
 .nodeset v(vg)={vdd-0.62}
+
+* KLU, which runs these transients faster than the default solver
+.options klu
 
 .control
 set wr_singlescale
@@ -82,13 +71,13 @@ wrdata startup_held.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb)
 * so it runs to 31 us to let the charging current of the vg mesh die away first.
 alterparam hold=0
 reset
-tran 10n 31u
+tran 10n 31u 0 100n
 wrdata startup_enable_high.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 
 * en rising at 2 us after vg has been pulled to vdd
 alterparam enlow=1
 reset
-tran 10n 23u
+tran 10n 23u 0 100n
 wrdata startup_enable_low.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 
 * supply ramp over 10 us with en high
@@ -97,7 +86,7 @@ wrdata startup_enable_low.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 alterparam enlow=0
 alterparam ramp=1
 reset
-tran 10n 31u uic
+tran 10n 31u 0 100n uic
 wrdata startup_supply.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
 .endc
 .end
