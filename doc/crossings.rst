@@ -431,6 +431,32 @@ Over the 10 seeds the INL lies between 0.084 and 0.249 LSB (mean
 is within 0.5 LSB. The full scale is untrimmed (code 32) and follows the wcs
 R0, so it lies 5 to 11 % below 637.5 uA.
 
+Drawn core with mismatch
+------------------------
+
+``make core-mismatch`` runs the core bench (the drawn core from its extracted
+layout, the schematic switches and bias at trim 32, one DC sweep over the 256
+codes) with 40 mismatch seeds at ss_cold. It was run on commit c5dbab3, before
+the reference sink's cascodes got their amplifiers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Worst over both outputs, 40 samples
+     - INL
+     - DNL
+   * - mean and standard deviation
+     - 0.118 and 0.033 LSB
+     - 0.088 and 0.025 LSB
+   * - range
+     - 0.066 to 0.188 LSB
+     - 0.043 to 0.148 LSB
+
+Every sample stays within 0.5 LSB. The segment currents of the samples, each
+divided by its own sample's mean unit current, give a unit sigma of 0.793 %,
+which ``doc/model.rst`` compares with the error model.
+
 The fast, hot, low-supply crossing on the current design
 ---------------------------------------------------------
 
@@ -461,14 +487,20 @@ the other blocks from their schematics.
      - **not measured**
    * - top bench code error (function)
      - at most 0.5 LSB
-     - 0.115 LSB (trim code 15)
+     - 0.115 LSB, then 0.079 LSB (trim code 15)
    * - top bench settling (settling)
      - at most 15 ns
      - 9.8 ns
 
 The loop and bias runs were made before the sink's cascode bias was lowered,
-and the top run before that change too. The compliance figure is from the
-final core, with XM7 at 0.7u/8u.
+and the first top run before that change too. The compliance figure was
+0.0503 % with XM7 at 0.7u/8u. The second top figure comes from the top bench
+with operating-point levels, on the core with the regulated reference sink
+(commit 8a9122a, ``signoff sim crossings/idac8_crossings.toml
+top --corner ff_hot_low``): code error 0.079 LSB, settling 9.8 ns, vg walk
+85 uV over the carries and a peak of c of 0.42 V. The code error still misses
+the 0.05 LSB that the design aims at there, against 0.034 to 0.040 LSB at the
+four corners, and stays listed in ``signoff/pending``.
 
 The compliance miss at this crossing came from the reference sink. At ff,
 85 C and 1.08 V the tap and dr sit near 0.42 V, and the sink's cascode of dr

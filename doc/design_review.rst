@@ -5,7 +5,8 @@ The plan of idac8 was reviewed before design by reviewers who had only the
 requirements and the plan. Each finding below is a failing case that the plan
 now fixes. A second reading of the plan added the cases S1 to S4, and a review
 of the plan for the corners, the drawn core, the model and the logic added R10
-to R15. The last column names the test or run that covers the case and says
+to R15. A review of the drawn core, the cost of CI and the plan for the next
+drawn blocks added R16 to R29. The last column names the test or run that covers the case and says
 whether it is still open.
 
 Findings of the first review
@@ -240,3 +241,130 @@ Findings of the review of the corners, the drawn core, the model and the logic
        With 10 pF on vcas as well, the extracted core gives 0.028 LSB at tt
        and 0.115 LSB at that crossing (``doc/failures.rst``). The crossing
        stays open in ``signoff/pending``.
+
+Findings of the review of the drawn core and the cost of CI
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R16
+     - high
+     - The whole array current entered the drawn core on a 0.3 um Metal4 line
+       and one Via3 cut, over the kit's limits, with 30 to 45 mV of drop
+       before the array.
+     - vdd enters on an 8 um Metal5 bar with a 2 um Metal5 strap over every
+       column and four-cut via arrays to every row rail. The busy periphery
+       rails have Metal5 feeders.
+     - The supply table that ``make layout`` prints (largest share of half the
+       kit's limit 20 %, largest drop 2.5 mV). The core's rows on the mended
+       layout: core_inl 0.0007 to 0.0016 LSB.
+   * - R17
+     - medium
+     - The vsw regulator is a feedback loop whose stability no bench showed.
+     - The regulator is broken between xy and its pass gate (ports xy and xg
+       of idac8_bias) and the vsw bench injects there, idle and with the
+       83 uA that recharges vsw after a full-scale step.
+     - vsw_stability at the four corners, worst 51.5 deg (ff_cold, loaded).
+       The regulator needed no change.
+   * - R18
+     - medium
+     - A start-up that stays partly on passes a check of the tap against dr.
+     - The startup bench prints kickb's distance from vdd, the pull-down's
+       current and the change of the full scale with kickb held at vdd, at
+       the reference and at the end of each case. A failed operating point
+       fails the run.
+     - The project rows startup_kickb, startup_pull and startup_release at
+       every corner, with pytest cases of known answers in
+       ``tests/test_analysis.py`` and ``tests/test_commands.py``.
+   * - R19
+     - low
+     - A trim change shares charge with btrim, and a slow trim edge joined vdd
+       to btrim through a bit's pull-up and transmission gate.
+     - Each trim bit breaks before it makes. The trim-change transient gives
+       the wait before the verifying measurement.
+     - ``make trim-change`` (``doc/crossings.rst``): 1.30 to 1.51 us at tt and
+       1.58 to 1.82 us at ss_hot for the steps 32 to 31, 15 and 47, so the
+       datasheet states a 2 us wait.
+   * - R20
+     - high
+     - CI cost 183 to 207 CPU-minutes, which 2 cores cannot finish within
+       120 minutes.
+     - The top bench takes its static levels from operating points, the
+       static bench's holds are 35 ns with 100 ps driver edges, the long
+       transients use KLU, and the start-up transients take steps of up to
+       100 ns.
+     - CI's CPU time, printed by ``.ci/run``, and the README's bench table.
+   * - R21
+     - medium
+     - fs_regulation was 0.0503 % at ff, 85 C and 1.08 V, with no margin.
+     - Each cascode gate of the reference sink is driven by an NMOS amplifier
+       that holds its sink at one VGS, which raises the sink's output
+       resistance.
+     - fs_regulation at ss_hot in CI. Outside CI (``doc/crossings.rst``) at
+       most 0.0012 % at the four corners, the three crossings and the sf and
+       fs skews at 85 C and 1.08 V.
+   * - R22
+     - low
+     - The top bench's codes could not see a binary group wired out of order.
+     - The top bench steps 0, 1, 3, 7, 15 and 16, so each binary group turns
+       on alone and the 15 to 16 carry follows.
+     - function rows at every corner.
+   * - R23
+     - low
+     - Five start-up mismatch samples gave no figure on the schematic core.
+     - The 100-sample runs are repeated on the drawn core with the release
+       checks.
+     - ``make startup-mismatch`` (``doc/crossings.rst``).
+   * - R24
+     - low
+     - An integrator cannot tell the input levels, supply currents, current
+       with en low, input timing or how the full scale follows vref.
+     - The datasheet gives them, each from a named run.
+     - Open. The datasheet does not give them yet.
+   * - R25
+     - high
+     - A DC sweep in place of the static bench would not see capacitive
+       coupling such as the 35 fF between c18 and dr that the static bench
+       caught.
+     - The static bench stays a transient through the real drivers. Its holds
+       were shortened only to the settling measured at ff_cold.
+     - inl at every corner. At ff_cold every code settles within 0.009 LSB of
+       its 50 ns level 30 ns after its edge, so the holds are 35 ns and the
+       level is the mean of the last 10 ns.
+   * - R26
+     - medium
+     - The 100 CPU-minute budget did not add up with a 27-minute sine.
+     - The sine is the one run over 15 minutes. Each drawn block's devices are
+       estimated before it is drawn and kept under a ceiling.
+     - CI's printed CPU time.
+   * - R27
+     - medium
+     - Operating points of the whole circuit can land on a metastable state
+       of the register and read a wrong code.
+     - The top bench's static levels come from operating points of
+       idac8_analog with its driver inputs tied to codes 0 and 255, each
+       checked as a running loop. The transient starts with six periods of
+       code 0 and fails when that level misses the operating point's by
+       0.5 LSB.
+     - top bench at every corner (``start_error_lsb``), with pytest cases in
+       ``tests/test_analysis.py``.
+   * - R28
+     - medium
+     - A release check on dr against ri measures the OTA's offset.
+     - Release is judged by kickb, the pull-down's current and the full scale
+       with the pull-down held off.
+     - as R18, and in the start-up mismatch runs.
+   * - R29
+     - medium
+     - A supply table worked by hand would not stop a later edit back to a
+       narrow feed.
+     - Each layout script computes its supply table from what it draws and
+       exits non-zero over the limits, so ``make layout`` fails.
+     - ``make layout`` in CI, ``tests/test_layout_supply.py``.
