@@ -14,8 +14,8 @@ ren en_src en 100
 .param trim=32
 .include pins.inc
 
-* KLU, which runs this transient faster than the default solver
-.options klu
+* guide the operating point to the running loop
+.nodeset v(xdut.vg)={vdd-0.62}
 
 .control
 set wr_singlescale

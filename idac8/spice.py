@@ -31,6 +31,8 @@ def analog_deck(title, body, vdd=None):
     header and netlist come from the sign-off run; the top level from the project.
     The supply is the corner's {vdd} unless vdd is given in volts.
     """
+    supply = "{vdd}" if vdd is None else f"{vdd:g}"
+    guide = "{vdd-0.62}" if vdd is None else f"{vdd - 0.62:g}"
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     top = Path.cwd() / "cells" / "idac8.spice"
@@ -41,10 +43,13 @@ def analog_deck(title, body, vdd=None):
         f".include {netlist}",
         f".include {top}",
         f"xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 {inputs} ioutp ioutn vg vg bv bv idac8_analog",
-        f"vsupply vdd 0 {'{vdd}' if vdd is None else f'{vdd:g}'}",
+        f"vsupply vdd 0 {supply}",
         "ven en vdd 0",
         "vref vref_src 0 0.6",
         "rref vref_src vref 1k",
+        "* Guide the operating point to the running loop, because at some corners and seeds gmin and",
+        "* source stepping fail from the default start.",
+        f".nodeset v(vg)={guide}",
         body,
         ".end",
         "",
