@@ -184,11 +184,22 @@ Start-up with mismatch
 Only one start-up case can stick: en rising after vg has been held at vdd,
 with the tap at 0 V and the OTA's input pair off. ``benches/startup_mismatch.sp``
 runs that case alone, as in the startup bench: a reference operating point
-with the loop running, then en low for 2 us and rising over 100 ns, with trim
-code 32 and code 255, to 23 us. Its post-processing (``python3 -m idac8 post
-startup_mismatch``) measures the time from the en edge until the output current
-last leaves 0.5 LSB of the reference. A sample that never starts reads 21 us,
-the whole window, and misses the 20 us limit. One sample takes about a minute.
+with the loop running, the same point with kickb held at vdd, then en low for
+2 us and rising over 100 ns, with trim code 32 and code 255, to 23 us. Its
+post-processing (``python3 -m idac8 post startup_mismatch``) measures the time
+from the en edge until the output current last leaves 0.5 LSB of the
+reference. A sample that never starts reads 21 us, the whole window, and
+misses the 20 us limit. It also prints the release figures of the startup
+bench, at the reference and at the end of the case, which the rows
+startup_mismatch_kickb, startup_mismatch_pull and startup_mismatch_release
+hold to the limits of the sign-off rows. A sample whose ngspice log
+(``run.log``) shows a failed operating point fails.
+
+On the schematic core
+~~~~~~~~~~~~~~~~~~~~~
+
+These runs were made before the release figures and the DC values of the
+enable source were added to the deck. One sample took about a minute.
 
 ``make startup-mismatch`` ran ``signoff sim crossings/idac8_crossings.toml
 startup_mismatch --corner CORNER -j 3`` for ss_cold and then ff_cold, seeds 1
@@ -328,9 +339,18 @@ the other blocks from their schematics.
    * - full-scale change over 0 to 0.32 V (fs_regulation)
      - at most 0.05 %
      - **0.0503 %, missed** (trim code 15)
-   * - start-up (startup)
+   * - start-up, worst of three cases (startup)
      - at most 20 us
-     - **not measured**
+     - 16.4 us (trim code 15)
+   * - kickb below vdd, loop running (startup_kickb)
+     - at most 0.1 V
+     - 33 uV
+   * - current in the vg pull-down (startup_pull)
+     - at most 1 nA
+     - 0.021 nA
+   * - full-scale change, pull-down held off (startup_release)
+     - at most 0.01 %
+     - 0.0000018 %
    * - top bench code error (function)
      - at most 0.5 LSB
      - 0.115 LSB (trim code 15)
@@ -351,9 +371,25 @@ followed the tap up. A wider vcn diode (XM7) lowers the cascode bias. At
 At 0.7u/8u the two give 0.0503 % and 0.016 %, and that size is kept. The case
 is listed in ``signoff/pending``.
 
-The start-up bench's reference operating point still fails at this crossing
-with "timestep too small" at the bias block's enable inverter, also with the
-start-up reference guided to vdd - 0.5 V or with the enable source held
-above vdd, so the start-up row is not measured there. Its three transients
-finish, and the case is listed in ``signoff/pending`` with the five mismatch
-samples that stop at the same node.
+The start-up bench's reference operating point used to fail at this
+crossing with "timestep too small" at the bias block's enable inverter, and it
+still failed with vg guided to its running value or with nodesets on the bias
+nodes. The cause was in the deck, not the circuit. Its supply and enable
+sources were PWL waveforms with no DC value, and in an op analysis ngspice's
+source stepping scales only DC values, so the supply stayed at 1.08 V while
+the rest stepped up from zero. With each source's start value repeated as its
+DC value, gmin stepping still fails but source stepping converges, to the
+same running loop (632.83 uA) that a plain full-scale deck of the same
+netlist finds at this corner.
+
+The start-up row was then measured by ``signoff sim
+crossings/idac8_crossings.toml startup --corner ff_hot_low -j 1 --out
+build/startup_ff_hot_low`` on the extracted core, with the bias, drivers and
+switches from their schematics. The three cases took 16.4 us (en high with vg
+at 0 V), 4.2 us (en rising at 2 us) and 0.69 us (supply ramp). The en-high
+case is the slowest at every corner, and here it leaves less than 4 us of the
+limit. Why it takes twice as long here as at the sign-off corners has not
+been examined. In a first run that ended at 21 us the vg mesh was still
+settling at the end of that case, and the meter read 1.1 nA of charging
+current (of the sign that a pull-down cannot give) as pull-down current. That
+case now runs to 31 us, so the release is read on a settled loop.
