@@ -300,6 +300,14 @@ def test_startup_failed_operating_point_fails(tmp_path):
         analysis.startup(tmp_path)
 
 
+def test_startup_rescued_by_source_stepping_passes(tmp_path, capsys):
+    write_startup(tmp_path, ALL_CASES)
+    (tmp_path / "startup.log").write_text("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                                          "Note: Starting source stepping\nNote: Source stepping completed\n")
+    analysis.startup(tmp_path)
+    assert figures(capsys)["settle_us"] == pytest.approx(math.log(510) * 0.3, rel=0.02)
+
+
 def test_startup_without_a_log_fails(tmp_path):
     write_startup(tmp_path, ALL_CASES)
     (tmp_path / "startup.log").unlink()
