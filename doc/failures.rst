@@ -300,3 +300,25 @@ no device conducts there, so gmin and source stepping both failed and ngspice
 took a transient operating point without a word in the figures. That case now
 starts with ``uic`` from the discharged part, every node at 0 V, which is the
 state that the ramp describes.
+
+Whole-circuit operating point lost with KLU
+-------------------------------------------
+
+With ``.options klu`` in the top bench, the operating point of the whole
+circuit at ss_cold failed gmin stepping, source stepping and the transient
+operating point, and the run stopped on NaN node voltages. The same deck with
+the default solver converged in dynamic gmin stepping. KLU had saved only
+about 3 % of the top bench's time, so the top bench uses the default solver
+again, and its operating point is guided to the running loop by a nodeset on
+vg, as the start-up bench's is.
+
+Trim search rescued by a transient operating point
+--------------------------------------------------
+
+In one mismatch sample at ss_cold (seed 4, trim code 44) the operating point
+of the analog part failed gmin and source stepping, and ngspice took a
+transient operating point instead, which gave a full scale 0.01 % away from
+the converged one. Such a run now fails. Every deck that the command benches
+build around the analog part sets a nodeset on vg near its running value
+(vdd - 0.62 V), with which the same sample converges directly and every
+operating point runs about a third faster.
