@@ -320,5 +320,5 @@ of the analog part failed gmin and source stepping, and ngspice took a
 transient operating point instead, which gave a full scale 0.01 % away from
 the converged one. Such a run now fails. Every deck that the command benches
 build around the analog part sets a nodeset on vg near its running value
-(vdd - 0.62 V), with which the same sample converges directly and every
-operating point runs about a third faster.
+(vdd - 0.62 V), with which the same sample converges without gmin or source
+stepping.
