@@ -248,6 +248,66 @@ stops with "timestep too small" at the bias block's enable inverter
 
 Whether these five parts start is not known from these runs.
 
+On the drawn core
+~~~~~~~~~~~~~~~~~
+
+With the extracted core one sample took 1.5 to 2.2 minutes, depending on the
+load of the machine, so the 200 samples of ``make startup-mismatch`` would
+have taken about 150 minutes at two jobs. They were not run in full. The
+following ran instead, 49 samples in all, with the deck of this page
+(release figures, DC value
+on the enable source):
+
+* ss_cold seeds 1 to 24 and ff_cold seeds 1 to 20, by ``signoff sim
+  crossings/idac8_crossings.toml startup_mismatch --corner CORNER --samples N
+  -j 1 --out build/startup_mismatch_CORNER``, one corner beside the other.
+* ss_cold seeds 50, 72 and 81 and ff_cold seeds 6 and 60, the five that gave
+  no figure on the schematic core. Each was rerun from a sample deck of the
+  same netlist with only its ``.option seed`` changed, and then put through
+  ``python3 -m idac8 post startup_mismatch``. The ff_cold decks were made from
+  the ss_cold deck by swapping its corner lines (ff and bcs mismatch
+  libraries, 1.32 V, -40 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 18 14 14 24
+
+   * - Corner
+     - Samples with a figure
+     - Settling after the en edge
+     - Median
+     - Largest pull-down current
+     - No figure
+   * - ss_cold
+     - 27 (seeds 1 to 24, 50, 72, 81)
+     - 4.65 (seed 13) to 5.98 us (seed 12)
+     - 5.22 us
+     - 0.0059 nA (seed 5)
+     - none
+   * - ff_cold
+     - 21 (seeds 1 to 18, 20, 6, 60)
+     - 3.16 (seed 13) to 3.64 us (seed 12)
+     - 3.37 us
+     - 0.22 nA (seed 17)
+     - seed 19
+
+The five seeds that stopped on the schematic core now start: ss_cold seeds 50,
+72 and 81 in 5.13, 5.03 and 5.14 us, and ff_cold seeds 6 and 60 in 3.52 and
+3.43 us. Over all samples with a figure, kickb stays within 0.1 uV of vdd, and
+holding the pull-down off moves the full scale by at most 0.0000091 % at
+ss_cold and 0.0001 % at ff_cold (seed 20). The largest current, 0.22 nA at
+ff_cold seed 17, is read at the end of the en-edge case, while at its
+reference it is 0.0004 nA and kickb sits where it does there. It is likely the
+same mesh charging current that the startup bench showed at ff_hot_low, but
+that has not been checked. Every figure is inside its limit.
+
+At ff_cold, seed 19 gives no figure. Its reference operating point converged
+(by source stepping), but the second operating point, with kickb held at vdd,
+did not: gmin and source stepping failed and ngspice took a transient
+operating point, so the run fails. Read against the reference, its en-edge
+case settles in 3.43 us, which is not the bench's figure. The startup rows of
+this crossing configuration therefore stay unmeasured at ff_cold.
+
 Static linearity with mismatch
 ------------------------------
 

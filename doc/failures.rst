@@ -260,3 +260,12 @@ no device conducts there, so gmin and source stepping both failed and ngspice
 took a transient operating point without a word in the figures. That case now
 starts with ``uic`` from the discharged part, every node at 0 V, which is the
 state that the ramp describes.
+
+Held-off operating point failed in one mismatch sample (open)
+-------------------------------------------------------------
+
+In the start-up mismatch run at ff_cold, seed 19, the operating point with
+kickb held at vdd did not converge, while the reference point of the same
+sample did. Gmin and source stepping failed and ngspice fell back to a
+transient operating point, so the sample gives no figure. The cause has not
+been found and no fix has been made.
