@@ -254,9 +254,8 @@ On the drawn core
 With the extracted core one sample took 1.5 to 2.2 minutes, depending on the
 load of the machine, so the 200 samples of ``make startup-mismatch`` would
 have taken about 150 minutes at two jobs. They were not run in full. The
-following ran instead, 49 samples in all, with the deck of this page
-(release figures, DC value
-on the enable source):
+following ran instead, 49 samples in all, with the deck of this page (release
+figures, DC value on the enable source):
 
 * ss_cold seeds 1 to 24 and ff_cold seeds 1 to 20, by ``signoff sim
   crossings/idac8_crossings.toml startup_mismatch --corner CORNER --samples N
