@@ -322,3 +322,12 @@ the converged one. Such a run now fails. Every deck that the command benches
 build around the analog part sets a nodeset on vg near its running value
 (vdd - 0.62 V), with which the same sample converges without gmin or source
 stepping.
+
+Held-off operating point failed in one mismatch sample (open)
+-------------------------------------------------------------
+
+In the start-up mismatch run at ff_cold, seed 19, the operating point with
+kickb held at vdd did not converge, while the reference point of the same
+sample did. Gmin and source stepping failed and ngspice fell back to a
+transient operating point, so the sample gives no figure. The cause has not
+been found and no fix has been made.

@@ -85,7 +85,7 @@ On a fresh machine with the tools below, build everything and run the whole circ
 make top
 ```
 
-It installs the Python packages on its first run, synthesises the logic, draws the core, and then runs the top bench at tt for about 10 minutes, printing the elapsed minutes while it runs. The output is kept in `build/top.log`.
+It installs the Python packages on its first run, synthesises the logic, draws the core, and then runs the top bench at tt for about 6 minutes, printing the elapsed minutes while it runs. The output is kept in `build/top.log`.
 
 Run the tests (measurements, trim procedure, bench commands and the placement check). The Python packages are installed first if they are missing:
 
@@ -103,8 +103,10 @@ The project needs `signoff`, the installed sign-off command (`signoff help`). On
 |---|---|---|
 | `signoff/idac8.toml` | models | every row of the specification on the whole macro at its four corners, the error model's rows, the logic bench and flow, the project row `fs_supply`, and the planted faults `no_vg_startup`, `unit_m1_slip` and `logic_decoder_slip` |
 | `signoff/idac8_core.toml` | analog | DRC with the kit's KLayout deck, LVS with Magic and Netgen, the extracted core's static INL (`core_inl`) at the four corners, and the planted layout fault `core_unit_slip` |
+| `signoff/idac8_bias.toml` | analog | the bias on its own, `bias_loop` at the four corners; the bias is not drawn yet, so the row runs on its schematic and stays listed as open |
+| `signoff/idac8_steering.toml` | analog | the steering column on its own, `steering_settling`; the column, its layout and its bench are not built yet and are listed as open |
 
-The limits files are byte-equal copies of the locked limits and are never edited here. `signoff/idac8.toml` adds one row of the project's own, `fs_supply`, which holds the trimmed full scale within 0.2 % (half an LSB) of its 1.2 V value at 1.08 and 1.32 V.
+The limits files are byte-equal copies of the locked limits and are never edited here. `signoff/idac8.toml` adds rows of the project's own. `fs_supply` holds the trimmed full scale within 0.2 % (half an LSB) of its 1.2 V value at 1.08 and 1.32 V. `startup_kickb`, `startup_pull` and `startup_release` hold the release of the vg start-up once the loop runs: kickb within 0.1 V of vdd and the pull-down's current under 1 nA at the reference and at the end of each start-up case, and the full scale within 0.01 % of its value with the pull-down's gate held at vdd.
 
 ## Tools
 
@@ -134,7 +136,7 @@ The limits files are byte-equal copies of the locked limits and are never edited
 | idac8_unit | `cells/idac8_unit.spice` | M1 source 4.6u/2.3u, M2 cascode 6u/0.4u |
 | idac8_ota | `cells/idac8_ota.spice` | folded-cascode OTA of the monitoring loop, NMOS input pair |
 | idac8_core | `cells/idac8_core.spice`, `layout/idac8_core.tcl` | 256 units, OTA, rs and its copy on the inverting input, reference sink, vg start-up; the netlist is written by `scripts/write_core.py`, the layout by `make layout` |
-| idac8_bias | `cells/idac8_bias.spice` | V-to-I (I0 = vref / 60 kOhm), cascoded trim mirror, start-up, vcas with 10 pF to vdd, vsw regulator |
+| idac8_bias | `cells/idac8_bias.spice` | V-to-I (I0 = vref / 60 kOhm), cascoded trim mirror with six `idac8_trim_bit` switches that break before they make, start-up, vcas with 10 pF to vdd, vsw regulator; bvo/bvg and xy/xg are separate ports so that benches can break the V-to-I and vsw loops |
 
 ## Layout of the core
 
