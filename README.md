@@ -30,46 +30,48 @@ The core (the 255 units with their cascodes, the replica, the OTA, the reference
 
 ## Results
 
-All figures below come from `signoff run signoff/idac8.toml` and `signoff run signoff/idac8_core.toml` on commit 8b07db1, run on this 8-core machine (both ended SIGNOFF PASS). Later commits changed only documents, the datasheet script and the CI script, and CI compares the datasheet's tables with its own run (`make datasheet-check`). idac8_core is simulated from its extracted layout (Magic, capacitance only), and the other blocks from their schematics, with the kit's typical and corner models. Sampled rows use fixed mismatch seeds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case at the fast one. top, loop, startup, compliance and drift run at the trim code that the tester procedure picks for the corner's process at 27 C and 1.2 V. The model rows come from the error model, whose parameters come from block simulations at the same corner in the same run (extracted core, schematic unit). `doc/datasheet.md` gives every row with its source, and the model's parameters per corner.
+All figures below come from `signoff run signoff/idac8.toml` on commit a23fbcf and `signoff run signoff/idac8_core.toml` on commit b4dc753, run on this 8-core machine (both ended SIGNOFF PASS). The commits between them and up to this one changed only documents, and CI compares the datasheet's tables with its own run (`make datasheet-check`). idac8_core is simulated from its extracted layout (Magic, capacitance only), and the other blocks from their schematics, with the kit's typical and corner models. Sampled rows use fixed mismatch seeds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case at the fast one. top, loop, startup, compliance and drift run at the trim code that the tester procedure picks for the corner's process at 27 C and 1.2 V. The model rows come from the error model, whose parameters come from block simulations at the same corner in the same run (extracted core, schematic unit). `doc/datasheet.md` gives every row with its source, and the model's parameters per corner.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical (code error, whole circuit) | at most 0.5 LSB | 0.034 LSB | tt | extracted core | met |
-| function (code error, whole circuit) | at most 0.5 LSB | 0.039 LSB | worst of 4 corners (ss_cold) | extracted core | met |
-| settling (full-scale step) | at most 15 ns | 8.33 ns | worst of 4 corners (ss_hot) | extracted core | met |
-| inl (static, no mismatch) | at most 0.25 LSB | 0.033 LSB | worst of 4 corners (ff_cold) | extracted core | met |
-| core_inl (drawn core alone) | at most 0.25 LSB | 0.011 LSB | worst of 4 corners (ff_cold) | extracted core | met |
+| function_typical (code error, whole circuit) | at most 0.5 LSB | 0.030 LSB | tt | extracted core | met |
+| function (code error, whole circuit) | at most 0.5 LSB | 0.032 LSB | worst of 4 corners (ss_hot) | extracted core | met |
+| settling (full-scale step) | at most 15 ns | 8.39 ns | worst of 4 corners (ss_hot) | extracted core | met |
+| inl (static, no mismatch) | at most 0.25 LSB | 0.030 LSB | worst of 4 corners (ff_cold) | extracted core | met |
+| core_inl (drawn core alone) | at most 0.25 LSB | 0.0016 LSB | worst of 4 corners (ff_cold) | extracted core | met |
 | linearity_yield (INL and DNL within 0.5 LSB, 10,000 arrays) | at least 99 % | 100 % | ss_cold | model | met |
 | monotonic (10,000 arrays) | 100 % | 100 % | ss_cold | model | met |
-| fs_regulation (0 to 0.32 V, after trim) | at most 0.05 % | 0.016 % | ss_hot | extracted core | met |
+| fs_regulation (0 to 0.32 V, after trim) | at most 0.05 % | 0.00002 % | ss_hot | extracted core | met |
 | sfdr (13 cycles in 128 samples) | at least 50 dB | 57.9 dB | tt | extracted core | met |
 | sfdr_model (the same sine) | at least 50 dB | 56.5 dB | worst of 4 corners (tt) | model | met |
 | model_agreement (model against transistor SFDR) | at most 3 dB | 1.44 dB | tt | model and extracted core | met |
 | power (50 MS/s sine) | at most 2.4 mW | 0.94 mW | tt | extracted core | met |
-| trimmed_fs (10 seeds per process) | at most 1 % | 0.55 % | worst of tt, ss_cold, ff_cold at 27 C, 1.2 V (ff_cold) | extracted core | met |
-| untrimmed_fs (reported) | none | -13.6 to +15.6 % | tt, ss_cold, ff_cold, 10 seeds each | extracted core | reported |
-| unit_sigma (40 seeds) | none | 0.75 % (model's own 40 runs: 0.75 %) | ss_cold | schematic unit | reported |
-| fs_drift (after one trim at 27 C) | at most 2 % | 0.84 % | worst of tt, ss_cold, ff_cold (ss_cold) | extracted core | stretch, met |
-| fs_supply (project row, trimmed full scale against supply) | at most 0.2 % | 0.099 % | worst of tt, ss_cold, ff_cold (ff_cold) | extracted core | met |
-| loop_stability (monitoring loop) | at least 45 deg | 67.4 deg | worst of 4 corners (ss_cold) | extracted core | met |
+| trimmed_fs (10 seeds per process) | at most 1 % | 0.46 % | worst of tt, ss_cold, ff_cold at 27 C, 1.2 V (ff_cold) | extracted core | met |
+| untrimmed_fs (reported) | none | -11.1 to +17.1 % | tt, ss_cold, ff_cold, 10 seeds each | extracted core | reported |
+| unit_sigma (40 seeds) | none | 0.75 % | ss_cold | schematic unit | reported |
+| fs_drift (after one trim at 27 C) | at most 2 % | 0.80 % | worst of tt, ss_cold, ff_cold (ss_cold) | extracted core | stretch, met |
+| fs_supply (project row, trimmed full scale against supply) | at most 0.2 % | 0.13 % | worst of tt, ss_cold, ff_cold (ss_cold) | extracted core | met |
+| loop_stability (monitoring loop) | at least 45 deg | 66.4 deg | worst of 4 corners (ss_cold) | extracted core | met |
 | bias_stability (V-to-I loop) | at least 45 deg | 69.7 deg | worst of 4 corners (ss_cold) | schematic bias | met |
-| startup (enable and supply ramp) | at most 20 us | 9.6 us | worst of 4 corners (tt) | extracted core | met |
-| DRC and LVS of idac8_core | zero errors, match | no violation; 596 devices and 27 ports match | | drawn core | met |
-| logic_bench (RTL in Verilator, gate netlist in Icarus) | 0 failures | 0 of 25,656 checks in each half | once | RTL and Yosys netlist | met |
+| vsw_stability (vsw regulator, idle and loaded) | at least 45 deg | 51.5 deg | worst of 4 corners (ff_cold, loaded) | schematic bias and drivers | met |
+| startup (enable and supply ramp) | at most 20 us | 9.9 us | worst of 4 corners (tt) | extracted core | met |
+| startup_kickb, startup_pull, startup_release (project rows) | 0.1 V, 1 nA, 0.01 % | 0.4 uV, 0.016 nA, 0.000006 % | worst of 4 corners | extracted core | met |
+| DRC and LVS of idac8_core | zero errors, match | no violation, LVS match | | drawn core | met |
+| bias_loop (idac8_bias.toml) | at least 45 deg | 69.7 deg on the schematic | worst of 4 corners | schematic bias | open: the bias is not drawn yet |
+| steering_settling (idac8_steering.toml) | at most 15 ns | not measured | | | open: the column is not built yet |
+| logic_bench (RTL in Verilator, gate netlist in Icarus) | 0 failures | 0 | once | RTL and Yosys netlist | met |
 | logic_reset (Icarus, flops start at x) | 0 unknown outputs | 0 | once | Yosys netlist | met |
 | flow_setup (OpenROAD flow, 50 MHz, 5 % derate) | at least 0 ns | 5.08 ns | slow Liberty corner | routed logic | met |
 | flow_hold | at least 0 ns | 0.132 ns | fast Liberty corner | routed logic | met |
 | flow_violations | 0 | 0 | | routed logic | met |
 
-The error model also gives a 4096-point SFDR with its .noise estimate of the thermal noise (61.9 to 63.5 dB over the corners) and the term of each mechanism in bins 39 and 63 of the test sine. Its switched-charge term in bin 39 (-61.4 to -63.2 dBc) is above the -66.5 dBc that the SFDR budget gives each mechanism, while the transistor sine's own circuit part in that bin is about -66.6 dBc at tt. The model's INL spread at ss_cold is about a quarter below that of 10 transistor mismatch samples. Both are listed in `signoff/pending` and described in `doc/model.rst`.
+The error model's switched-charge term in bin 39 of the test sine is above the share that the SFDR budget gives each mechanism, and its INL spread at ss_cold is below that of 40 mismatch samples of the drawn core, which traces to its 40-seed unit sigma. Both are listed in `signoff/pending` and described in `doc/model.rst`.
 
-The planted faults are caught in the same run: `no_vg_startup` by startup at ss_cold (21 us, the whole window), `unit_m1_slip` by linearity_yield at ss_cold (84.8 %), `logic_decoder_slip` by logic_bench (46,776 failures), and, in `signoff/idac8_core.toml`, `core_unit_slip` by LVS.
+The planted faults are caught in the same run: `no_vg_startup` by startup, `unit_m1_slip` by linearity_yield at ss_cold, `logic_decoder_slip` by logic_bench, and, in `signoff/idac8_core.toml`, `core_unit_slip` by LVS.
 
 "Extracted core" means that idac8_core came from its extracted layout and the other blocks of the bench from their schematics.
 
-The top bench also prints the peak of the common nodes during the steps (at most 0.581 V, at ss_cold, against 0.68 V of headroom), vg's excursion 10 ns after each full-scale step (at most 11 uV, at ss_cold, against a budget of 98 uV) and vg's largest walk over the carries (at most 38 uV, at ss_hot). The tester picked trim codes 31 (tt), 47 (ss) and 15 (ff) for those benches.
-
-Cases outside the four corners are in `doc/crossings.rst`. At ff, 85 C and 1.08 V three of them still miss or give no figure (fs_regulation 0.0503 %, the start-up reference operating point, and a code error of 0.115 LSB, from a run before the last two core changes, against about 0.03 LSB at the corners), and they are listed in `signoff/pending`.
+Cases outside the four corners are in `doc/crossings.rst`. At ff, 85 C and 1.08 V the top bench's code error is 0.079 LSB against 0.030 to 0.032 LSB at the corners and the 0.05 LSB that the design aims at, and 151 of the 200 start-up mismatch samples have not been run. Both are listed in `signoff/pending`.
 
 ![Full-scale steps](doc/top_steps.png)
 
@@ -225,32 +227,47 @@ A code taken on a rising clock edge drives the outputs from that edge until the 
 
 ## Benches
 
-| Bench | Circuit | Rows | Runs | Slowest run |
+| Bench | Circuit | Rows | Runs | CPU-minutes before | CPU-minutes now |
+|---|---|---|---|---|---|
+| sine | command: whole circuit, 8 warm-up periods and 128 periods of the test sine, then the error model's block simulations and its SFDR of the same sine | sfdr, power, model_agreement | tt | 27 | 24.6 |
+| top | command: trim search, operating points of the analog part at codes 0 and 255, then the whole circuit: six periods of code 0, full-scale steps, the major carries and the binary steps 1, 3, 7, 15 and 16 | function_typical, function, settling | 4 corners | about 100 (28.8 at ss_cold) | 27.9 (13.4 at ss_cold) |
+| static | analog part, 256 codes held 35 ns each, driver inputs with 100 ps edges | inl | 4 corners | about 50 | 38.7 |
+| model | command: the error model's block simulations at the corner, then 10,000 arrays and the spectra | linearity_yield, monotonic, sfdr_model | 4 corners | about 15 | 13.2 |
+| trim | command: tester trim procedure on the analog part | trimmed_fs, untrimmed_fs | 3 corners, 10 seeds | under 10 | 7.5 |
+| startup | command: trim search, then the analog part at code 255: en high with vg at 0 V, en rising at 2 us, 10 us supply ramp, with the release checks | startup, startup_kickb, startup_pull, startup_release | 4 corners | about 14 | 6.0 |
+| loop | command: trim search, then the analog part with the monitoring loop broken between vgo and vg, codes 255 and 127 | loop_stability | 4 corners | about 6 | 5.7 |
+| drift | command: trim search, then -40, 27 and 85 C at 1.08, 1.2 and 1.32 V | fs_drift, fs_supply | 3 corners | about 3.6 | 2.1 |
+| vsw | idac8_bias with the drivers on vsw, regulator broken between xy and xg, idle and with 83 uA | vsw_stability | 4 corners | new | 1.0 |
+| compliance | command: trim search, then ioutp forced from 0 to 0.32 V | fs_regulation | ss_hot | 0.6 | 0.3 |
+| bias | idac8_bias, V-to-I loop broken between bvo and bvg | bias_stability | 4 corners | under 0.1 | under 0.1 |
+| unit | one unit against a 64-unit reference | unit_sigma | ss_cold, 40 seeds | under 0.1 | under 0.1 |
+| logic, flow | commands: logic bench and reset test, OpenROAD flow | logic and flow rows | once | about 1 | about 1 |
+| core (idac8_core.toml) | extracted core, schematic bias at trim 32, switches and loads, one DC sweep over the 256 codes | core_inl | 4 corners | about 2.4 | 1.4 |
+| planted faults | no_vg_startup (startup at 4 corners), unit_m1_slip (model at ss_cold), logic_decoder_slip, core_unit_slip | | | about 8 | 9.1 |
+
+The "now" column is the CPU time of each bench's ngspice runs in `signoff run signoff/idac8.toml` and `signoff run signoff/idac8_core.toml` on commit a23fbcf (the commits after it up to f293f37 change documents only), sampled every 10 s from the process table on this 8-core machine while another worker's mismatch runs shared it, so runs under 10 s are missed. The "before" column is from the sign-off on commit 8b07db1, most of it from the span of each bench's files rather than its CPU time. The whole `signoff run signoff/idac8.toml` took 37.8 minutes of wall time and 163.7 CPU-minutes (user time of signoff and its children). CI's own total is printed by `.ci/run`, and the figure of the last fresh-clone run is in `signoff/pending` (`ci_wall_time`), because it is still above the 100 CPU-minute budget.
+
+Each lever was measured on one bench at one corner before it was taken (CPU time of the ngspice run):
+
+| Lever | Bench and corner | Before | After | Figures |
 |---|---|---|---|---|
-| sine | command: whole circuit, 8 warm-up periods and 128 periods of the test sine, then the error model's block simulations and its SFDR of the same sine | sfdr, power, model_agreement | tt | 27.1 min |
-| model | command: the error model's block simulations at the corner (40 mismatch unit runs, output resistance through the switches, full-scale and tap step, switched charge, .noise), then 10,000 arrays and the spectra | linearity_yield, monotonic, sfdr_model | 4 corners | 4.7 min (ss_cold) |
-| logic | command: RTL in Verilator and gate netlist in Icarus against the reference model, and the reset test | logic_bench, logic_reset | once | 0.2 min |
-| flow | command: the OpenROAD flow on idac8_logic | flow_setup, flow_hold, flow_violations | once | 0.9 min |
-| top | command: trim search, then the whole circuit with 1 us holds of codes 0 and 255, full-scale steps and major carries | function_typical, function, settling | 4 corners | 28.8 min (ss_cold) |
-| static | analog part, 256 codes held 50 ns each | inl | 4 corners | 13.6 min (ff_cold) |
-| loop | command: trim search, then the analog part with the monitoring loop broken between vgo and vg, codes 255 and 127 | loop_stability | 4 corners | 1.4 min (ss_cold) |
-| startup | command: trim search, then the analog part at code 255: en high with vg at 0 V, en rising at 2 us, 10 us supply ramp | startup | 4 corners | 4.1 min (ss_cold) |
-| compliance | command: trim search, then ioutp forced from 0 to 0.32 V | fs_regulation | ss_hot | 0.6 min |
-| trim | command: tester trim procedure on the analog part | trimmed_fs, untrimmed_fs | 3 corners, 10 seeds | 1.4 min (ss_cold) |
-| drift | command: trim search, then -40, 27 and 85 C at 1.08, 1.2 and 1.32 V | fs_drift, fs_supply | 3 corners | 1.2 min (ff_cold) |
-| bias | idac8_bias, V-to-I loop broken between bvo and bvg | bias_stability | 4 corners | under 5 s |
-| unit | one unit against a 64-unit reference | unit_sigma | ss_cold, 40 seeds | under 5 s each |
-| core (idac8_core.toml) | extracted core, schematic bias at trim 32, switches and loads, one DC sweep over the 256 codes | core_inl | 4 corners | 0.6 min (ss_cold) |
+| static levels from operating points, six periods of code 0 in place of 1 us holds | top, ss_cold | 28.8 min (wall) | 5.2 min | code error 0.039 to 0.040 LSB, settling 8.13 ns |
+| KLU | top, tt | 5.70 min | 5.52 min | equal to 1e-5 LSB; later dropped, see below |
+| holds of 35 ns, the level the mean of the last 10 ns | static, ff_cold | 11.3 min | 9.9 min | INL 0.03328 and 0.03335 LSB |
+| KLU | static, ff_cold | 11.3 min | 10.5 min | INL 0.03328 and 0.03319 LSB |
+| driver input edges of 100 ps in place of 1 ns | static, ff_cold | 9.9 min | 8.6 min | INL 0.03335 and 0.03341 LSB |
+| largest step of 100 ns in the start-up transients | startup, ss_cold | 3.9 min | 1.7 min | settling 8.15 and 8.19 us |
+| nodeset on vg in the analog part's operating points | one trim operating point, tt | 15.0 s | 9.6 s (with bv too) | full scale equal to 1e-7 |
 
-The trim search of a command bench runs the tester procedure at 27 C and 1.2 V with the corner's process and passives, and the bench then simulates the corner's own supply and temperature at that code. The committed decks keep the code as `.param trim=32`, which the command sets.
+The static bench's holds cover the settling measured at ff_cold: 30 ns after its edge every code lies within 0.009 LSB of its level at 50 ns, and 25 ns after within 0.013 LSB. Most of the static bench's time is spent in the driver transitions (about 40 time steps of about 10 ps each per code), not in the holds. The top bench's whole-circuit operating point at ss_cold failed with KLU, so the top bench uses the default solver with a nodeset on vg, and its run at ss_cold then took 13.4 minutes against 5.2 with KLU; that difference has not been examined. Shorter largest steps in the model's step and switched-charge transients were tried (0.5 and 0.2 ns in place of 0.1 and 0.05 ns) and not taken, because the switched charge on turning on moved by 11 %.
 
-The static bench holds each of the 256 codes for 50 ns in a transient and averages the last 30 ns of each hold. A DC sweep of the codes with the drivers needed gmin stepping at every driver flip and was slower. The core bench has no drivers: its switch gates ramp between codes, so one DC sweep in quarter-code steps follows a continuous path. The top bench holds codes 0 and 255 for 1 us each before its steps, and the settling band and the code-error line are centred on those static levels, so a slow tail of vg cannot hide. It also prints the peak of the common nodes, vg's excursion 10 ns after each full-scale step, and vg's largest walk over the carries. The start-up bench takes its final value from a separate operating point with the loop running and checked, so a loop that never starts reads as the whole 21 us window. The loop and bias benches break their loops with a series voltage and a shunt current injection (Middlebrook's double injection in Tian's form) and combine the two runs into the loop gain.
+The trim search of a command bench runs the tester procedure at 27 C and 1.2 V with the corner's process and passives, and the bench then simulates the corner's own supply and temperature at that code. The committed decks keep the code as `.param trim=32`, which the command sets. The reference, the trim pins and the loads of the decks that instantiate the analog part or the macro come from one include, `benches/pins.inc`.
 
-The run times in the table are the spans between the first and last file that each bench wrote in its run folder, in the `signoff run signoff/idac8.toml` on commit 8b07db1 on this 8-core machine. That run took 47.0 minutes of wall time and 207 CPU-minutes (user and system time of signoff and its children), of which the spec check took 40.0 minutes and the three planted faults 7.1. For its first 15 minutes a separate sine run of the same bench shared the machine. signoff started the four top and four static runs at once and the sine only after 12.8 minutes. That start order follows the order of the rows in the limits file rather than of the benches in the configuration, which this one run suggests but does not prove. The sine (27.1 minutes) then set the end of the spec check at 39.9 minutes, with the top bench at ss_cold (28.8 minutes) next. In CI (`bash .ci/run` in a fresh clone of commit f5b2a25 on this machine's 8 cores, with an empty HOME and nothing else running) the whole script took 45.7 minutes of wall time and 199 CPU-minutes, faults included, as `.ci/run` prints at its end. The sign-off of `signoff/idac8.toml` took 44.6 minutes, of which its spec check took 37.0 and the three planted faults 7.7, and `signoff/idac8_core.toml` took 0.8 minutes. CI therefore stays within its 240 CPU-minute budget but not within the 30 minutes that it aims at.
+The top bench takes its static levels from operating points of idac8_analog with the driver inputs tied to codes 0 and 255, each checked as a running loop (tap above 0.3 V, dr within 20 mV of the tap, full scale within 5 % of 637.5 uA), because an operating point of the whole circuit can leave the register's flip-flops in any of several states. The transient starts with six periods of code 0 and fails when their level misses the operating point's by more than 0.5 LSB (`start_error_lsb`). The settling band and the code-error line are centred on those levels. The bench also prints the peak of the common nodes, vg's excursion 10 ns after each full-scale step, and vg's largest walk over the carries. The start-up bench takes its final value from a separate operating point with the loop running and checked, so a loop that never starts reads as the whole window, and a run whose operating point needed a transient operating point fails. The loop, bias and vsw benches break their loops with a series voltage and a shunt current injection (Middlebrook's double injection in Tian's form) and combine the two runs into the loop gain.
 
 ## Runs outside CI
 
-The block benches at the corner crossings, the compliance command at ss_cold, the start-up with 100 mismatch samples and the static bench with 10 mismatch samples are make targets (`make crossings`, `make compliance-ss-cold`, `make startup-mismatch`, `make static-mismatch`) on `crossings/idac8_crossings.toml`. Their results, failures too, are in `doc/crossings.rst`.
+The block benches at the corner crossings, the compliance command at ss_cold, the start-up with 100 mismatch samples, the static bench with 10 mismatch samples, the core bench with 40 mismatch samples and the trim-change transient are make targets (`make crossings`, `make compliance-ss-cold`, `make startup-mismatch`, `make static-mismatch`, `make core-mismatch`, `make trim-change`) on `crossings/idac8_crossings.toml`. Their results, failures too, are in `doc/crossings.rst`.
 
 ## Tester trim procedure
 
