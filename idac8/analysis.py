@@ -61,6 +61,12 @@ def top_columns():
             + [f"v(xdut.xanalog.c{k})" for k in range(SEGMENTS)])
 
 
+def _check_running(name, full_scale, tap, drain, low=300e-6, high=1300e-6):
+    """Fail unless an operating point holds a running loop: tap up, dr on the tap, full scale in range."""
+    if not (tap > RUNNING_TAP and abs(tap - drain) < BALANCE and low < full_scale < high):
+        raise MeasureError(f"{name} is not a running loop: {full_scale * 1e6:.1f} uA, tap {tap:.3f} V, dr {drain:.3f} V")
+
+
 def top_level_columns():
     return [None, "v(ioutp)", "v(ioutn)", "v(vg)", "v(xdut.c7)", "v(xdut.xcore.dr)"]
 
@@ -70,10 +76,8 @@ def top_levels(folder, code):
     row = _columns(Path(folder, f"top_op{code}.txt"), top_level_columns())[0]
     outp, outn, vg, tap, drain = row[1:]
     full_scale = (outp + outn) / LOAD_OHMS
-    if not (tap > RUNNING_TAP and abs(tap - drain) < BALANCE
-            and abs(full_scale / FULL_SCALE - 1) < LEVEL_TOLERANCE):
-        raise MeasureError(f"the operating point at code {code} is not a running loop: {full_scale * 1e6:.1f} uA, "
-                           f"tap {tap:.3f} V, dr {drain:.3f} V")
+    _check_running(f"the operating point at code {code}", full_scale, tap, drain,
+                   FULL_SCALE * (1 - LEVEL_TOLERANCE), FULL_SCALE * (1 + LEVEL_TOLERANCE))
     return {"p": outp, "n": outn, "d": outp - outn, "g": vg}
 
 
@@ -241,9 +245,7 @@ def _running_point(path):
     point = _columns(path, STARTUP_POINT)
     if point.shape[0] != 1:
         raise MeasureError(f"{path} holds {point.shape[0]} rows, one operating point expected")
-    final, tap, drain = point[0, 1], point[0, 2], point[0, 3]
-    if not (tap > RUNNING_TAP and abs(tap - drain) < BALANCE and 300e-6 < final < 1300e-6):
-        raise MeasureError(f"{path.name} is not a running loop: {final * 1e6:.1f} uA, tap {tap:.3f} V, dr {drain:.3f} V")
+    _check_running(path.name, *point[0, 1:4])
     return point[0]
 
 
@@ -302,10 +304,8 @@ trim_steps = {"to31": 31, "to15": 15, "to47": 47}
 def running_reference(path):
     """Full scale of an operating point that must hold a running loop."""
     reference = _columns(path, [None, "i(vmeas)", "v(xdut.c7)", "v(xdut.xcore.dr)"])
-    final, tap, drain = reference[0, 1], reference[0, 2], reference[0, 3]
-    if not (tap > RUNNING_TAP and abs(tap - drain) < BALANCE and 300e-6 < final < 1300e-6):
-        raise MeasureError(f"{path.name} is not a running loop: {final * 1e6:.1f} uA, tap {tap:.3f} V, dr {drain:.3f} V")
-    return final
+    _check_running(path.name, *reference[0, 1:4])
+    return reference[0, 1]
 
 
 def rising_edge(time, pin):
