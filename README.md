@@ -245,7 +245,7 @@ A code taken on a rising clock edge drives the outputs from that edge until the 
 | core (idac8_core.toml) | extracted core, schematic bias at trim 32, switches and loads, one DC sweep over the 256 codes | core_inl | 4 corners | about 2.4 | 1.4 |
 | planted faults | no_vg_startup (startup at 4 corners), unit_m1_slip (model at ss_cold), logic_decoder_slip, core_unit_slip | | | about 8 | 9.1 |
 
-The "now" column is the CPU time of each bench's ngspice runs in `signoff run signoff/idac8.toml` and `signoff run signoff/idac8_core.toml` on commit a23fbcf (the commits after it up to f293f37 change documents only), sampled every 10 s from the process table on this 8-core machine while another worker's mismatch runs shared it, so runs under 10 s are missed. The "before" column is from the sign-off on commit 8b07db1, most of it from the span of each bench's files rather than its CPU time. The whole `signoff run signoff/idac8.toml` took 37.8 minutes of wall time and 163.7 CPU-minutes (user time of signoff and its children). CI's own total is printed by `.ci/run`. In a fresh clone of commit 6a02a0b with an empty HOME, on this machine's 8 cores with nothing else running, `.ci/run` took 38.4 minutes of wall time and 153.6 CPU-minutes, so 2 cores would need about 80 minutes. That is still above the budget of 100 CPU-minutes, and the case is listed in `signoff/pending` (`ci_wall_time`).
+The "now" column is the CPU time of each bench's ngspice runs in `signoff run signoff/idac8.toml` and `signoff run signoff/idac8_core.toml` on commit a23fbcf (the commits after it up to f293f37 change documents only), sampled every 10 s from the process table on this 8-core machine while another worker's mismatch runs shared it, so runs under 10 s are missed. The "before" column is from the sign-off on commit 8b07db1, most of it from the span of each bench's files rather than its CPU time. The whole `signoff run signoff/idac8.toml` took 37.8 minutes of wall time and 163.7 CPU-minutes (user time of signoff and its children). CI's own total is printed by `.ci/run`. In a fresh clone of commit 6a02a0b with an empty HOME, on this machine's 8 cores with nothing else running, `.ci/run` took 38.4 minutes of wall time and 153.6 CPU-minutes, and a second fresh-clone run of commit e8f1b84 took about 41 minutes and 168.6 CPU-minutes, so 2 cores would need 80 to 85 minutes. That is still above the budget of 100 CPU-minutes, and the case is listed in `signoff/pending` (`ci_wall_time`).
 
 Each lever was measured on one bench at one corner before it was taken (CPU time of the ngspice run):
 
