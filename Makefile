@@ -5,7 +5,7 @@ YOSYS ?= yosys
 LOGIC := build/logic
 REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all requirements logic logic-bench layout stimulus check-stimulus check-core test top flow datasheet datasheet-check clean
+.PHONY: all requirements logic logic-bench layout stimulus check-stimulus check-core test top flow guide datasheet datasheet-check clean
 
 all: logic layout
 
@@ -79,6 +79,12 @@ top: all requirements
 flow:
 	@mkdir -p build/flow
 	SIGNOFF_DIR=build/flow $(PYTHON) -m idac8.flow
+
+# Rewrite benches/guide.txt, the nodesets that start every operating point of the analog part,
+# from the top bench's operating points at each corner in the last sign-off run
+GUIDE_RUN ?= build/signoff/idac8/spec/top
+guide: requirements
+	$(PYTHON) -m idac8 guide $(GUIDE_RUN)
 
 # Rewrite the datasheet's tables and plots from the last sign-off runs in build/signoff
 datasheet: requirements

@@ -17,6 +17,12 @@ ren en_src en 100
 * guide the operating point to the running loop
 .nodeset v(xdut.vg)={vdd-0.62}
 
+* KLU, which runs this transient in 5.3 minutes at ss_cold against 13.7 with the default solver.
+* Its operating point of the whole circuit at ss_cold needs the shunt of 1 TOhm from every node
+* to ground (1.2 pA at most), because at -40 C a unit's cascode node is left with no conductance
+* while gmin is stepped, and KLU then gives a singular matrix.
+.options klu rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -306,11 +306,45 @@ Whole-circuit operating point lost with KLU
 
 With ``.options klu`` in the top bench, the operating point of the whole
 circuit at ss_cold failed gmin stepping, source stepping and the transient
-operating point, and the run stopped on NaN node voltages. The same deck with
-the default solver converged in dynamic gmin stepping. KLU had saved only
-about 3 % of the top bench's time, so the top bench uses the default solver
-again, and its operating point is guided to the running loop by a nodeset on
-vg, as the start-up bench's is.
+operating point, and the run stopped on NaN node voltages: at -40 C, while
+gmin is stepped, the cascode node of one unit is left with no conductance and
+KLU reports a singular matrix where the default solver pivots round it. The
+top bench first went back to the default solver, with which its run at ss_cold
+took 13.7 minutes. It now uses KLU with a shunt of 1 TOhm from every node to
+ground (``rshunt=1e12``, at most 1.2 pA a node), with which the same
+operating point converges and the run at ss_cold takes 5.3 minutes. Against
+the default solver's run the shunt and KLU moved the code error by 0.001 LSB,
+the settling time by 0.03 ns and the start level by 0.002 LSB, at ss_cold
+and at tt.
+
+Operating points spent in gmin stepping
+---------------------------------------
+
+Every operating point of the analog part on the extracted core began with a
+singular matrix or a Newton run that did not converge, and then took about
+1,200 iterations of dynamic gmin stepping: 12 to 30 s each, about 225 of them
+in one sign-off, most of the trim bench's time. A nodeset on vg alone did not
+help. A guide of nodesets for every named net of the analog part converges in
+5 to 80 iterations, with three conditions found by trying:
+
+* The guide must be taken at the deck's own temperature and supply. From the
+  nets at 27 C and 1.2 V, the operating points at -40 C and 1.08 V and at
+  85 C fell back to gmin stepping, at any process corner, while the trim
+  search at 27 C converged at ss and ff from the typical corner's nets. The
+  guide holds one section for each sign-off corner's temperature and supply.
+* The drivers' and trim bits' nets must be in it. With them left free,
+  because they follow the code, the operating points at ss_cold fell back to
+  gmin stepping even from the same corner's nets. The guide keeps a template of
+  each state, and each deck gets each driver's and bit's own state. The loop
+  bench changes its code within one run, so its later points start from the
+  first code's drivers and still fall back at ss_cold.
+* A DC sweep ignores nodesets, so the drift and compliance benches' sweeps
+  start from gmin stepping as before. Replacing the drift bench's sweeps by
+  single operating points at each temperature was slower, because the nets at
+  27 C do not guide the points at -40 C and 85 C.
+
+The operating point of the whole circuit still needs gmin stepping from the
+guide, because the register's flip-flops start free.
 
 Trim search rescued by a transient operating point
 --------------------------------------------------

@@ -15,6 +15,8 @@ def main(argv=None):
     sub.add_parser("stimulus", help="write the PWL stimulus files")
     post = sub.add_parser("post", help="figures from a deck's output in $SIGNOFF_DIR")
     post.add_argument("bench", choices=["top", "static", "loop", "bias", "vsw", "startup", "core", "startup_mismatch", "trim_change"])
+    guide = sub.add_parser("guide", help="write benches/guide.txt from the top bench's run folders, one for each corner")
+    guide.add_argument("runs")
     run = sub.add_parser("run", help="a command bench")
     run.add_argument("bench", choices=["compliance", "trim", "drift", "top", "loop", "startup", "sine", "model"])
     arguments = parser.parse_args(argv)
@@ -23,6 +25,10 @@ def main(argv=None):
         if arguments.action == "stimulus":
             for path in stimulus.write():
                 print(f"wrote {path}")
+            return 0
+        if arguments.action == "guide":
+            commands.write_guide(arguments.runs)
+            print(f"wrote {spice.GUIDE} and {commands.STATIC_GUIDE}")
             return 0
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:

@@ -140,6 +140,11 @@ def unit_small_signal(folder):
     return float(current), -1 / slope, float(gm_over_i)
 
 
+def _analog(title, body, code):
+    """A deck of the analog part at trim code 32 whose operating point takes the code."""
+    return spice.analog_deck(title, body, codes=code, trim_code=32)
+
+
 def stack_resistance(folder):
     """Output resistance of one unit seen from the output, through its switch, with the loop closed.
 
@@ -150,7 +155,7 @@ def stack_resistance(folder):
     low, high = STACK_VOLTS
     body = "\n".join([spice.code_inputs(STACK_CODE), spice.fixed_trim(32), spice.loads(forced=True),
                       spice.control([f"dc vout {low:g} {high:g} {high - low:g}", "wrdata stack.txt i(vout)"])])
-    spice.simulate(folder, "stack", spice.analog_deck("Output resistance through the switches", body))
+    spice.simulate(folder, "stack", _analog("Output resistance through the switches", body, STACK_CODE))
     table = measure.read_table(Path(folder, "stack.txt"), 2)[1]
     if table.shape[0] != 2:
         raise MeasureError("the stack sweep does not hold two points")
@@ -185,14 +190,14 @@ def output_step(folder):
     body = "\n".join([_pwl_inputs(events), spice.fixed_trim(32), spice.loads(),
                       spice.control(["save v(loadp) v(vg)", f"tran 0.02n {stop:.4g} 0 {STEP_MAX_STEP:.4g}",
                                          "wrdata step.txt v(loadp) v(vg)"])])
-    spice.simulate(folder, "step", spice.analog_deck("Full-scale step and tap step", body))
+    spice.simulate(folder, "step", _analog("Full-scale step and tap step", body, 0))
     table = measure.read_table(Path(folder, "step.txt"), 3)[1]
     time, outp, gate = (table[:, k] for k in range(3))
 
     # final vg at code 128
     body = "\n".join([spice.code_inputs(128), spice.fixed_trim(32), spice.loads(),
                       spice.control(["op", "wrdata hold.txt v(vg)"])])
-    spice.simulate(folder, "hold", spice.analog_deck("Code 128 held", body))
+    spice.simulate(folder, "hold", _analog("Code 128 held", body, 128))
     final_gate = float(measure.read_table(Path(folder, "hold.txt"), 2)[1][0, 1])
 
     # pole and delay from the 10, 50 and 90 % crossings of ioutp
@@ -238,7 +243,7 @@ def switched_charge(folder, delay):
                           spice.control(["save i(vforcep) i(vforcen)",
                                              f"tran 0.01n {stop:.4g} 0 {FORCED_MAX_STEP:.4g}",
                                              f"wrdata forced{index}.txt i(vforcep) i(vforcen)"])])
-        spice.simulate(folder, f"forced{index}", spice.analog_deck("Segment 0 into forced outputs", body))
+        spice.simulate(folder, f"forced{index}", _analog("Segment 0 into forced outputs", body, 0))
         table = measure.read_table(Path(folder, f"forced{index}.txt"), 3)[1]
         time = table[:, 0]
         difference = table[:, 1] - table[:, 2]
@@ -275,7 +280,7 @@ def output_noise(folder):
                       "vprobe probe 0 0 ac 1", "rprobe probe 0 1k noisy=0", ".options klu=0",
                       spice.control([f"noise v(ioutp,ioutn) vprobe dec 20 {low:g} {high:g}", "setplot noise1",
                                          "wrdata noise.txt onoise_spectrum"])])
-    spice.simulate(folder, "noise", spice.analog_deck("Output noise", body))
+    spice.simulate(folder, "noise", _analog("Output noise", body, NOISE_CODE))
     table = measure.read_table(Path(folder, "noise.txt"), 2)[1]
     frequency, density = table[:, 0], table[:, 1] ** 2
     if frequency.size < 10 or not np.all(density > 0):

@@ -5,9 +5,27 @@ import re
 import subprocess
 from pathlib import Path
 
-from idac8 import measure, stimulus
+from idac8 import measure, stimulus, trim
 
 LOAD_OHMS = 500
+
+# Guide: the nets of the analog part at each sign-off corner, given as nodesets to every
+# deck of the analog part at the same temperature and supply. From the default start, gmin
+# stepping takes about 1,200 Newton iterations on the extracted core; from the guide of its
+# temperature and supply, about 10 to 80, at any process corner and trim code. From the guide
+# of 27 C, the operating points at -40 C and 85 C still fell back to gmin stepping, so the
+# guide holds one section for each temperature and supply, and a deck takes the nearest. The
+# nets of a driver and its switch gates follow its input, and those of a trim bit follow the
+# bit, so each section holds them as one template for each state, and a deck gets the
+# template of each driver's and bit's own state: at the ss corners Newton's method does not
+# converge with them left free. Nets that the extraction names by position are left out, so
+# that the guide stays valid when the layout moves.
+GUIDE = Path(__file__).resolve().parent.parent / "benches" / "guide.txt"
+_GUIDE_NET = re.compile(r"^(xdut\.[^#\s]+|vg|bv)$")
+_POSITIONAL_NET = re.compile(r"\.net_[\d_]+$|\.x\d+\.dt$")
+_DRIVER_NET = re.compile(r"^xdut\.(?:xdrv(?P<k>\d+)\.(?P<inner>\S+)|(?P<gate>g[pn])(?P<g>\d+))$")
+_TRIM_NET = re.compile(r"^xdut\.xbias\.(?:xbit(?P<k>\d)\.(?P<inner>\S+)|g(?P<g>\d))$")
+_PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I | re.M)
 
 _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|"
                      r"Unable to open|^Undefined parameter|Too (few|many) parameters|" + measure.FAILED_OPERATING_POINT, re.M)
@@ -24,12 +42,14 @@ def environment_path(name):
     return Path(value)
 
 
-def analog_deck(title, body, vdd=None):
+def analog_deck(title, body, vdd=None, codes=None, trim_code=None, temp=None):
     """A deck around the analog part of the macro with its loops closed.
 
     Inputs named in the body: trim0..5 and in0..18 nets, ioutp/ioutn loads. The
     header and netlist come from the sign-off run; the top level from the project.
-    The supply is the corner's {vdd} unless vdd is given in volts.
+    The supply is the corner's {vdd} unless vdd is given in volts. The deck starts from the
+    guide of its temperature (the corner's unless given) and supply, with the drivers' nets
+    for the codes that it runs and the trim bits' nets for its trim code, where they are given.
     """
     supply = "{vdd}" if vdd is None else f"{vdd:g}"
     guide = "{vdd-0.62}" if vdd is None else f"{vdd - 0.62:g}"
@@ -47,13 +67,132 @@ def analog_deck(title, body, vdd=None):
         "ven en vdd 0",
         "vref vref_src 0 0.6",
         "rref vref_src vref 1k",
-        "* Guide the operating point to the running loop, because at some corners and seeds gmin and",
-        "* source stepping fail from the default start.",
-        f".nodeset v(vg)={guide}",
+        *(guide_lines(codes, trim_code, temp=temp, vdd=vdd) or [
+            "* Guide the operating point to the running loop, because at some corners and seeds gmin and",
+            "* source stepping fail from the default start.",
+            f".nodeset v(vg)={guide}"]),
         body,
         ".end",
         "",
     ])
+
+
+def nodes_command(name):
+    """Control line that prints every node of the last operating point to {name}_nodes.txt."""
+    return f"print all > {name}_nodes.txt"
+
+
+def _template(net):
+    """(kind, index, pattern) of a net that follows a driver's input or a trim bit, else None."""
+    for kind, found in (("driver", _DRIVER_NET.match(net)), ("trim", _TRIM_NET.match(net))):
+        if found:
+            if found["k"] is not None:
+                index = int(found["k"])
+                prefix = "xdrv" if kind == "driver" else "xbit"
+                return kind, index, net.replace(f"{prefix}{index}.", prefix + "{}.", 1)
+            index = int(found["g"])
+            return kind, index, net[:-len(found["g"])] + "{}"
+    return None
+
+
+def condition(temp=None, vdd=None):
+    """Temperature and supply of a run: the corner's ($SIGNOFF_TEMP, $SIGNOFF_VDD) unless given."""
+    found = []
+    for value, name in ((temp, "SIGNOFF_TEMP"), (vdd, "SIGNOFF_VDD")):
+        if value is None:
+            try:
+                value = float(os.environ[name])
+            except (KeyError, ValueError):
+                raise SimulationError(f"${name} does not hold a number") from None
+        found.append(float(value))
+    return tuple(found)
+
+
+def write_guide(path, sections):
+    """Write the guide: sections of (temperature, supply, operating points), each operating point
+    (nodes file printed by ngspice, code, trim code).
+
+    In each section the loop's nets come from the first operating point; each state of the
+    drivers and the trim bits takes its template from the first driver or bit in that state.
+    """
+    lines = ["# Generated by `make guide` (idac8.spice.write_guide) from the operating points of the analog part",
+             "# that the top bench prints at each sign-off corner: condition TEMP VDD, then net volts, or",
+             "# driver|trim STATE PATTERN volts for the nets that follow an input or a trim bit"]
+    for temp, vdd, operating_points in sections:
+        nets, templates, sources = {}, {}, []
+        for source, code, trim_code in operating_points:
+            text = Path(source).read_text()
+            levels = [(net, value) for net, value in _PRINTED.findall(text)
+                      if _GUIDE_NET.match(net) and not _POSITIONAL_NET.search(net)]
+            if not any(net.startswith("xdut.") for net, _ in levels):
+                raise SimulationError(f"{source} holds no net of the analog part")
+            states = {"driver": stimulus.driver_levels(code), "trim": [(trim_code >> bit) & 1 for bit in range(6)]}
+            for net, value in levels:
+                found = _template(net)
+                if found is None:
+                    nets.setdefault(net, value)
+                    continue
+                kind, index, pattern = found
+                state = int(states[kind][index])
+                if index == states[kind].index(state):
+                    templates.setdefault((kind, state, pattern), value)
+            sources.append(f"{Path(source).parent.name}/{Path(source).name} at code {code} and trim code {trim_code}")
+        lines += [f"# from {', '.join(sources)}", f"condition {temp:g} {vdd:g}"]
+        lines += [f"{net} {float(value):.6e}" for net, value in nets.items()]
+        lines += [f"{kind} {state} {pattern} {float(value):.6e}" for (kind, state, pattern), value in templates.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _guide_sections(path):
+    """The guide's sections as {(temp, vdd): rows}."""
+    sections, rows = {}, None
+    for row in path.read_text().splitlines():
+        if row.startswith("#") or not row.strip():
+            continue
+        fields = row.split()
+        if fields[0] == "condition" and len(fields) == 3:
+            rows = sections.setdefault((float(fields[1]), float(fields[2])), [])
+        elif rows is not None and (len(fields) == 2 or (len(fields) == 4 and fields[0] in ("driver", "trim"))):
+            rows.append(fields)
+        else:
+            raise SimulationError(f"{path.name}: unreadable line '{row}'")
+    return sections
+
+
+def guide_lines(codes=None, trim_code=None, path=None, temp=None, vdd=None):
+    """Nodesets from the guide's section nearest the temperature and supply (the corner's unless
+    given); none without a guide.
+
+    codes is the code, or the codes in turn, that the deck's operating points take: a driver
+    whose input differs between them is left free, as are all drivers without codes and all
+    trim bits without a trim code.
+    """
+    path = Path(GUIDE if path is None else path)
+    if not path.is_file():
+        return []
+    sections = _guide_sections(path)
+    if not sections:
+        raise SimulationError(f"{path.name} holds no section")
+    temp, vdd = condition(temp, vdd)
+    nearest = min(sections, key=lambda key: (abs(key[0] - temp) / 125 + abs(key[1] - vdd) / 0.24, key))
+    if isinstance(codes, int):
+        codes = (codes,)
+    drivers = [None] * 19
+    if codes:
+        levels = [stimulus.driver_levels(code) for code in codes]
+        drivers = [int(levels[0][k]) if all(level[k] == levels[0][k] for level in levels) else None
+                   for k in range(19)]
+    bits = [None] * 6 if trim_code is None else [(trim_code >> bit) & 1 for bit in range(6)]
+    lines = [f"* start from the guide's nets at {nearest[0]:g} C and {nearest[1]:g} V (benches/guide.txt)"]
+    for fields in sections[nearest]:
+        if len(fields) == 2:
+            lines.append(f".nodeset v({fields[0]})={fields[1]}")
+            continue
+        kind, state, pattern, value = fields
+        for index, wanted in enumerate(drivers if kind == "driver" else bits):
+            if wanted is not None and wanted == int(state):
+                lines.append(f".nodeset v({pattern.format(index)})={value}")
+    return lines
 
 
 def code_inputs(code):

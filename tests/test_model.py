@@ -122,6 +122,8 @@ def environment(tmp_path, monkeypatch):
     netlist.write_text("* netlist\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.chdir(tmp_path)
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "idac8.spice").write_text("* top\n")
