@@ -33,15 +33,18 @@ echo "vsw_v = $&vsw_v"
 echo "idd_ua = $&idd_ua"
 
 * inject voltage
-save v(bvo) v(bvg) i(vi)
+* vectors, each list named once and used by save and wrdata
+set voltages = ( v(bvo) v(bvg) )
+set current = ( i(vi) )
+save $voltages $current
 ac dec 20 1 10G
-wrdata bias_v.txt v(bvo) v(bvg)
+wrdata bias_v.txt $voltages
 
 * inject current
 alter @vi[acmag] = 0
 alter @ii[acmag] = 1
 ac dec 20 1 10G
-wrdata bias_i.txt i(vi)
+wrdata bias_i.txt $current
 quit
 .endc
 .end

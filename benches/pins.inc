@@ -1,20 +1,4 @@
-* idac8 reference, trim pins and output loads
-
-* reference through its source resistance
-vref vref_src 0 0.6
-rref vref_src vref 1k
-
-* trim pins from the parameter trim, following the supply
-etrim0 trim0 0 vdd 0 {floor(trim/1)-2*floor(trim/2)}
-etrim1 trim1 0 vdd 0 {floor(trim/2)-2*floor(trim/4)}
-etrim2 trim2 0 vdd 0 {floor(trim/4)-2*floor(trim/8)}
-etrim3 trim3 0 vdd 0 {floor(trim/8)-2*floor(trim/16)}
-etrim4 trim4 0 vdd 0 {floor(trim/16)-2*floor(trim/32)}
-etrim5 trim5 0 vdd 0 {floor(trim/32)-2*floor(trim/64)}
-
-* loads outside the macro, ioutp through the meter vmeas
-vmeas ioutp loadp 0
-rloadp loadp 0 500
-cloadp loadp 0 2p
-rloadn ioutn 0 500
-cloadn ioutn 0 2p
+* idac8 reference, trim pins from the parameter trim, and output loads
+.include reference.inc
+.include trim_pins.inc
+.include loads.inc

@@ -20,8 +20,10 @@ ren en_src en 100
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(ioutp) v(ioutn) i(vdd) i(vddd)
+* vectors, each list named once and used by save and wrdata
+set sine_vectors = ( v(clk) v(ioutp) v(ioutn) i(vdd) i(vddd) )
+save $sine_vectors
 tran 0.1n 2740n 0 1n
-wrdata sine.txt v(clk) v(ioutp) v(ioutn) i(vdd) i(vddd)
+wrdata sine.txt $sine_vectors
 .endc
 .end

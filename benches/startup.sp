@@ -54,17 +54,20 @@ vin18 in18 vdd 0
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vmeas) i(vgmeter) v(vdd) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb)
+* vectors, each list named once and used by save and wrdata
+set point = ( i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter) )
+set course = ( i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter) )
+save $point $course
 
 * reference: loop running, same corner, seed and trim
 op
-wrdata startup_ref.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
+wrdata startup_ref.txt $point
 
 * same operating point with the pull-down's gate held off
 alterparam hold=1
 reset
 op
-wrdata startup_held.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
+wrdata startup_held.txt $point
 
 * en high with vg at 0 V
 * This case settles last (16 us at ff, 85 C and 1.08 V), and the release is read at its end,
@@ -72,13 +75,13 @@ wrdata startup_held.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb)
 alterparam hold=0
 reset
 tran 10n 31u 0 100n
-wrdata startup_enable_high.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
+wrdata startup_enable_high.txt $course
 
 * en rising at 2 us after vg has been pulled to vdd
 alterparam enlow=1
 reset
 tran 10n 23u 0 100n
-wrdata startup_enable_low.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
+wrdata startup_enable_low.txt $course
 
 * supply ramp over 10 us with en high
 * The ramp starts from a discharged part, so every node starts at 0 V without an operating point,
@@ -87,6 +90,6 @@ alterparam enlow=0
 alterparam ramp=1
 reset
 tran 10n 31u 0 100n uic
-wrdata startup_supply.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
+wrdata startup_supply.txt $course
 .endc
 .end

@@ -16,16 +16,12 @@ vsupply vdd 0 {vdd}
 * The DC value repeats the start value, because ngspice's source stepping in op scales only DC values.
 venable en_src 0 dc {vdd*(1-enlow)} pwl(0 {vdd*(1-enlow)} 2u {vdd*(1-enlow)} 2.1u {vdd})
 ren en_src en 100
-vref vref_src 0 0.6
-rref vref_src vref 1k
 
-* trim code 32, code 255, all following the supply
-vtrim5 trim5 vdd 0
-vtrim4 trim4 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* reference, trim pins at code 32 and loads
+.param trim=32
+.include pins.inc
+
+* code 255, following the supply
 vin0 in0 vdd 0
 vin1 in1 vdd 0
 vin2 in2 vdd 0
@@ -46,13 +42,6 @@ vin16 in16 vdd 0
 vin17 in17 vdd 0
 vin18 in18 vdd 0
 
-* loads outside the macro
-vmeas ioutp loadp 0
-rloadp loadp 0 500
-cloadp loadp 0 2p
-rloadn ioutn 0 500
-cloadn ioutn 0 2p
-
 * vg starts at 0 V as in the full start-up bench; the reference operating point is guided to the running loop
 .ic v(vg)=0
 .nodeset v(vg)={vdd-0.62}
@@ -60,23 +49,26 @@ cloadn ioutn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vmeas) i(vgmeter) v(vdd) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb)
+* vectors, each list named once and used by save and wrdata
+set point = ( i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter) )
+set course = ( i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter) )
+save $point $course
 
 * reference: loop running, same corner and seed
 op
-wrdata startup_ref.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
+wrdata startup_ref.txt $point
 
 * same operating point with the pull-down's gate held off
 alterparam hold=1
 reset
 op
-wrdata startup_held.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
+wrdata startup_held.txt $point
 
 * en rising at 2 us
 alterparam hold=0
 alterparam enlow=1
 reset
 tran 10n 23u
-wrdata startup_enable_low.txt i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter)
+wrdata startup_enable_low.txt $course
 .endc
 .end

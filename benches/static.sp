@@ -26,8 +26,10 @@ ven en 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ioutp) v(ioutn)
+* vectors, each list named once and used by save and wrdata
+set static_vectors = ( v(ioutp) v(ioutn) )
+save $static_vectors
 tran 1n 9.15u 0 5n
-wrdata static.txt v(ioutp) v(ioutn)
+wrdata static.txt $static_vectors
 .endc
 .end

@@ -6,8 +6,7 @@ xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 in0 in1 in2 in3 in4 in5 i
 * supplies and static inputs
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vref vref_src 0 0.6
-rref vref_src vref 1k
+.include reference.inc
 
 * trim pins step from code first to code second at 1 us, through 100 ohm
 .param first=32 second=32 edge=1u rise=10n
@@ -46,11 +45,7 @@ vin17 in17 vdd 0
 vin18 in18 vdd 0
 
 * loads outside the macro
-vmeas ioutp loadp 0
-rloadp loadp 0 500
-cloadp loadp 0 2p
-rloadn ioutn 0 500
-cloadn ioutn 0 2p
+.include loads.inc
 
 * guide the operating points to the running loop
 .nodeset v(vg)={vdd-0.62}
@@ -58,7 +53,10 @@ cloadn ioutn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vmeas) v(trim0) v(xdut.xbias.btrim) v(xdut.c7) v(xdut.xcore.dr)
+* vectors, each list named once and used by save and wrdata
+set point = ( i(vmeas) v(xdut.c7) v(xdut.xcore.dr) )
+set course = ( i(vmeas) v(trim0) v(xdut.xbias.btrim) )
+save $point $course
 
 * Each step first takes its final full scale from an operating point at the new code,
 * then runs from code 32 through the edge.
@@ -69,11 +67,11 @@ alterparam second=31
 alterparam rise=10n
 reset
 op
-wrdata trim_change_ref_to31.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr)
+wrdata trim_change_ref_to31.txt $point
 alterparam first=32
 reset
 tran 5n 12u 0 20n
-wrdata trim_change_to31.txt i(vmeas) v(trim0) v(xdut.xbias.btrim)
+wrdata trim_change_to31.txt $course
 
 * 32 to 15
 alterparam first=15
@@ -81,11 +79,11 @@ alterparam second=15
 alterparam rise=10n
 reset
 op
-wrdata trim_change_ref_to15.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr)
+wrdata trim_change_ref_to15.txt $point
 alterparam first=32
 reset
 tran 5n 12u 0 20n
-wrdata trim_change_to15.txt i(vmeas) v(trim0) v(xdut.xbias.btrim)
+wrdata trim_change_to15.txt $course
 
 * 32 to 47
 alterparam first=47
@@ -93,11 +91,11 @@ alterparam second=47
 alterparam rise=10n
 reset
 op
-wrdata trim_change_ref_to47.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr)
+wrdata trim_change_ref_to47.txt $point
 alterparam first=32
 reset
 tran 5n 12u 0 20n
-wrdata trim_change_to47.txt i(vmeas) v(trim0) v(xdut.xbias.btrim)
+wrdata trim_change_to47.txt $course
 
 * 32 to 31 with 1 us edges on the trim pins
 alterparam first=31
@@ -105,10 +103,10 @@ alterparam second=31
 alterparam rise=1u
 reset
 op
-wrdata trim_change_ref_to31_slow.txt i(vmeas) v(xdut.c7) v(xdut.xcore.dr)
+wrdata trim_change_ref_to31_slow.txt $point
 alterparam first=32
 reset
 tran 5n 12u 0 20n
-wrdata trim_change_to31_slow.txt i(vmeas) v(trim0) v(xdut.xbias.btrim)
+wrdata trim_change_to31_slow.txt $course
 .endc
 .end

@@ -90,7 +90,11 @@ ii 0 xy dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vsw) v(xy) v(xg) i(vi)
+* vectors, each list named once and used by save and wrdata
+set voltages = ( v(xy) v(xg) )
+set current = ( i(vi) )
+set regulated = ( v(vsw) )
+save $voltages $current $regulated
 
 * run idle
 op
@@ -99,11 +103,11 @@ let pass_idle_ua = @n.xbias.xmpp.nsg13_lv_pmos[ids]*1e6
 echo "vsw_idle_v = $&vsw_idle_v"
 echo "pass_idle_ua = $&pass_idle_ua"
 ac dec 20 1 10G
-wrdata vsw_idle_v.txt v(xy) v(xg)
+wrdata vsw_idle_v.txt $voltages
 alter @vi[acmag] = 0
 alter @ii[acmag] = 1
 ac dec 20 1 10G
-wrdata vsw_idle_i.txt i(vi)
+wrdata vsw_idle_i.txt $current
 
 * run with the recovery load
 alter @iload[dc] = 83u
@@ -115,11 +119,11 @@ echo "pass_load_ua = $&pass_load_ua"
 alter @vi[acmag] = 1
 alter @ii[acmag] = 0
 ac dec 20 1 10G
-wrdata vsw_load_v.txt v(xy) v(xg)
+wrdata vsw_load_v.txt $voltages
 alter @vi[acmag] = 0
 alter @ii[acmag] = 1
 ac dec 20 1 10G
-wrdata vsw_load_i.txt i(vi)
+wrdata vsw_load_i.txt $current
 quit
 .endc
 .end

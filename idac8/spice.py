@@ -8,6 +8,8 @@ from pathlib import Path
 from idac8 import measure, stimulus, trim
 
 LOAD_OHMS = 500
+# the reference, trim-pin and load lines that the committed decks include too
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 # Guide: the nets of the analog part at each sign-off corner, given as nodesets to every
 # deck of the analog part at the same temperature and supply. From the default start, gmin
@@ -65,8 +67,7 @@ def analog_deck(title, body, vdd=None, codes=None, trim_code=None, temp=None):
         f"xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 {inputs} ioutp ioutn vg vg bv bv idac8_analog",
         f"vsupply vdd 0 {supply}",
         "ven en vdd 0",
-        "vref vref_src 0 0.6",
-        "rref vref_src vref 1k",
+        f".include {BENCHES / 'reference.inc'}",
         *(guide_lines(codes, trim_code, temp=temp, vdd=vdd) or [
             "* Guide the operating point to the running loop, because at some corners and seeds gmin and",
             "* source stepping fail from the default start.",
@@ -201,17 +202,15 @@ def code_inputs(code):
 
 
 def fixed_trim(code):
-    return "\n".join(f"vtrim{bit} trim{bit} {'vdd' if (code >> bit) & 1 else '0'} 0" for bit in range(6))
+    """Trim pins at a code, following the supply, from benches/trim_pins.inc."""
+    return "\n".join([f".param trim={code}", f".include {BENCHES / 'trim_pins.inc'}"])
 
 
 def loads(forced=False):
-    """Output loads: ioutp into 500 ohm through the meter vmeas, or forced by vout."""
-    lines = [f"rloadn ioutn 0 {LOAD_OHMS}", "cloadn ioutn 0 2p"]
+    """Output loads from benches/loads.inc: ioutp into 500 ohm through the meter vmeas, or forced by vout."""
     if forced:
-        lines.append("vout ioutp 0 0")
-    else:
-        lines += ["vmeas ioutp loadp 0", f"rloadp loadp 0 {LOAD_OHMS}", "cloadp loadp 0 2p"]
-    return "\n".join(lines)
+        return "\n".join([f"rloadn ioutn 0 {LOAD_OHMS}", "cloadn ioutn 0 2p", "vout ioutp 0 0"])
+    return f".include {BENCHES / 'loads.inc'}"
 
 
 def simulate(folder, name, deck):

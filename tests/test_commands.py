@@ -106,6 +106,23 @@ def test_trim_pins_follow_the_code(tmp_path, bench, code):
     assert levels == [(code >> bit) & 1 for bit in range(6)]
 
 
+@pytest.mark.parametrize("code", [0, 1, 30, 32, 45, 63])
+def test_trim_pins_of_the_command_decks_follow_the_code(tmp_path, code):
+    pins = " ".join(f"v(trim{bit})" for bit in range(6))
+    deck = "\n".join([f"* trim pins at code {code}", "vsupply vdd 0 1.2", spice.fixed_trim(code),
+                      spice.control(["op", f"wrdata pins.txt {pins}"]), ".end", ""])
+    spice.simulate(tmp_path, "pins", deck)
+    names, table = measure.read_table(tmp_path / "pins.txt", 7)
+    assert [round(value / 1.2, 6) for value in table[0, 1:]] == [(code >> bit) & 1 for bit in range(6)]
+
+
+def test_command_decks_share_the_committed_lines(project):
+    deck = spice.analog_deck("full scale", "\n".join([spice.fixed_trim(32), spice.loads()]))
+    for name in ("reference.inc", "trim_pins.inc", "loads.inc"):
+        assert f".include {spice.BENCHES / name}" in deck
+    assert (spice.BENCHES / "pins.inc").read_text().count(".include") == 3
+
+
 # failures
 
 def test_failing_simulation_fails(tmp_path):
