@@ -25,7 +25,7 @@ WALK_HOLD = 200e-9
 STEP_MAX_STEP = 0.1e-9
 FORCED_EDGE = 10e-9
 FORCED_HOLD = 30e-9
-FORCED_MAX_STEP = 0.05e-9
+FORCED_MAX_STEP = 0.2e-9
 FORCED_CASES = ((0.16, 0.16), (0.32, 0.0), (0.0, 0.32))
 NOISE_CODE = 255
 NOISE_BAND = (1e3, 1e9)
@@ -153,12 +153,17 @@ def stack_resistance(folder):
     change of its units' currents, which the model needs for the side away from the tap.
     """
     low, high = STACK_VOLTS
+    # two operating points, because a DC sweep would start without the guide
+    points = []
+    for index, volts in enumerate((low, high)):
+        points += [f"alter vout dc={volts:g}", "op", f"wrdata stack{index}.txt i(vout)"]
     body = "\n".join([spice.code_inputs(STACK_CODE), spice.fixed_trim(32), spice.loads(forced=True),
-                      spice.control([f"dc vout {low:g} {high:g} {high - low:g}", "wrdata stack.txt i(vout)"])])
+                      spice.control(points)])
     spice.simulate(folder, "stack", _analog("Output resistance through the switches", body, STACK_CODE))
-    table = measure.read_table(Path(folder, "stack.txt"), 2)[1]
-    if table.shape[0] != 2:
-        raise MeasureError("the stack sweep does not hold two points")
+    rows = [measure.read_table(Path(folder, f"stack{index}.txt"), 2)[1] for index in range(2)]
+    if any(row.shape[0] != 1 for row in rows):
+        raise MeasureError("the stack points do not hold one value each")
+    table = np.array([[volts, row[0, 1]] for volts, row in zip((low, high), rows)])
     fall = table[0, 1] - table[1, 1]
     if not table[0, 1] > 0 or not fall > 0:
         raise MeasureError("the output current does not fall as ioutp rises")
@@ -252,9 +257,11 @@ def switched_charge(folder, delay):
         levels.append(measure.window_mean(time, difference, stop - 5e-9, stop))
         bounds = (edges[0] - 5e-9, edges[1] - 5e-9, stop)
         for number, (edge, before, after) in enumerate(zip(edges, levels, levels[1:])):
-            inside = (time >= bounds[number]) & (time <= bounds[number + 1])
-            ideal = np.where(time < edge + delay, before, after)
-            charge = float(np.trapezoid((difference - ideal)[inside], time[inside])) / 16
+            # the ideal step's integral is taken exactly, so that the charge does not hang on where
+            # the time steps fall about its edge
+            start, end, step = bounds[number], bounds[number + 1], edge + delay
+            total = measure.window_mean(time, difference, start, end) * (end - start)
+            charge = (total - before * (step - start) - after * (end - step)) / 16
             crossed = (high_side - low_side) if number == 0 else (low_side - high_side)
             (on if number == 0 else off).append((crossed, charge))
     fits = []

@@ -120,26 +120,29 @@ def compliance(folder):
 
 
 def drift(folder):
-    """One trim at 27 C and 1.2 V, then full scale at the temperature ends and the supply ends."""
+    """One trim at 27 C and 1.2 V, then full scale at the temperature ends and the supply ends.
+
+    Each temperature is its own run of operating points, which starts from the guide's
+    section nearest that temperature: ngspice does not apply nodesets to a DC sweep.
+    """
     temps = (TRIM_TEMP, *DRIFT_TEMPS)
-    lines = []
-    for index, temp in enumerate(temps):
-        lines += [f"option temp={temp:g}",
-                  f"dc vsupply {SUPPLY_LEVELS[0]:g} {SUPPLY_LEVELS[1]:g} {(SUPPLY_LEVELS[1] - SUPPLY_LEVELS[0]) / 2:g}",
-                  f"wrdata drift{index}.txt i(vmeas)"]
+    levels = (TRIM_VDD, *SUPPLY_LEVELS)
 
     # trim at 27 C and 1.2 V, then keep the code
     result = tester(folder, "trim", TRIM_TEMP, TRIM_VDD)
-    body = "\n".join([code_inputs(255), fixed_trim(result.code), loads(), control(lines)])
-    simulate(folder, "drift", analog_deck("Trimmed full scale against temperature and supply", body))
     full = {}
     for index, temp in enumerate(temps):
-        names, table = measure.read_table(Path(folder, f"drift{index}.txt"), 2)
-        levels = (SUPPLY_LEVELS[0], TRIM_VDD, SUPPLY_LEVELS[1])
-        if table.shape[0] != 3 or not np.allclose(table[:, 0], levels):
-            raise MeasureError(f"drift{index}: the supply sweep does not hold {levels} V")
-        for level, current in zip(levels, table[:, 1]):
-            full[(temp, level)] = current * 1e6
+        lines = [f"option temp={temp:g}"]
+        for number, level in enumerate(levels):
+            lines += [f"alter vsupply dc={level:g}", "op", f"wrdata drift{index}_{number}.txt i(vmeas)"]
+        body = "\n".join([code_inputs(255), fixed_trim(result.code), loads(), control(lines)])
+        simulate(folder, f"drift{index}", analog_deck(f"Trimmed full scale at {temp:g} C against supply", body,
+                                                      TRIM_VDD, 255, result.code, temp))
+        for number, level in enumerate(levels):
+            names, table = measure.read_table(Path(folder, f"drift{index}_{number}.txt"), 2)
+            if table.shape[0] != 1:
+                raise MeasureError(f"drift{index}_{number}: one operating point expected, {table.shape[0]} found")
+            full[(temp, level)] = table[0, 1] * 1e6
     base = full[(TRIM_TEMP, TRIM_VDD)]
     drift_pct = max(abs(full[(temp, TRIM_VDD)] - base) / base * 100 for temp in DRIFT_TEMPS)
     supply_pct = max(abs(full[(temp, level)] - full[(temp, TRIM_VDD)]) / full[(temp, TRIM_VDD)] * 100

@@ -138,6 +138,21 @@ def fake_simulation(monkeypatch, outputs):
     monkeypatch.setattr(spice, "simulate", simulate)
 
 
+def test_switched_charge_is_exact_for_coarse_steps(environment, monkeypatch):
+    delay = 0.36e-9
+    on, off = characterise.FORCED_EDGE + delay, characterise.FORCED_EDGE + characterise.FORCED_HOLD + delay
+    level = 16 * 2.5e-6
+    # a step with a symmetric 20 ps ramp about each ideal edge, and a triangle of 9.5 fC after turning on
+    points = [(0, 0), (on - 10e-12, 0), (on + 10e-12, level), (on + 0.1e-9, level + 1e-4), (on + 0.2e-9, level),
+              (20e-9, level), (off - 10e-12, level), (off + 10e-12, 0), (70e-9, 0)]
+    rows = "".join(f" {t:.6e} {i:.6e} 0.0\n" for t, i in points)
+    fake_simulation(monkeypatch, {f"forced{k}.txt": " time i(vforcep) i(vforcen)\n" + rows for k in range(3)})
+    (on_offset, on_slope), (off_offset, off_slope) = characterise.switched_charge(environment, delay)
+    assert on_offset == pytest.approx(0.5 * 0.19e-9 * 1e-4 / 16, rel=1e-9)
+    assert off_offset == pytest.approx(0, abs=1e-24)
+    assert on_slope == pytest.approx(0, abs=1e-24) and off_slope == pytest.approx(0, abs=1e-24)
+
+
 def test_missing_stack_output_fails(environment, monkeypatch):
     fake_simulation(monkeypatch, {})
     with pytest.raises(MeasureError, match="not written"):
@@ -145,19 +160,20 @@ def test_missing_stack_output_fails(environment, monkeypatch):
 
 
 def test_garbled_stack_output_fails(environment, monkeypatch):
-    fake_simulation(monkeypatch, {"stack.txt": " v-sweep i(vout)\n 0.15 3.1e-4\n 0.17 garbled\n"})
+    fake_simulation(monkeypatch, {"stack0.txt": " enb i(vout)\n 0.0 3.1e-4\n", "stack1.txt": " enb i(vout)\n 0.0 garbled\n"})
     with pytest.raises(MeasureError, match="not numeric"):
         characterise.stack_resistance(environment)
 
 
 def test_stack_current_rising_with_voltage_fails(environment, monkeypatch):
-    fake_simulation(monkeypatch, {"stack.txt": " v-sweep i(vout)\n 0.15 3.1e-4\n 0.17 3.2e-4\n"})
+    fake_simulation(monkeypatch, {"stack0.txt": " enb i(vout)\n 0.0 3.1e-4\n", "stack1.txt": " enb i(vout)\n 0.0 3.2e-4\n"})
     with pytest.raises(MeasureError, match="does not fall"):
         characterise.stack_resistance(environment)
 
 
 def test_stack_known_answer(environment, monkeypatch):
-    fake_simulation(monkeypatch, {"stack.txt": " v-sweep i(vout)\n 0.15 3.175e-4\n 0.17 3.174e-4\n"})
+    fake_simulation(monkeypatch, {"stack0.txt": " enb i(vout)\n 0.0 3.175e-4\n",
+                                  "stack1.txt": " enb i(vout)\n 0.0 3.174e-4\n"})
     assert characterise.stack_resistance(environment) == pytest.approx(127 * 0.02 / 1e-7)
 
 
