@@ -298,9 +298,15 @@ Findings of the review of the drawn core and the cost of CI
        120 minutes.
      - The top bench takes its static levels from operating points, the
        static bench's holds are 35 ns with 100 ps driver edges, the long
-       transients use KLU, and the start-up transients take steps of up to
-       100 ns.
+       transients use KLU (the top bench with a 1 TOhm shunt on every node),
+       and the start-up transients take steps of up to 100 ns. Every
+       operating point of the analog part starts from a guide of nodesets
+       for its corner (``benches/guide.txt``) in place of gmin stepping. The
+       static bench runs at reltol 1e-3 and the switched-charge transients at
+       steps of up to 0.2 ns, each measured against the old setting first.
      - CI's CPU time, printed by ``.ci/run``, and the README's bench table.
+       Still open: the budget of 100 CPU-minutes is not met (``signoff/pending``,
+       ``ci_wall_time``).
    * - R21
      - medium
      - fs_regulation was 0.0503 % at ff, 85 C and 1.08 V, with no margin.

@@ -336,12 +336,17 @@ help. A guide of nodesets for every named net of the analog part converges in
   because they follow the code, the operating points at ss_cold fell back to
   gmin stepping even from the same corner's nets. The guide keeps a template of
   each state, and each deck gets each driver's and bit's own state. The loop
-  bench changes its code within one run, so its later points start from the
-  first code's drivers and still fall back at ss_cold.
-* A DC sweep ignores nodesets, so the drift and compliance benches' sweeps
-  start from gmin stepping as before. Replacing the drift bench's sweeps by
-  single operating points at each temperature was slower, because the nets at
-  27 C do not guide the points at -40 C and 85 C.
+  bench changed its code within one run, so its later points started from
+  the first code's drivers and fell back at every corner; it now runs each
+  code on its own.
+* A DC sweep ignores nodesets. The first try replaced the drift bench's
+  supply sweeps by single operating points in one run, guided by the nets at
+  27 C; it was slower, because those nets do not guide the points at -40 C
+  and 85 C. The drift bench now runs each temperature on its own, from the
+  guide's nearest section; at tt the points at -40 C and 85 C converge from
+  it, and those at 27 C and 1.08 or 1.32 V still fall back to gmin stepping.
+  The model's stack is two operating points. The compliance sweep still
+  starts from gmin stepping.
 
 The operating point of the whole circuit still needs gmin stepping from the
 guide, because the register's flip-flops start free.
@@ -365,3 +370,16 @@ kickb held at vdd did not converge, while the reference point of the same
 sample did. Gmin and source stepping failed and ngspice fell back to a
 transient operating point, so the sample gives no figure. The cause has not
 been found and no fix has been made.
+
+Switched charge hung on where the time steps fell
+-------------------------------------------------
+
+The model takes each unit's switched charge as the integral of the output
+current's difference against an ideal step one delay after the input edge.
+The trapezoid ran over the samples with the ideal step sampled too, so the
+step's edge counted at whichever time step lay next to it. With the largest
+step at 0.2 ns in place of 0.05 ns the charges moved by up to 1.4 %, and at
+0.5 ns by up to 20 %, which made a longer step look wrong. The ideal step's
+integral is now taken exactly (``idac8/characterise.py``, with a known-answer
+case in ``tests/test_model.py``); the charges then move by at most 0.52 % at
+0.2 ns, and the switched-charge transients take that step.

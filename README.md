@@ -258,10 +258,22 @@ Each lever was measured on one bench at one corner before it was taken (CPU time
 | driver input edges of 100 ps in place of 1 ns | static, ff_cold | 9.9 min | 8.6 min | INL 0.03335 and 0.03341 LSB |
 | largest step of 100 ns in the start-up transients | startup, ss_cold | 3.9 min | 1.7 min | settling 8.15 and 8.19 us |
 | nodeset on vg in the analog part's operating points | one trim operating point, tt | 15.0 s | 9.6 s (with bv too) | full scale equal to 1e-7 |
+| guide of nodesets for every named net of the analog part, per corner (`benches/guide.txt`) | one trim operating point, tt | 1,276 Newton iterations, 12.6 s | 4 to 80 iterations, under 1 s | full scale within 1e-10 A |
+| the same guide | trim, ss_cold, 10 seeds (`signoff sim`) | about 4.8 min | 1.9 min | trim codes and errors unchanged |
+| the same guide | loop, ss_cold | 1.68 min | 1.07 min | phase margin 66.41 deg both |
+| the same guide | model, tt | 5.14 min | 3.91 min (with the stack as two points) | |
+| KLU with a 1 TOhm shunt on every node (`rshunt=1e12`) | top, ss_cold | 13.7 min | 5.3 min | code error 0.0306 and 0.0295 LSB, settling 8.134 and 8.160 ns, start level 0.00002 and 0.0012 LSB |
+| reltol of 1e-3 in the static bench only | static, ff_cold | 9.0 min | 5.0 min | no level moved by more than 0.002 LSB; INL 0.0299 and 0.0295 LSB |
+| switched charge against an exactly integrated ideal step, largest step 0.2 ns in place of 0.05 ns | model's three forced transients, tt | 40 s each | 19 s each | the six charges within 0.52 % |
+| loop deck run once for each code, each from its own code's guide | loop, ss_cold | 64 s | 26 s | the same figures to the printed digits |
 
-The static bench's holds cover the settling measured at ff_cold: 30 ns after its edge every code lies within 0.009 LSB of its level at 50 ns, and 25 ns after within 0.013 LSB. Most of the static bench's time is spent in the driver transitions (about 40 time steps of about 10 ps each per code), not in the holds. The top bench's whole-circuit operating point at ss_cold failed with KLU, so the top bench uses the default solver with a nodeset on vg, and its run at ss_cold then took 13.4 minutes against 5.2 with KLU; that difference has not been examined. Shorter largest steps in the model's step and switched-charge transients were tried (0.5 and 0.2 ns in place of 0.1 and 0.05 ns) and not taken, because the switched charge on turning on moved by 11 %.
+The static bench's holds cover the settling measured at ff_cold: 30 ns after its edge every code lies within 0.009 LSB of its level at 50 ns, and 25 ns after within 0.013 LSB. Most of the static bench's time is spent in the driver transitions (about 40 time steps of about 10 ps each per code), not in the holds.
 
-The trim search of a command bench runs the tester procedure at 27 C and 1.2 V with the corner's process and passives, and the bench then simulates the corner's own supply and temperature at that code. The committed decks keep the code as `.param trim=32`, which the command sets. The reference, the trim pins and the loads of the decks that instantiate the analog part or the macro come from one include, `benches/pins.inc`.
+Every operating point of the analog part on the extracted core used to need about 1,200 Newton iterations of gmin stepping (12 to 30 s), about 225 of them in one sign-off. Each deck of the analog part that the commands write, and the loop and start-up decks, now starts from `benches/guide.txt`: the named nets of the analog part at each sign-off corner's temperature and supply, with a template of each state of a driver and of a trim bit, which each deck gets for its own code and trim code. `make guide` writes it, and `benches/static_guide.inc` for the static deck, from the top bench's operating points at codes 0 and 255 in a sign-off run; it was written from the runs of commit 20c39c2. A deck takes the section nearest its temperature and supply; the static deck, which a plain deck cannot point at a corner's section, takes the typical one. The guide only sets the starting point: every figure still comes from a converged operating point, and an operating point that the guide does not bring to convergence falls back to gmin stepping. DC sweeps ignore nodesets, so the stack and drift points are now single operating points (the drift bench one run for each temperature), while the compliance sweep still starts from gmin stepping. The loop deck runs once for each of its two codes, because the code-127 points after code-255 ones fell back to gmin stepping. The start-up transients' own operating points (vg held at 0 V by `.ic`, and en low) still fall back to gmin stepping, since the guide holds only the running loop. What was found on the way is in `doc/failures.rst` ("Operating points spent in gmin stepping").
+
+The top bench's whole-circuit operating point at ss_cold failed with KLU: at -40 C a unit's cascode node is left with no conductance while gmin is stepped. With a shunt of 1 TOhm from every node to ground (at most 1.2 pA a node) it converges, and KLU runs the bench at ss_cold in 5.3 minutes in place of 13.7. The static bench alone runs at reltol 1e-3, which moved no static level by more than 0.002 LSB at ff_cold. The same tolerance was tried and not taken in the top bench (settling 7.53 in place of 7.97 ns at tt, in 3.0 in place of 5.9 minutes) and in the sine (period means up to 0.21 LSB apart, SFDR 57.75 in place of 57.90 dB, in 12.8 in place of 23.8 minutes). The model's output step and switched-charge transients were earlier tried at largest steps of 0.5 and 0.2 ns and not taken, because the switched charge on turning on moved by 11 %. Part of such a move came from the trapezoid over the ideal step, whose edge falls between time steps: on the same runs at tt, the charges measured that way moved by up to 1.4 % at 0.2 ns and 20 % at 0.5 ns, and with the ideal step integrated exactly by up to 0.52 % and 2.9 % (24 % at 2 ns). The switched-charge transients now take 0.2 ns with the exact integral. The output step keeps 0.1 ns: at 0.2 ns its delay moved by 1.5 % and at 0.5 ns by 2.4 %, and the charges are taken against that delay. A largest step of 20 ns in place of 5 ns in the static bench was tried at ff_cold and not taken: it saved 30 % of the run but moved levels by up to 0.011 LSB and the INL from 0.0295 to 0.0242 LSB.
+
+The trim search of a command bench runs the tester procedure at 27 C and 1.2 V with the corner's process and passives, and the bench then simulates the corner's own supply and temperature at that code. The committed decks keep the code as `.param trim=32`, which the command sets. The reference, the trim pins and the loads come from `benches/reference.inc`, `benches/trim_pins.inc` and `benches/loads.inc`, which `benches/pins.inc` gathers; every deck and the commands' deck builders (`idac8/spice.py`) include them. Each deck names its saved vectors once, in control variables that its `save` and `wrdata` lines use.
 
 The top bench takes its static levels from operating points of idac8_analog with the driver inputs tied to codes 0 and 255, each checked as a running loop (tap above 0.3 V, dr within 20 mV of the tap, full scale within 5 % of 637.5 uA), because an operating point of the whole circuit can leave the register's flip-flops in any of several states. The transient starts with six periods of code 0 and fails when their level misses the operating point's by more than 0.5 LSB (`start_error_lsb`). The settling band and the code-error line are centred on those levels. The bench also prints the peak of the common nodes, vg's excursion 10 ns after each full-scale step, and vg's largest walk over the carries. The start-up bench takes its final value from a separate operating point with the loop running and checked, so a loop that never starts reads as the whole window, and a run whose operating point needed a transient operating point fails. The loop, bias and vsw benches break their loops with a series voltage and a shunt current injection (Middlebrook's double injection in Tian's form) and combine the two runs into the loop gain.
 
