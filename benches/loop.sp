@@ -15,7 +15,9 @@ ven en 0 {vdd}
 .param trim=32
 .include pins.inc
 
-* driver inputs at code 255
+* driver inputs: code 255 with upper=1 (tapped segment 7 on ioutp), 127 with upper=0 (on ioutn)
+* One code a run: an operating point guided to one code does not start the other's at ss_cold.
+.param upper=1
 vin0 in0 0 {vdd}
 vin1 in1 0 {vdd}
 vin2 in2 0 {vdd}
@@ -23,14 +25,14 @@ vin3 in3 0 {vdd}
 vin4 in4 0 {vdd}
 vin5 in5 0 {vdd}
 vin6 in6 0 {vdd}
-vin7 in7 0 {vdd}
-vin8 in8 0 {vdd}
-vin9 in9 0 {vdd}
-vin10 in10 0 {vdd}
-vin11 in11 0 {vdd}
-vin12 in12 0 {vdd}
-vin13 in13 0 {vdd}
-vin14 in14 0 {vdd}
+vin7 in7 0 {vdd*upper}
+vin8 in8 0 {vdd*upper}
+vin9 in9 0 {vdd*upper}
+vin10 in10 0 {vdd*upper}
+vin11 in11 0 {vdd*upper}
+vin12 in12 0 {vdd*upper}
+vin13 in13 0 {vdd*upper}
+vin14 in14 0 {vdd*upper}
 vin15 in15 0 {vdd}
 vin16 in16 0 {vdd}
 vin17 in17 0 {vdd}
@@ -39,41 +41,20 @@ vin18 in18 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
+* vectors, each list named once and used by wrdata
+set voltages = ( v(vgo) v(vg) )
+set current = ( i(vi) )
 
-* code 255: tapped segment on ioutp
 op
-let tap_255_v = v(xdut.c7)
-let dr_255_v = v(xdut.xcore.dr)
-let vg_255_v = v(vg)
-print tap_255_v dr_255_v vg_255_v
+let tap_v = v(xdut.c7)
+let dr_v = v(xdut.xcore.dr)
+let vg_v = v(vg)
+print tap_v dr_v vg_v
 ac dec 20 100 10g
-wrdata loop255_v.txt v(vgo) v(vg)
+wrdata loop_v.txt $voltages
 alter vi acmag=0
 alter ii acmag=1
 ac dec 20 100 10g
-wrdata loop255_i.txt i(vi)
-
-* code 127: tapped segment on ioutn
-alter vin7 dc=0
-alter vin8 dc=0
-alter vin9 dc=0
-alter vin10 dc=0
-alter vin11 dc=0
-alter vin12 dc=0
-alter vin13 dc=0
-alter vin14 dc=0
-alter vi acmag=1
-alter ii acmag=0
-op
-let tap_127_v = v(xdut.c7)
-let dr_127_v = v(xdut.xcore.dr)
-let vg_127_v = v(vg)
-print tap_127_v dr_127_v vg_127_v
-ac dec 20 100 10g
-wrdata loop127_v.txt v(vgo) v(vg)
-alter vi acmag=0
-alter ii acmag=1
-ac dec 20 100 10g
-wrdata loop127_i.txt i(vi)
+wrdata loop_i.txt $current
 .endc
 .end

@@ -161,9 +161,11 @@ END = re.compile(r"^\.end[ \t]*$", re.I | re.M)
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)[ \t]*$", re.I | re.M)
 FIGURE = re.compile(r"^([a-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$", re.I | re.M)
 
-# the code of the first operating point of each shipped deck: the loop deck's later ones at code 127
-# start from drivers guided to code 255, which converges sooner than from drivers left free
-SHIPPED_CODES = {"loop": 255, "startup": 255}
+# the code of the operating points of each shipped deck; the loop deck runs once for each
+# code, set by its .param upper
+SHIPPED_CODES = {"startup": 255}
+LOOP_RUNS = {255: 1, 127: 0}
+UPPER_PARAMETER = re.compile(r"^\.param\s+upper\s*=\s*\S+[ \t]*$", re.I | re.M)
 SHIPPED_OUTPUTS = {
     "top": ["top_op0.txt", "top_op255.txt", "top.txt"],
     "loop": ["loop255_v.txt", "loop255_i.txt", "loop127_v.txt", "loop127_i.txt"],
@@ -215,29 +217,58 @@ def sine(folder):
     return analysis.sine(folder)
 
 
+def loop_runs(folder, text, trim_code, header, netlist, source):
+    """benches/loop.sp once for each code of LOOP_RUNS, its outputs and figures named by the code.
+
+    Returns the runs' log files.
+    """
+    if len(UPPER_PARAMETER.findall(text)) != 1:
+        raise SimulationError("the loop deck holds no single '.param upper' line")
+    logs = []
+    for code, upper in LOOP_RUNS.items():
+        deck = shipped_deck(UPPER_PARAMETER.sub(f".param upper={upper}", text), trim_code, header, netlist, source,
+                            guide_lines(code, trim_code))
+        simulate(folder, f"loop{code}", deck)
+        for kind in ("v", "i"):
+            written = Path(folder, f"loop_{kind}.txt")
+            if not written.is_file():
+                raise SimulationError(f"ngspice run loop{code} did not write {written.name}")
+            written.replace(Path(folder, f"loop{code}_{kind}.txt"))
+        logs.append((Path(folder, f"loop{code}.log"), f"_{code}_v"))
+    return logs
+
+
 def shipped(folder, bench):
     """Trim at 27 C and 1.2 V, then run benches/BENCH.sp at the corner with that code."""
     result = tester(folder, "trim", TRIM_TEMP, TRIM_VDD)
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     source = Path.cwd() / "benches" / f"{bench}.sp"
-    # the whole circuit's operating point needs gmin stepping from the guide of the analog part,
-    # because its flip-flops start free
-    guide = [] if bench == "top" else guide_lines(SHIPPED_CODES[bench], result.code)
-    deck = shipped_deck(source.read_text(), result.code, header, netlist, source.parent, guide)
+    if bench == "loop":
+        logs = loop_runs(folder, source.read_text(), result.code, header, netlist, source.parent)
+    else:
+        # the whole circuit's operating point needs gmin stepping from the guide of the analog part,
+        # because its flip-flops start free
+        guide = [] if bench == "top" else guide_lines(SHIPPED_CODES[bench], result.code)
+        deck = shipped_deck(source.read_text(), result.code, header, netlist, source.parent, guide)
 
-    # static levels of the top bench from the analog part alone, whose operating point is unique
-    if bench == "top":
-        for code in (0, 255):
-            code_levels(folder, code, result.code)
-    simulate(folder, bench, deck)
+        # static levels of the top bench from the analog part alone, whose operating point is unique
+        if bench == "top":
+            for code in (0, 255):
+                code_levels(folder, code, result.code)
+        simulate(folder, bench, deck)
+        logs = [(Path(folder, f"{bench}.log"), None)]
 
     # check every output before the figures are made
     missing = [name for name in SHIPPED_OUTPUTS[bench] if not Path(folder, name).is_file()]
     if missing:
         raise SimulationError(f"ngspice run {bench} did not write {', '.join(missing)}")
-    for line in deck_figures(Path(folder, f"{bench}.log").read_text()):
-        print(line)
+    for log, suffix in logs:
+        for line in deck_figures(log.read_text()):
+            name, _, value = line.partition(" = ")
+            if suffix and name.endswith("_v"):
+                name = name[:-2] + suffix
+            print(f"{name} = {value}")
     if bench == "loop":
         analysis.loop(folder, ["loop255", "loop127"])
     else:

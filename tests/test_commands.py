@@ -167,9 +167,9 @@ def project(tmp_path, monkeypatch):
 def test_missing_output_fails(project, capsys):
     root, folder, searches = project
     (root / "benches" / "loop.sp").write_text(
-        "* loop without output\n.param trim=32\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
-        "wrdata loop255_v.txt v(a)\n.endc\n.end\n")
-    with pytest.raises(spice.SimulationError, match="did not write loop255_i.txt"):
+        "* loop without output\n.param trim=32\n.param upper=1\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
+        "wrdata loop_v.txt v(a)\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError, match="ngspice run loop255 did not write loop_i.txt"):
         commands.shipped(folder, "loop")
     assert cli.main(["run", "loop"]) == 1
     assert "did not write" in capsys.readouterr().err
@@ -181,6 +181,22 @@ def test_failing_bench_simulation_exits_non_zero(project, capsys):
     (root / "benches" / "startup.sp").write_text("* startup that stops\n.param trim=32\nv1 a 0 {nosuch}\n.end\n")
     assert cli.main(["run", "startup"]) == 1
     assert "ngspice run startup failed" in capsys.readouterr().err
+
+
+def test_loop_runs_each_code_and_names_its_figures(project, capsys):
+    root, folder, _ = project
+    (root / "benches" / "loop.sp").write_text(
+        "* loop stand-in\n.param trim=32\n.param upper=1\nv1 a 0 {0.5+0.1*upper}\nr1 a 0 1k\n.control\nop\n"
+        "let tap_v = v(a)\nprint tap_v\nwrdata loop_v.txt v(a)\nwrdata loop_i.txt v(a)\n.endc\n.end\n")
+    logs = commands.loop_runs(folder, (root / "benches" / "loop.sp").read_text(), 31, folder / "header.spice",
+                              folder / "cells.spice", root / "benches")
+    assert [log.name for log, _ in logs] == ["loop255.log", "loop127.log"]
+    assert sorted(path.name for path in folder.glob("loop*_?.txt")) == [
+        "loop127_i.txt", "loop127_v.txt", "loop255_i.txt", "loop255_v.txt"]
+    assert "upper=1" in (folder / "loop255.sp").read_text() and "upper=0" in (folder / "loop127.sp").read_text()
+    (root / "benches" / "loop.sp").write_text("* no upper\n.param trim=32\n.end\n")
+    with pytest.raises(spice.SimulationError, match="'.param upper'"):
+        commands.loop_runs(folder, (root / "benches" / "loop.sp").read_text(), 31, "h", "n", root / "benches")
 
 
 def test_missing_deck_parameter_exits_non_zero(project, capsys):
