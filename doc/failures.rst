@@ -383,3 +383,16 @@ step at 0.2 ns in place of 0.05 ns the charges moved by up to 1.4 %, and at
 integral is now taken exactly (``idac8/characterise.py``, with a known-answer
 case in ``tests/test_model.py``); the charges then move by at most 0.52 % at
 0.2 ns, and the switched-charge transients take that step.
+
+Output resistance through the switches rests on a sub-nanoampere difference (open)
+----------------------------------------------------------------------------------
+
+The model's stack resistance comes from the full scale at ioutp forced to
+0.15 and 0.17 V at code 127: a difference of about 0.3 nA in 317 uA, far
+below what an operating point's tolerance (reltol 1e-4) guarantees. When
+the DC sweep was replaced by two operating points that each start from the
+guide, the figure moved from 9,496 to 8,738 MOhm at tt (3,971 to 3,838 at
+ss_cold), which is the spread that the tolerance allows rather than a change
+of the circuit. The term that it feeds lies near -119 dBc, so no figure of
+the specification moves; a wider voltage step would give a firmer figure and
+has not been tried.
