@@ -305,8 +305,9 @@ Findings of the review of the drawn core and the cost of CI
        static bench runs at reltol 1e-3 and the switched-charge transients at
        steps of up to 0.2 ns, each measured against the old setting first.
      - CI's CPU time, printed by ``.ci/run``, and the README's bench table.
-       Still open: the budget of 100 CPU-minutes is not met (``signoff/pending``,
-       ``ci_wall_time``).
+       The fresh-clone CI of fde2a82 took 102.1 CPU-minutes (from 183 to
+       207), so the budget of 100 is still missed by 2 % and the case stays
+       open (``signoff/pending``, ``ci_wall_time``).
    * - R21
      - medium
      - fs_regulation was 0.0503 % at ff, 85 C and 1.08 V, with no margin.

@@ -227,25 +227,25 @@ A code taken on a rising clock edge drives the outputs from that edge until the 
 
 ## Benches
 
-| Bench | Circuit | Rows | Runs | CPU-minutes before | CPU-minutes now |
+| Bench | Circuit | Rows | Runs | CPU-minutes on a23fbcf | CPU-minutes on 411ad42 |
 |---|---|---|---|---|---|
-| sine | command: whole circuit, 8 warm-up periods and 128 periods of the test sine, then the error model's block simulations and its SFDR of the same sine | sfdr, power, model_agreement | tt | 27 | 24.6 |
-| top | command: trim search, operating points of the analog part at codes 0 and 255, then the whole circuit: six periods of code 0, full-scale steps, the major carries and the binary steps 1, 3, 7, 15 and 16 | function_typical, function, settling | 4 corners | about 100 (28.8 at ss_cold) | 27.9 (13.4 at ss_cold) |
-| static | analog part, 256 codes held 35 ns each, driver inputs with 100 ps edges | inl | 4 corners | about 50 | 38.7 |
-| model | command: the error model's block simulations at the corner, then 10,000 arrays and the spectra | linearity_yield, monotonic, sfdr_model | 4 corners | about 15 | 13.2 |
-| trim | command: tester trim procedure on the analog part | trimmed_fs, untrimmed_fs | 3 corners, 10 seeds | under 10 | 7.5 |
-| startup | command: trim search, then the analog part at code 255: en high with vg at 0 V, en rising at 2 us, 10 us supply ramp, with the release checks | startup, startup_kickb, startup_pull, startup_release | 4 corners | about 14 | 6.0 |
-| loop | command: trim search, then the analog part with the monitoring loop broken between vgo and vg, codes 255 and 127 | loop_stability | 4 corners | about 6 | 5.7 |
-| drift | command: trim search, then -40, 27 and 85 C at 1.08, 1.2 and 1.32 V | fs_drift, fs_supply | 3 corners | about 3.6 | 2.1 |
-| vsw | idac8_bias with the drivers on vsw, regulator broken between xy and xg, idle and with 83 uA | vsw_stability | 4 corners | new | 1.0 |
-| compliance | command: trim search, then ioutp forced from 0 to 0.32 V | fs_regulation | ss_hot | 0.6 | 0.3 |
-| bias | idac8_bias, V-to-I loop broken between bvo and bvg | bias_stability | 4 corners | under 0.1 | under 0.1 |
-| unit | one unit against a 64-unit reference | unit_sigma | ss_cold, 40 seeds | under 0.1 | under 0.1 |
+| sine | command: whole circuit, 8 warm-up periods and 128 periods of the test sine, then the error model's block simulations and its SFDR of the same sine | sfdr, power, model_agreement | tt | 24.6 | 23.0 (20.3 the transistor sine, 2.6 the model's block simulations) |
+| top | command: trim search, operating points of the analog part at codes 0 and 255, then the whole circuit: six periods of code 0, full-scale steps, the major carries and the binary steps 1, 3, 7, 15 and 16 | function_typical, function, settling | 4 corners | 27.9 (13.4 at ss_cold) | 23.0 (5.6 at tt, 5.9 at ss_cold) |
+| static | analog part, 256 codes held 35 ns each, driver inputs with 100 ps edges | inl | 4 corners | 38.7 | 20.3 |
+| model | command: the error model's block simulations at the corner, then 10,000 arrays and the spectra | linearity_yield, monotonic, sfdr_model | 4 corners | 13.2 | 10.3 |
+| trim | command: tester trim procedure on the analog part | trimmed_fs, untrimmed_fs | 3 corners, 10 seeds | 7.5 | 4.4 |
+| startup | command: trim search, then the analog part at code 255: en high with vg at 0 V, en rising at 2 us, 10 us supply ramp, with the release checks | startup, startup_kickb, startup_pull, startup_release | 4 corners | 6.0 | 5.2 |
+| loop | command: trim search, then the analog part with the monitoring loop broken between vgo and vg, codes 255 and 127 | loop_stability | 4 corners | 5.7 | 3.2 (about 1.5 with one run for each code, after this run) |
+| drift | command: trim search, then -40, 27 and 85 C at 1.08, 1.2 and 1.32 V | fs_drift, fs_supply | 3 corners | 2.1 | 2.9 |
+| vsw | idac8_bias with the drivers on vsw, regulator broken between xy and xg, idle and with 83 uA | vsw_stability | 4 corners | 1.0 | 1.0 |
+| compliance | command: trim search, then ioutp forced from 0 to 0.32 V | fs_regulation | ss_hot | 0.3 | 0.4 |
+| bias | idac8_bias, V-to-I loop broken between bvo and bvg | bias_stability | 4 corners | under 0.1 | 0.1 |
+| unit | one unit against a 64-unit reference | unit_sigma | ss_cold, 40 seeds | under 0.1 | 0.4 |
 | logic, flow | commands: logic bench and reset test, OpenROAD flow | logic and flow rows | once | about 1 | about 1 |
-| core (idac8_core.toml) | extracted core, schematic bias at trim 32, switches and loads, one DC sweep over the 256 codes | core_inl | 4 corners | about 2.4 | 1.4 |
-| planted faults | no_vg_startup (startup at 4 corners), unit_m1_slip (model at ss_cold), logic_decoder_slip, core_unit_slip | | | about 8 | 9.1 |
+| core (idac8_core.toml) | extracted core, schematic bias at trim 32, switches and loads, one DC sweep over the 256 codes | core_inl | 4 corners | 1.4 | 1.4 |
+| planted faults | no_vg_startup (startup at 4 corners), unit_m1_slip (model at ss_cold), logic_decoder_slip, core_unit_slip | | | 9.1 | 7.7 (no_vg_startup 5.2, unit_m1_slip 2.5) |
 
-The "now" column is the CPU time of each bench's ngspice runs in `signoff run signoff/idac8.toml` and `signoff run signoff/idac8_core.toml` on commit a23fbcf (the commits after it up to f293f37 change documents only), sampled every 10 s from the process table on this 8-core machine while another worker's mismatch runs shared it, so runs under 10 s are missed. The "before" column is from the sign-off on commit 8b07db1, most of it from the span of each bench's files rather than its CPU time. The whole `signoff run signoff/idac8.toml` took 37.8 minutes of wall time and 163.7 CPU-minutes (user time of signoff and its children). CI's own total is printed by `.ci/run`. In a fresh clone of commit 6a02a0b with an empty HOME, on this machine's 8 cores with nothing else running, `.ci/run` took 38.4 minutes of wall time and 153.6 CPU-minutes, and a second fresh-clone run of commit e8f1b84 took about 41 minutes and 168.6 CPU-minutes, so 2 cores would need 80 to 85 minutes. That is still above the budget of 100 CPU-minutes, and the case is listed in `signoff/pending` (`ci_wall_time`).
+The last column is the span of each bench's ngspice runs (from each deck file to its log) in `signoff run signoff/idac8.toml` on commit 411ad42, with a few single-bench runs beside it on this 8-core machine; each run is one thread, so the span is close to its CPU time. The core row is from `signoff run signoff/idac8_core.toml` on a23fbcf, whose core and deck have not changed since. The column before it was sampled from the process table on commit a23fbcf while another worker's runs shared the machine. The whole `signoff run signoff/idac8.toml` on 411ad42 took 31.1 minutes of wall time and 103.6 CPU-minutes (user time of signoff and its children), against 37.8 minutes and 163.7 CPU-minutes on a23fbcf. CI's own total is printed by `.ci/run`; the fresh-clone CI runs are listed below the lever table.
 
 Each lever was measured on one bench at one corner before it was taken (CPU time of the ngspice run):
 
@@ -272,6 +272,8 @@ The static bench's holds cover the settling measured at ff_cold: 30 ns after its
 Every operating point of the analog part on the extracted core used to need about 1,200 Newton iterations of gmin stepping (12 to 30 s), about 225 of them in one sign-off. Each deck of the analog part that the commands write, and the loop and start-up decks, now starts from `benches/guide.txt`: the named nets of the analog part at each sign-off corner's temperature and supply, with a template of each state of a driver and of a trim bit, which each deck gets for its own code and trim code. `make guide` writes it, and `benches/static_guide.inc` for the static deck, from the top bench's operating points at codes 0 and 255 in a sign-off run; it was written from the runs of commit 20c39c2. A deck takes the section nearest its temperature and supply; the static deck, which a plain deck cannot point at a corner's section, takes the typical one. The guide only sets the starting point: every figure still comes from a converged operating point, and an operating point that the guide does not bring to convergence falls back to gmin stepping. DC sweeps ignore nodesets, so the stack and drift points are now single operating points (the drift bench one run for each temperature), while the compliance sweep still starts from gmin stepping. The loop deck runs once for each of its two codes, because the code-127 points after code-255 ones fell back to gmin stepping. The start-up transients' own operating points (vg held at 0 V by `.ic`, and en low) still fall back to gmin stepping, since the guide holds only the running loop. What was found on the way is in `doc/failures.rst` ("Operating points spent in gmin stepping").
 
 The top bench's whole-circuit operating point at ss_cold failed with KLU: at -40 C a unit's cascode node is left with no conductance while gmin is stepped. With a shunt of 1 TOhm from every node to ground (at most 1.2 pA a node) it converges, and KLU runs the bench at ss_cold in 5.3 minutes in place of 13.7. The static bench alone runs at reltol 1e-3, which moved no static level by more than 0.002 LSB at ff_cold. The same tolerance was tried and not taken in the top bench (settling 7.53 in place of 7.97 ns at tt, in 3.0 in place of 5.9 minutes) and in the sine (period means up to 0.21 LSB apart, SFDR 57.75 in place of 57.90 dB, in 12.8 in place of 23.8 minutes). The model's output step and switched-charge transients were earlier tried at largest steps of 0.5 and 0.2 ns and not taken, because the switched charge on turning on moved by 11 %. Part of such a move came from the trapezoid over the ideal step, whose edge falls between time steps: on the same runs at tt, the charges measured that way moved by up to 1.4 % at 0.2 ns and 20 % at 0.5 ns, and with the ideal step integrated exactly by up to 0.52 % and 2.9 % (24 % at 2 ns). The switched-charge transients now take 0.2 ns with the exact integral. The output step keeps 0.1 ns: at 0.2 ns its delay moved by 1.5 % and at 0.5 ns by 2.4 %, and the charges are taken against that delay. A largest step of 20 ns in place of 5 ns in the static bench was tried at ff_cold and not taken: it saved 30 % of the run but moved levels by up to 0.011 LSB and the INL from 0.0295 to 0.0242 LSB.
+
+Fresh-clone CI runs (`git clone` of the branch, then `HOME=$(mktemp -d) CI=true bash .ci/run`, on this machine's 8 cores): commit 6a02a0b took 38.4 minutes and 153.6 CPU-minutes, commit e8f1b84 about 41 minutes and 168.6 CPU-minutes, and commit fde2a82, with the guide, the solver settings and the one-code loop runs above, 34.0 minutes and 102.1 CPU-minutes of user time (0.7 of system time), with the start-up mismatch runs of `make startup-mismatch` sharing the machine for its last 22 minutes. 2 cores would need about 55 minutes for it, within the 120-minute landing limit but still 2 % over the budget of 100 CPU-minutes, so the case stays listed in `signoff/pending` (`ci_wall_time`). The sine (about 23), the top bench (about 23), the static bench (about 20) and the model with its two other runs (about 15) take most of it.
 
 The trim search of a command bench runs the tester procedure at 27 C and 1.2 V with the corner's process and passives, and the bench then simulates the corner's own supply and temperature at that code. The committed decks keep the code as `.param trim=32`, which the command sets. The reference, the trim pins and the loads come from `benches/reference.inc`, `benches/trim_pins.inc` and `benches/loads.inc`, which `benches/pins.inc` gathers; every deck and the commands' deck builders (`idac8/spice.py`) include them. Each deck names its saved vectors once, in control variables that its `save` and `wrdata` lines use.
 
