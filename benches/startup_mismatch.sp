@@ -42,8 +42,10 @@ vin16 in16 vdd 0
 vin17 in17 vdd 0
 vin18 in18 vdd 0
 
-* vg starts at 0 V as in the full start-up bench; the reference operating point is guided to the running loop
-.ic v(vg)=0
+* The case starts from its own operating point with en low, which holds vg at vdd, as the case
+* describes; the deck no longer forces vg to 0 V there with an .ic. In some samples that
+* operating point needs a transient operating point either way (doc/failures.rst). The reference
+* operating point is guided to the running loop.
 .nodeset v(vg)={vdd-0.62}
 
 .control

@@ -396,3 +396,24 @@ ss_cold), which is the spread that the tolerance allows rather than a change
 of the circuit. The term that it feeds lies near -119 dBc, so no figure of
 the specification moves; a wider voltage step would give a firmer figure and
 has not been tried.
+
+En-low operating point lost in start-up mismatch samples (open)
+---------------------------------------------------------------
+
+The start-up mismatch deck held ``.ic v(vg)=0`` from the full start-up
+bench, where it sets the first case (en high, vg at 0 V). In the mismatch
+deck the only transient is the en-low case, so its operating point had vg
+forced to 0 V while en low drives it to vdd. On the drawn core with the
+regulated reference sink this operating point failed gmin and source
+stepping, and ngspice took a transient operating point, in 13 of the samples
+that had finished when the run was stopped (ss_cold seeds 1, 10, 13, 18, 20,
+24, 29, 32, 33 and 38; ff_cold seeds 7, 9 and 40), so those runs failed. The
+case is meant to start with vg held at vdd by en low, so the deck now starts
+from its own operating point with en low. That did not mend it: the same
+operating point still fails in about as many samples, though not the same
+ones (ss_cold seed 10 now converges, seeds 12 and 16 now fail). With en low
+the bias is off and several nodes are held only by leakage; that this leaves
+the matrix close to singular at -40 C is a guess that has not been checked.
+No fix has been found; the samples
+without a figure are listed in ``doc/crossings.rst``. The full start-up bench
+converges at its four corners without mismatch.
