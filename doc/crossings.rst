@@ -435,6 +435,64 @@ operating point, so the run fails. Read against the reference, its en-edge
 case settles in 3.43 us, which is not the bench's figure. The startup rows of
 this crossing configuration therefore stay unmeasured at ff_cold.
 
+On the drawn core, 100 seeds at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All 200 samples were then run on commit 0dc7cac, by ``make
+startup-mismatch-ss_cold SIM_JOBS=4`` and ``make startup-mismatch-ff_cold
+SIM_JOBS=4`` side by side (seeds 1 to 100 at each corner), with the deck of
+that commit: its en-low case starts from its own operating point with en low
+instead of from vg forced to 0 V by an ``.ic``. A first run with the ``.ic``
+was stopped part way, when 13 of its finished samples had failed on that
+operating point (ss_cold seeds 1, 10, 13, 18, 20, 24, 29, 32, 33 and 38;
+ff_cold seeds 7, 9 and 40); the change did not mend that (``doc/failures.rst``,
+"En-low operating point lost in start-up mismatch samples"). The figures
+below were gathered from each sample's ``post.log``; for the samples without
+a figure, the en-edge settling was read from their outputs against their own
+reference operating point, which is not the bench's figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 20 10 16 28
+
+   * - Corner
+     - Samples with a figure
+     - Settling after the en edge
+     - Median
+     - Largest pull-down current
+     - No figure
+   * - ss_cold
+     - 67 of 100
+     - 4.36 (seed 96) to 6.13 us (seed 99)
+     - 5.08 us
+     - 0.0073 nA (seed 44)
+     - 23 seeds whose en-low operating point needed a transient operating
+       point (12, 13, 16, 24, 26, 27, 28, 31, 38, 50, 53, 56, 62, 63, 70, 71,
+       73, 79, 81, 85, 87, 88, 95; read against the reference they settle in
+       4.59 to 5.62 us), and 10 seeds where that failed too and ngspice
+       stopped before the transient (1, 20, 33, 34, 60, 64, 67, 72, 76, 97)
+   * - ff_cold
+     - 98 of 100
+     - 3.02 (seed 96) to 3.69 us (seed 99)
+     - 3.32 us
+     - 0.218 nA (seed 47)
+     - seed 9, whose operating point with kickb held at vdd converged to the
+       dead loop (0.1 uA), so it gives no release figure; seed 55, whose en-low
+       operating point needed a transient operating point (3.28 us read
+       against the reference)
+
+Every sample with a figure starts well inside the 20 us limit, and its
+release figures are inside theirs: kickb within 3.2 nV of vdd at ss_cold and
+0.14 uV at ff_cold, and holding the pull-down off moves the full scale by at
+most 0.0000099 % at ss_cold and 0.0000235 % at ff_cold. The reference full
+scale at trim code 32 lies between 554 and 624 uA at ss_cold and between 682
+and 765 uA at ff_cold. The 35 samples without a figure leave the start-up rows
+of the crossing configuration unmeasured at both corners; at ss_cold a third
+of the samples fail on the en-low operating point; in the stopped run with
+the ``.ic``, 10 of the 61 ss_cold samples started had failed on it when the
+run was stopped, so the change has not made that operating point more
+robust and may have made it less so.
+
 Static linearity with mismatch
 ------------------------------
 

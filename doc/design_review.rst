@@ -328,7 +328,12 @@ Findings of the review of the drawn core and the cost of CI
      - Five start-up mismatch samples gave no figure on the schematic core.
      - The 100-sample runs are repeated on the drawn core with the release
        checks.
-     - ``make startup-mismatch`` (``doc/crossings.rst``).
+     - ``make startup-mismatch`` (``doc/crossings.rst``), all 200 samples on
+       commit 0dc7cac: the 165 with a figure start in 4.36 to 6.13 us at
+       ss_cold and 3.02 to 3.69 us at ff_cold with every release figure inside
+       its limit. Still open: 35 samples give no figure, because the en-low
+       operating point needs a transient operating point or fails (33 at
+       ss_cold), or the held-off point finds the dead loop (ff_cold seed 9).
    * - R24
      - low
      - An integrator cannot tell the input levels, supply currents, current
