@@ -30,21 +30,21 @@ The core (the 255 units with their cascodes, the replica, the OTA, the reference
 
 ## Results
 
-All figures below come from `signoff run signoff/idac8.toml` on commit a23fbcf and `signoff run signoff/idac8_core.toml` on commit b4dc753, run on this 8-core machine (both ended SIGNOFF PASS). The commits between them and up to this one changed only documents, and CI compares the datasheet's tables with its own run (`make datasheet-check`). idac8_core is simulated from its extracted layout (Magic, capacitance only), and the other blocks from their schematics, with the kit's typical and corner models. Sampled rows use fixed mismatch seeds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case at the fast one. top, loop, startup, compliance and drift run at the trim code that the tester procedure picks for the corner's process at 27 C and 1.2 V. The model rows come from the error model, whose parameters come from block simulations at the same corner in the same run (extracted core, schematic unit). `doc/datasheet.md` gives every row with its source, and the model's parameters per corner.
+All figures below come from `signoff run signoff/idac8.toml` on commit 411ad42 and `signoff run signoff/idac8_core.toml` on commit b4dc753, run on this 8-core machine (both ended SIGNOFF PASS). The core and its deck have not changed between them. After 411ad42 the loop deck was split into one run for each code and the start-up mismatch deck changed; CI compares the datasheet's tables with its own run (`make datasheet-check`). idac8_core is simulated from its extracted layout (Magic, capacitance only), and the other blocks from their schematics, with the kit's typical and corner models. Sampled rows use fixed mismatch seeds. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case at the fast one. top, loop, startup, compliance and drift run at the trim code that the tester procedure picks for the corner's process at 27 C and 1.2 V. The model rows come from the error model, whose parameters come from block simulations at the same corner in the same run (extracted core, schematic unit). `doc/datasheet.md` gives every row with its source, and the model's parameters per corner.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical (code error, whole circuit) | at most 0.5 LSB | 0.030 LSB | tt | extracted core | met |
-| function (code error, whole circuit) | at most 0.5 LSB | 0.032 LSB | worst of 4 corners (ss_hot) | extracted core | met |
+| function_typical (code error, whole circuit) | at most 0.5 LSB | 0.029 LSB | tt | extracted core | met |
+| function (code error, whole circuit) | at most 0.5 LSB | 0.030 LSB | worst of 4 corners (ss_hot) | extracted core | met |
 | settling (full-scale step) | at most 15 ns | 8.39 ns | worst of 4 corners (ss_hot) | extracted core | met |
-| inl (static, no mismatch) | at most 0.25 LSB | 0.030 LSB | worst of 4 corners (ff_cold) | extracted core | met |
+| inl (static, no mismatch) | at most 0.25 LSB | 0.029 LSB | worst of 4 corners (ff_cold) | extracted core | met |
 | core_inl (drawn core alone) | at most 0.25 LSB | 0.0016 LSB | worst of 4 corners (ff_cold) | extracted core | met |
 | linearity_yield (INL and DNL within 0.5 LSB, 10,000 arrays) | at least 99 % | 100 % | ss_cold | model | met |
 | monotonic (10,000 arrays) | 100 % | 100 % | ss_cold | model | met |
 | fs_regulation (0 to 0.32 V, after trim) | at most 0.05 % | 0.00002 % | ss_hot | extracted core | met |
 | sfdr (13 cycles in 128 samples) | at least 50 dB | 57.9 dB | tt | extracted core | met |
-| sfdr_model (the same sine) | at least 50 dB | 56.5 dB | worst of 4 corners (tt) | model | met |
-| model_agreement (model against transistor SFDR) | at most 3 dB | 1.44 dB | tt | model and extracted core | met |
+| sfdr_model (the same sine) | at least 50 dB | 56.5 dB | worst of 4 corners (ss_hot) | model | met |
+| model_agreement (model against transistor SFDR) | at most 3 dB | 1.40 dB | tt | model and extracted core | met |
 | power (50 MS/s sine) | at most 2.4 mW | 0.94 mW | tt | extracted core | met |
 | trimmed_fs (10 seeds per process) | at most 1 % | 0.46 % | worst of tt, ss_cold, ff_cold at 27 C, 1.2 V (ff_cold) | extracted core | met |
 | untrimmed_fs (reported) | none | -11.1 to +17.1 % | tt, ss_cold, ff_cold, 10 seeds each | extracted core | reported |
@@ -55,7 +55,7 @@ All figures below come from `signoff run signoff/idac8.toml` on commit a23fbcf a
 | bias_stability (V-to-I loop) | at least 45 deg | 69.7 deg | worst of 4 corners (ss_cold) | schematic bias | met |
 | vsw_stability (vsw regulator, idle and loaded) | at least 45 deg | 51.5 deg | worst of 4 corners (ff_cold, loaded) | schematic bias and drivers | met |
 | startup (enable and supply ramp) | at most 20 us | 9.9 us | worst of 4 corners (tt) | extracted core | met |
-| startup_kickb, startup_pull, startup_release (project rows) | 0.1 V, 1 nA, 0.01 % | 0.4 uV, 0.016 nA, 0.000006 % | worst of 4 corners | extracted core | met |
+| startup_kickb, startup_pull, startup_release (project rows) | 0.1 V, 1 nA, 0.01 % | 0.4 uV, 0.020 nA, 0.0000000016 % | worst of 4 corners | extracted core | met |
 | DRC and LVS of idac8_core | zero errors, match | no violation, LVS match | | drawn core | met |
 | bias_loop (idac8_bias.toml) | at least 45 deg | 69.7 deg on the schematic | worst of 4 corners | schematic bias | open: the bias is not drawn yet |
 | steering_settling (idac8_steering.toml) | at most 15 ns | not measured | | | open: the column is not built yet |
@@ -71,7 +71,7 @@ The planted faults are caught in the same run: `no_vg_startup` by startup, `unit
 
 "Extracted core" means that idac8_core came from its extracted layout and the other blocks of the bench from their schematics.
 
-Cases outside the four corners are in `doc/crossings.rst`. At ff, 85 C and 1.08 V the top bench's code error is 0.079 LSB against 0.030 to 0.032 LSB at the corners and the 0.05 LSB that the design aims at, and 151 of the 200 start-up mismatch samples have not been run. Both are listed in `signoff/pending`.
+Cases outside the four corners are in `doc/crossings.rst`. At ff, 85 C and 1.08 V the top bench's code error is 0.079 LSB against 0.029 to 0.030 LSB at the corners and the 0.05 LSB that the design aims at, and 35 of the 200 start-up mismatch samples give no figure, because an operating point does not converge (the other 165 start within the limit). Both are listed in `signoff/pending`.
 
 ![Full-scale steps](doc/top_steps.png)
 
