@@ -225,8 +225,8 @@ Findings of the review of the corners, the drawn core, the model and the logic
        within the budget. In the whole run on 8b07db1 signoff started the
        sine only after 12.8 minutes, behind the top and static runs, so the
        sine set the end. The README gives each bench's time and the run's
-       wall and CPU time, and CI prints its own. The 30 minute aim is not met
-       (``ci_wall_time`` in ``signoff/pending``).
+       wall and CPU time, and CI prints its own. The 30 minute aim was not met
+       then; the fresh-clone CI of 9baeecd took 29.4 minutes (R20).
    * - R15
      - medium
      - The OTA's inverting input sits on the tap, while the non-inverting
@@ -305,9 +305,10 @@ Findings of the review of the drawn core and the cost of CI
        static bench runs at reltol 1e-3 and the switched-charge transients at
        steps of up to 0.2 ns, each measured against the old setting first.
      - CI's CPU time, printed by ``.ci/run``, and the README's bench table.
-       The fresh-clone CI of fde2a82 took 102.1 CPU-minutes (from 183 to
-       207), so the budget of 100 is still missed by 2 % and the case stays
-       open (``signoff/pending``, ``ci_wall_time``).
+       The fresh-clone CI of 9baeecd, with nothing else running, took
+       93.3 CPU-minutes and 29.4 minutes on 8 cores (from 183 to 207); the
+       run of fde2a82, with the same benches, took 102.1 while mismatch runs
+       shared the machine.
    * - R21
      - medium
      - fs_regulation was 0.0503 % at ff, 85 C and 1.08 V, with no margin.

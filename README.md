@@ -273,7 +273,7 @@ Every operating point of the analog part on the extracted core used to need abou
 
 The top bench's whole-circuit operating point at ss_cold failed with KLU: at -40 C a unit's cascode node is left with no conductance while gmin is stepped. With a shunt of 1 TOhm from every node to ground (at most 1.2 pA a node) it converges, and KLU runs the bench at ss_cold in 5.3 minutes in place of 13.7. The static bench alone runs at reltol 1e-3, which moved no static level by more than 0.002 LSB at ff_cold. The same tolerance was tried and not taken in the top bench (settling 7.53 in place of 7.97 ns at tt, in 3.0 in place of 5.9 minutes) and in the sine (period means up to 0.21 LSB apart, SFDR 57.75 in place of 57.90 dB, in 12.8 in place of 23.8 minutes). The model's output step and switched-charge transients were earlier tried at largest steps of 0.5 and 0.2 ns and not taken, because the switched charge on turning on moved by 11 %. Part of such a move came from the trapezoid over the ideal step, whose edge falls between time steps: on the same runs at tt, the charges measured that way moved by up to 1.4 % at 0.2 ns and 20 % at 0.5 ns, and with the ideal step integrated exactly by up to 0.52 % and 2.9 % (24 % at 2 ns). The switched-charge transients now take 0.2 ns with the exact integral. The output step keeps 0.1 ns: at 0.2 ns its delay moved by 1.5 % and at 0.5 ns by 2.4 %, and the charges are taken against that delay. A largest step of 20 ns in place of 5 ns in the static bench was tried at ff_cold and not taken: it saved 30 % of the run but moved levels by up to 0.011 LSB and the INL from 0.0295 to 0.0242 LSB.
 
-Fresh-clone CI runs (`git clone` of the branch, then `HOME=$(mktemp -d) CI=true bash .ci/run`, on this machine's 8 cores): commit 6a02a0b took 38.4 minutes and 153.6 CPU-minutes, commit e8f1b84 about 41 minutes and 168.6 CPU-minutes, and commit fde2a82, with the guide, the solver settings and the one-code loop runs above, 34.0 minutes and 102.1 CPU-minutes of user time (0.7 of system time), with the start-up mismatch runs of `make startup-mismatch` sharing the machine for its last 22 minutes. 2 cores would need about 55 minutes for it, within the 120-minute landing limit but still 2 % over the budget of 100 CPU-minutes, so the case stays listed in `signoff/pending` (`ci_wall_time`). The sine (about 23), the top bench (about 23), the static bench (about 20) and the model with its two other runs (about 15) take most of it.
+Fresh-clone CI runs (`git clone` of the branch, then `HOME=$(mktemp -d) CI=true bash .ci/run`, on this machine's 8 cores): commit 6a02a0b took 38.4 minutes and 153.6 CPU-minutes, and commit e8f1b84 about 41 minutes and 168.6 CPU-minutes. With the guide, the solver settings and the one-code loop runs above, commit fde2a82 took 34.0 minutes and 102.1 CPU-minutes of user time (0.7 of system time) while the start-up mismatch runs of `make startup-mismatch` (8 ngspice runs) shared the machine for its last 22 minutes, and commit 9baeecd, whose benches are the same, took 29.4 minutes and 93.3 CPU-minutes of user time (0.6 of system time) with nothing else running: within the budget of 100 CPU-minutes, by 6 %, and CPU time rises by about 9 % when the other cores are busy. 2 cores would need about 50 minutes. The sine (about 23), the top bench (about 23), the static bench (about 20) and the model with its two other runs (about 15) take most of it.
 
 The trim search of a command bench runs the tester procedure at 27 C and 1.2 V with the corner's process and passives, and the bench then simulates the corner's own supply and temperature at that code. The committed decks keep the code as `.param trim=32`, which the command sets. The reference, the trim pins and the loads come from `benches/reference.inc`, `benches/trim_pins.inc` and `benches/loads.inc`, which `benches/pins.inc` gathers; every deck and the commands' deck builders (`idac8/spice.py`) include them. Each deck names its saved vectors once, in control variables that its `save` and `wrdata` lines use.
 
