@@ -44,7 +44,7 @@ def code_levels(folder, code, trim_code):
     simulate(folder, name, analog_deck(f"Analog part held at code {code}", body, codes=code, trim_code=trim_code))
 
 
-STATIC_GUIDE = Path(__file__).resolve().parent.parent / "benches" / "static_guide.inc"
+STATIC_GUIDE = spice.BENCHES / "static_guide.inc"
 # a plain deck cannot pick a section by corner, so the static bench takes the typical one
 STATIC_TEMP, STATIC_VDD = 27.0, 1.2
 _HEADER_TEMP = re.compile(r"^\.temp\s+(\S+)\s*$", re.M)
@@ -220,7 +220,7 @@ def sine(folder):
 def loop_runs(folder, text, trim_code, header, netlist, source):
     """benches/loop.sp once for each code of LOOP_RUNS, its outputs and figures named by the code.
 
-    Returns the runs' log files.
+    Returns each run's log with the suffix that its figures take (tap_v becomes tap_255_v).
     """
     if len(UPPER_PARAMETER.findall(text)) != 1:
         raise SimulationError("the loop deck holds no single '.param upper' line")

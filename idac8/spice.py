@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from idac8 import measure, stimulus, trim
+from idac8 import measure, stimulus
 
 LOAD_OHMS = 500
 # the reference, trim-pin and load lines that the committed decks include too
@@ -22,7 +22,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 # template of each driver's and bit's own state: at the ss corners Newton's method does not
 # converge with them left free. Nets that the extraction names by position are left out, so
 # that the guide stays valid when the layout moves.
-GUIDE = Path(__file__).resolve().parent.parent / "benches" / "guide.txt"
+GUIDE = BENCHES / "guide.txt"
 _GUIDE_NET = re.compile(r"^(xdut\.[^#\s]+|vg|bv)$")
 _POSITIONAL_NET = re.compile(r"\.net_[\d_]+$|\.x\d+\.dt$")
 _DRIVER_NET = re.compile(r"^xdut\.(?:xdrv(?P<k>\d+)\.(?P<inner>\S+)|(?P<gate>g[pn])(?P<g>\d+))$")
