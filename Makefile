@@ -55,19 +55,23 @@ check-core:
 test: requirements
 	$(PYTHON) -m pytest -v tests
 
-# Draw the core in batch Magic and stream it out
-# The script exits non-zero when a supply path breaks its limits. Magic exits 0 on a
+# Draw the drawn blocks in batch Magic and stream them out
+# Each script exits non-zero when a supply path breaks its limits. Magic exits 0 on a
 # Tcl error, so the stream file is checked as well.
-layout:
+LAYOUT_BLOCKS = idac8_core
+
+layout: $(foreach block,$(LAYOUT_BLOCKS),layout-$(block))
+
+layout-%:
 	@mkdir -p build/layout
-	@rm -f build/layout/idac8_core.gds
-	@echo "layout: drawing idac8_core, log in build/layout/magic.log"
-	@cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/idac8_core.tcl < /dev/null > magic.log 2>&1; \
+	@rm -f build/layout/$*.gds
+	@echo "layout: drawing $*, log in build/layout/$*.log"
+	@cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/$*.tcl < /dev/null > $*.log 2>&1; \
 	  status=$$?; \
-	  grep "^idac8_core: " magic.log; \
+	  grep "^$*: " $*.log; \
 	  if [ $$status -ne 0 ]; then echo "layout: magic exited with status $$status"; exit $$status; fi
-	@test -s build/layout/idac8_core.gds || { grep -i -B2 -A5 error build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/extblock.py build/layout/idac8_core.gds
+	@test -s build/layout/$*.gds || { grep -i -B2 -A5 error build/layout/$*.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/$*.gds
 
 # Whole circuit at the typical corner
 # The run takes about 20 minutes, so the script reports every minute and keeps the output in build/top.log.

@@ -11,48 +11,9 @@ xbias vdd 0 en vref 0 0 0 0 0 trim5 bv bv iref ibias vcas vsw xy xg idac8_bias
 xdiode_iref iref iref 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdiode_ibias ibias ibias 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* load vsw with the 19 drivers at code 255
+* load vsw with the steering column at code 255, its units into the output loads
 * Every segment holds one switch gate at vsw whatever the code, so the code only sets which side it is.
-xdrv0 vdd 0 vsw vdd gp0 gn0 idac8_driver weight=16
-xdrv1 vdd 0 vsw vdd gp1 gn1 idac8_driver weight=16
-xdrv2 vdd 0 vsw vdd gp2 gn2 idac8_driver weight=16
-xdrv3 vdd 0 vsw vdd gp3 gn3 idac8_driver weight=16
-xdrv4 vdd 0 vsw vdd gp4 gn4 idac8_driver weight=16
-xdrv5 vdd 0 vsw vdd gp5 gn5 idac8_driver weight=16
-xdrv6 vdd 0 vsw vdd gp6 gn6 idac8_driver weight=16
-xdrv7 vdd 0 vsw vdd gp7 gn7 idac8_driver weight=16
-xdrv8 vdd 0 vsw vdd gp8 gn8 idac8_driver weight=16
-xdrv9 vdd 0 vsw vdd gp9 gn9 idac8_driver weight=16
-xdrv10 vdd 0 vsw vdd gp10 gn10 idac8_driver weight=16
-xdrv11 vdd 0 vsw vdd gp11 gn11 idac8_driver weight=16
-xdrv12 vdd 0 vsw vdd gp12 gn12 idac8_driver weight=16
-xdrv13 vdd 0 vsw vdd gp13 gn13 idac8_driver weight=16
-xdrv14 vdd 0 vsw vdd gp14 gn14 idac8_driver weight=16
-xdrv15 vdd 0 vsw vdd gp15 gn15 idac8_driver weight=8
-xdrv16 vdd 0 vsw vdd gp16 gn16 idac8_driver weight=4
-xdrv17 vdd 0 vsw vdd gp17 gn17 idac8_driver weight=2
-xdrv18 vdd 0 vsw vdd gp18 gn18 idac8_driver weight=1
-
-* switches, fed by their units, into the output loads
-xsw0 c0 gp0 gn0 ioutp ioutn vdd idac8_switch weight=16
-xsw1 c1 gp1 gn1 ioutp ioutn vdd idac8_switch weight=16
-xsw2 c2 gp2 gn2 ioutp ioutn vdd idac8_switch weight=16
-xsw3 c3 gp3 gn3 ioutp ioutn vdd idac8_switch weight=16
-xsw4 c4 gp4 gn4 ioutp ioutn vdd idac8_switch weight=16
-xsw5 c5 gp5 gn5 ioutp ioutn vdd idac8_switch weight=16
-xsw6 c6 gp6 gn6 ioutp ioutn vdd idac8_switch weight=16
-xsw7 c7 gp7 gn7 ioutp ioutn vdd idac8_switch weight=16
-xsw8 c8 gp8 gn8 ioutp ioutn vdd idac8_switch weight=16
-xsw9 c9 gp9 gn9 ioutp ioutn vdd idac8_switch weight=16
-xsw10 c10 gp10 gn10 ioutp ioutn vdd idac8_switch weight=16
-xsw11 c11 gp11 gn11 ioutp ioutn vdd idac8_switch weight=16
-xsw12 c12 gp12 gn12 ioutp ioutn vdd idac8_switch weight=16
-xsw13 c13 gp13 gn13 ioutp ioutn vdd idac8_switch weight=16
-xsw14 c14 gp14 gn14 ioutp ioutn vdd idac8_switch weight=16
-xsw15 c15 gp15 gn15 ioutp ioutn vdd idac8_switch weight=8
-xsw16 c16 gp16 gn16 ioutp ioutn vdd idac8_switch weight=4
-xsw17 c17 gp17 gn17 ioutp ioutn vdd idac8_switch weight=2
-xsw18 c18 gp18 gn18 ioutp ioutn vdd idac8_switch weight=1
+xsteer vdd 0 vsw vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 ioutp ioutn idac8_steering
 iunit0 vdd c0 40u
 iunit1 vdd c1 40u
 iunit2 vdd c2 40u

@@ -25,8 +25,9 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 GUIDE = BENCHES / "guide.txt"
 _GUIDE_NET = re.compile(r"^(xdut\.[^#\s]+|vg|bv)$")
 _POSITIONAL_NET = re.compile(r"\.net_[\d_]+$|\.x\d+\.dt$")
-_DRIVER_NET = re.compile(r"^xdut\.(?:xdrv(?P<k>\d+)\.(?P<inner>\S+)|(?P<gate>g[pn])(?P<g>\d+))$")
-_TRIM_NET = re.compile(r"^xdut\.xbias\.(?:xbit(?P<k>\d)\.(?P<inner>\S+)|g(?P<g>\d))$")
+# A drawn block's extracted netlist is flat, so there a driver's net xdrv3.hold_n is xdrv3_hold_n.
+_DRIVER_NET = re.compile(r"^xdut\.xsteer\.(?:xdrv(?P<k>\d+)[._](?P<inner>\S+)|(?P<gate>g[pn])(?P<g>\d+))$")
+_TRIM_NET = re.compile(r"^xdut\.xbias\.(?:xbit(?P<k>\d)[._](?P<inner>\S+)|g(?P<g>\d))$")
 _PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.I | re.M)
 
 _ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector|"
@@ -87,12 +88,8 @@ def _template(net):
     """(kind, index, pattern) of a net that follows a driver's input or a trim bit, else None."""
     for kind, found in (("driver", _DRIVER_NET.match(net)), ("trim", _TRIM_NET.match(net))):
         if found:
-            if found["k"] is not None:
-                index = int(found["k"])
-                prefix = "xdrv" if kind == "driver" else "xbit"
-                return kind, index, net.replace(f"{prefix}{index}.", prefix + "{}.", 1)
-            index = int(found["g"])
-            return kind, index, net[:-len(found["g"])] + "{}"
+            group = "k" if found["k"] is not None else "g"
+            return kind, int(found[group]), net[:found.start(group)] + "{}" + net[found.end(group):]
     return None
 
 

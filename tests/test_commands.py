@@ -253,7 +253,7 @@ def printed(tmp_path, code, trim_code):
     """Nodes as ngspice prints them: each driver's pos and gp at its input's level, each trim bit's th and g at its bit."""
     lines = [PRINTED_NODES]
     for k, level in enumerate(stimulus.driver_levels(code)):
-        lines.append(f"xdut.xdrv{k}.pos = {1.2 if level else 0.0}\nxdut.gp{k} = {0.01 * k if level else 1.2}\n")
+        lines.append(f"xdut.xsteer.xdrv{k}_pos = {1.2 if level else 0.0}\nxdut.xsteer.gp{k} = {0.01 * k if level else 1.2}\n")
     for bit in range(6):
         lines.append(f"xdut.xbias.xbit{bit}.th = {1.2 if (trim_code >> bit) & 1 else 0.0}\n"
                      f"xdut.xbias.g{bit} = {0.82 if (trim_code >> bit) & 1 else 1.2}\n")
@@ -291,9 +291,9 @@ def section(path, condition):
 def test_guide_keeps_named_nets_and_one_template_of_each_state(guide):
     rows = section(guide, "27 1.2")
     assert rows[:3] == [["vg", "6.886917e-01"], ["xdut.vcas", "4.977965e-01"], ["xdut.xcore.xota_f1", "2.000000e-01"]]
-    assert ["driver", "1", "xdut.xdrv{}.pos", "1.200000e+00"] in rows
-    assert ["driver", "1", "xdut.gp{}", "0.000000e+00"] in rows
-    assert ["driver", "0", "xdut.gp{}", "1.200000e+00"] in rows
+    assert ["driver", "1", "xdut.xsteer.xdrv{}_pos", "1.200000e+00"] in rows
+    assert ["driver", "1", "xdut.xsteer.gp{}", "0.000000e+00"] in rows
+    assert ["driver", "0", "xdut.xsteer.gp{}", "1.200000e+00"] in rows
     assert ["trim", "1", "xdut.xbias.g{}", "8.200000e-01"] in rows and ["trim", "0", "xdut.xbias.g{}", "1.200000e+00"] in rows
     assert len(rows) == 3 + 4 + 4
     assert "# from cold/op255_nodes.txt at code 255 and trim code 47" in guide.read_text()
@@ -302,8 +302,8 @@ def test_guide_keeps_named_nets_and_one_template_of_each_state(guide):
 def test_guide_gives_each_driver_and_bit_its_state(guide):
     found = nodesets(spice.guide_lines(37, 47, guide))
     for k, level in enumerate(stimulus.driver_levels(37)):
-        assert found[f"xdut.xdrv{k}.pos"] == (1.2 if level else 0.0)
-        assert found[f"xdut.gp{k}"] == (0.0 if level else 1.2)
+        assert found[f"xdut.xsteer.xdrv{k}_pos"] == (1.2 if level else 0.0)
+        assert found[f"xdut.xsteer.gp{k}"] == (0.0 if level else 1.2)
     for bit in range(6):
         assert found[f"xdut.xbias.xbit{bit}.th"] == (1.2 if (47 >> bit) & 1 else 0.0)
     assert found["vg"] == 0.6886917 and found["xdut.xcore.xota_f1"] == 0.2
@@ -324,7 +324,7 @@ def test_guide_leaves_free_what_the_deck_changes(guide):
     found = nodesets(spice.guide_lines((255, 127), None, guide))
     changed = [k for k in range(19) if stimulus.driver_levels(255)[k] != stimulus.driver_levels(127)[k]]
     assert changed == list(range(7, 15))
-    assert {net for net in found if net.startswith("xdut.gp")} == {f"xdut.gp{k}" for k in range(19) if k not in changed}
+    assert {net for net in found if net.startswith("xdut.xsteer.gp")} == {f"xdut.xsteer.gp{k}" for k in range(19) if k not in changed}
     assert not any(".xbias.g" in net or "xbit" in net for net in found)
     assert set(nodesets(spice.guide_lines(None, None, guide))) == {"vg", "xdut.vcas", "xdut.xcore.xota_f1"}
 
@@ -364,7 +364,7 @@ def test_guide_from_run_folders(tmp_path, monkeypatch):
     assert "tt/top_op255_nodes.txt at code 255 and trim code 31" in text
     static = (tmp_path / "static_guide.inc").read_text()
     assert "section at 27 C and 1.2 V" in static
-    assert ".nodeset v(xdut.gp0)=1.200000e+00" in static and ".nodeset v(xdut.xbias.g5)=8.200000e-01" in static
+    assert ".nodeset v(xdut.xsteer.gp0)=1.200000e+00" in static and ".nodeset v(xdut.xbias.g5)=8.200000e-01" in static
 
 
 def test_guide_without_nodes_fails(tmp_path, monkeypatch):
