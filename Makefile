@@ -5,7 +5,7 @@ YOSYS ?= yosys
 LOGIC := build/logic
 REQUIREMENTS := build/requirements.stamp
 
-.PHONY: all requirements logic logic-bench layout stimulus check-stimulus check-core test top flow guide datasheet datasheet-check clean
+.PHONY: all requirements logic logic-bench layout core-wiring stimulus check-stimulus check-core test top flow guide datasheet datasheet-check clean
 
 all: logic layout
 
@@ -83,6 +83,11 @@ top: all requirements
 flow:
 	@mkdir -p build/flow
 	SIGNOFF_DIR=build/flow $(PYTHON) -m idac8.flow
+
+# Rewrite benches/core_wiring.inc, the drawn core's wiring on vg and the c lines for the steering bench
+core-wiring: layout-idac8_core
+	signoff extract signoff/idac8_core.toml idac8_core
+	$(PYTHON) scripts/core_wiring.py build/extracted/idac8_core.spice benches/core_wiring.inc
 
 # Rewrite benches/guide.txt, the nodesets that start every operating point of the analog part,
 # from the top bench's operating points at each corner in the last sign-off run

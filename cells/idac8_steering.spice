@@ -1,10 +1,10 @@
 * idac8 steering column
 
-* The 19 drivers and switch pairs, one slice per segment: 15 segments of 16 units, then the
-* binary groups of 8, 4, 2 and 1. Each switch pair steers its segment's common node c to
-* ioutp or ioutn; its driver sits behind it and takes in from the logic.
 .subckt idac8_steering vdd vss vsw in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 ioutp ioutn
 
+* drivers
+* Every slice has the segment's driver. A binary slice's gates carry its switch pair and a dummy
+* pair that makes up the segment's 16 units, so every gp and gn has the same load and edge.
 xdrv0 vdd vss vsw in0 gp0 gn0 idac8_driver weight=16
 xdrv1 vdd vss vsw in1 gp1 gn1 idac8_driver weight=16
 xdrv2 vdd vss vsw in2 gp2 gn2 idac8_driver weight=16
@@ -20,11 +20,12 @@ xdrv11 vdd vss vsw in11 gp11 gn11 idac8_driver weight=16
 xdrv12 vdd vss vsw in12 gp12 gn12 idac8_driver weight=16
 xdrv13 vdd vss vsw in13 gp13 gn13 idac8_driver weight=16
 xdrv14 vdd vss vsw in14 gp14 gn14 idac8_driver weight=16
-xdrv15 vdd vss vsw in15 gp15 gn15 idac8_driver weight=8
-xdrv16 vdd vss vsw in16 gp16 gn16 idac8_driver weight=4
-xdrv17 vdd vss vsw in17 gp17 gn17 idac8_driver weight=2
-xdrv18 vdd vss vsw in18 gp18 gn18 idac8_driver weight=1
+xdrv15 vdd vss vsw in15 gp15 gn15 idac8_driver weight=16
+xdrv16 vdd vss vsw in16 gp16 gn16 idac8_driver weight=16
+xdrv17 vdd vss vsw in17 gp17 gn17 idac8_driver weight=16
+xdrv18 vdd vss vsw in18 gp18 gn18 idac8_driver weight=16
 
+* switch pairs
 xsw0 c0 gp0 gn0 ioutp ioutn vdd idac8_switch weight=16
 xsw1 c1 gp1 gn1 ioutp ioutn vdd idac8_switch weight=16
 xsw2 c2 gp2 gn2 ioutp ioutn vdd idac8_switch weight=16
@@ -44,4 +45,10 @@ xsw15 c15 gp15 gn15 ioutp ioutn vdd idac8_switch weight=8
 xsw16 c16 gp16 gn16 ioutp ioutn vdd idac8_switch weight=4
 xsw17 c17 gp17 gn17 ioutp ioutn vdd idac8_switch weight=2
 xsw18 c18 gp18 gn18 ioutp ioutn vdd idac8_switch weight=1
+
+* dummy pairs of the binary slices, drains on their own c so they carry no current
+xdum15 c15 gp15 gn15 c15 c15 vdd idac8_switch weight=8
+xdum16 c16 gp16 gn16 c16 c16 vdd idac8_switch weight=12
+xdum17 c17 gp17 gn17 c17 c17 vdd idac8_switch weight=14
+xdum18 c18 gp18 gn18 c18 c18 vdd idac8_switch weight=15
 .ends idac8_steering

@@ -417,3 +417,22 @@ the matrix close to singular at -40 C is a guess that has not been checked.
 No fix has been found; the samples
 without a figure are listed in ``doc/crossings.rst``. The full start-up bench
 converges at its four corners without mismatch.
+
+Binary slices switching 41 to 125 ps away from the segments
+-----------------------------------------------------------
+
+The first steering bench drove each slice's input through a copy of the
+register's output stage and measured each gp and gn at half of vsw. The binary
+slices' edges lay 41 ps (ff_cold) to 125 ps (ss_cold) from the segments' mean,
+although every driver and switch device scaled with the weight. Two effects do
+not scale. The register stage drives a segment's input 16 times as hard as the
+weight-1 input, so the segments' make edges start later. Each driver node also
+carries a fixed part (diffusion ends, narrow-width effect) that slows the
+weight-1 break edge by about 100 ps at ss_cold. With ideal input edges the
+binary slices alone lagged by 2 to 104 ps. Every slice now has the segment's
+driver, and each binary slice's gates carry a dummy switch pair that makes up
+the 16 units, with its source, drain and bulk on the slice's own c so that it
+carries no current. The residual on the schematic is 4.2 to 10.8 ps (ss_cold,
+signoff/pending), from the lighter c lines of the binary slices. A dummy pair
+tied to vdd in place of c still left 41 ps, because its gate capacitance
+follows a different curve.

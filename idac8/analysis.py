@@ -295,6 +295,61 @@ def core(folder):
     _report_linearity(outputs)
 
 
+# steering column, full-scale steps from operating points at codes 0 and 255
+
+STEERING_STEPS = (20e-9, 80e-9)
+STEERING_END = 140e-9
+BINARY = range(15, SEGMENTS)
+
+
+def steering_columns():
+    gates = [f"v(xdut.xsteer.{side}{k})" for k in range(SEGMENTS) for side in ("gp", "gn")]
+    return ["time", "v(launch)", "v(in0)", "v(ioutp)", "v(ioutn)", "v(xdut.vsw)"] + gates
+
+
+def steering(folder):
+    levels = {}
+    for code in (0, 255):
+        row = _columns(Path(folder, f"steering_op{code}.txt"), top_level_columns())[0]
+        outp, outn, _, tap, drain = row[1:]
+        levels[code] = {"p": outp, "n": outn}
+        _check_running(f"the operating point at code {code}", (outp + outn) / LOAD_OHMS, tap, drain)
+    table = _columns(Path(folder, "steering.txt"), steering_columns())
+    time, inputs, vsw = table[:, 0], table[:, 2], table[:, 5]
+    outputs = {"p": table[:, 3], "n": table[:, 4]}
+    gates = table[:, 6:].reshape(len(time), SEGMENTS, 2)
+    vdd = _vdd()
+
+    # the transient must start on the operating point at code 0
+    lsb = {name: abs(levels[255][name] - levels[0][name]) / 255 for name in outputs}
+    start = max(abs(measure.window_mean(time, outputs[name], 10e-9, STEERING_STEPS[0]) - levels[0][name]) / lsb[name]
+                for name in outputs)
+    _report("start_error_lsb", start)
+    if start > START_TOLERANCE_LSB:
+        raise MeasureError(f"the transient starts {start:.3f} LSB away from the operating point at code 0")
+
+    # settling of both outputs, from the 50 % point of the driver input
+    settle, skew, spread = [], [], []
+    stops = STEERING_STEPS[1:] + (STEERING_END,)
+    for step, (launch, stop) in enumerate(zip(STEERING_STEPS, stops)):
+        rising = step == 0
+        edge = measure.first_crossing(time, inputs, vdd / 2, launch - 1e-9, rising)
+        final_code = 255 if rising else 0
+        for name, wave in outputs.items():
+            settle.append(measure.settle_time(time, wave, edge, stop, levels[final_code][name], 0.5 * lsb[name]))
+
+        # gate edges of each slice at half of vsw: gp falls and gn rises when the slice turns to ioutp
+        for side, falls in ((0, rising), (1, not rising)):
+            crossings = np.array([measure.first_crossing(time, gates[:, k, side] - vsw / 2, 0.0, edge, not falls)
+                                  for k in range(SEGMENTS)])
+            segments = crossings[:15]
+            spread.append(segments.max() - segments.min())
+            skew.append(np.max(np.abs(crossings[list(BINARY)] - segments.mean())))
+    _report("settle_ns", max(settle) * 1e9)
+    _report("edge_skew_ps", max(skew) * 1e12)
+    _report("segment_spread_ps", max(spread) * 1e12)
+
+
 # full scale after a trim change
 
 TRIM_BAND = 1e-3

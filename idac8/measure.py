@@ -145,6 +145,22 @@ def settle_time(time, value, edge, stop, final, band):
     return float(crossing - edge)
 
 
+def first_crossing(time, value, level, start, rising):
+    """Time of the first crossing of level after start, in the given direction, interpolated."""
+    time = _finite("time", time)
+    value = _finite("value", value)
+    above = np.asarray(value) > np.asarray(level)
+    after = np.asarray(time) >= start
+    wanted = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    found = np.nonzero(wanted & after[1:])[0]
+    if found.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing after {start:.4g} s")
+    k = found[0]
+    error = np.asarray(value - level, dtype=float)
+    fraction = error[k] / (error[k] - error[k + 1])
+    return float(time[k] + fraction * (time[k + 1] - time[k]))
+
+
 def spectrum_sfdr(samples, signal_bin=SINE_CYCLES):
     """SFDR in dB of a coherent record: the signal bin against the largest other bin from 1 to N/2."""
     samples = _finite("samples", samples)

@@ -397,3 +397,54 @@ def test_core_needs_every_code(tmp_path):
     write_table(tmp_path / "core.txt", ["v-sweep", "v(ioutp)", "v(ioutn)"], core_sweep(0.0, last=254))
     with pytest.raises(MeasureError):
         analysis.core(tmp_path)
+
+
+# steering bench
+
+def steering_waves(tmp_path, tau, binary_lag=0.0, scale=1.0):
+    """Full-scale steps at 20 and 80 ns with a known output pole, and gate ramps with a known binary lag."""
+    vdd, vsw = 1.2, 0.7
+    time = np.linspace(0.0, 140e-9, 28001)
+    rising_in, falling_in = 20.05e-9, 80.05e-9
+    launch = np.where((time > 20e-9) & (time < 80e-9), vdd, 0.0)
+    inputs = vdd * np.clip((time - rising_in) / 0.1e-9 + 0.5, 0, 1) * (time < falling_in - 0.05e-9) \
+        + vdd * np.clip(0.5 - (time - falling_in) / 0.1e-9, 0, 1) * (time >= falling_in - 0.05e-9)
+    on = time >= rising_in
+    off = time >= falling_in
+    full = 255 * LSB_VOLTS
+    outp = np.where(on, full * (1 - np.exp(-(time - rising_in) / tau)), 0.0)
+    outp = np.where(off, full * np.exp(-(time - falling_in) / tau), outp)
+    outn = full - outp
+    columns = [time, launch, inputs, outp, outn, np.full_like(time, vsw)]
+    for k in range(analysis.SEGMENTS):
+        lag = 0.2e-9 + (binary_lag if k >= 15 else 0.0)
+
+        def ramp(edge, rise):
+            level = np.clip((time - edge - lag) / 0.1e-9 + 0.5, 0, 1)
+            return vsw * (level if rise else 1 - level)
+        gate_p = np.where(time < falling_in, ramp(rising_in, False), ramp(falling_in, True))
+        gate_n = np.where(time < falling_in, ramp(rising_in, True), ramp(falling_in, False))
+        columns += [gate_p, gate_n]
+    write_table(tmp_path / "steering.txt", analysis.steering_columns(), columns)
+    for code in (0, 255):
+        outp_level, outn_level = code * LSB_VOLTS * scale, (255 - code) * LSB_VOLTS * scale
+        write_table(tmp_path / f"steering_op{code}.txt", ["index", *analysis.top_level_columns()[1:]],
+                    [np.zeros(1), [outp_level], [outn_level], [0.65], [0.5], [0.5]])
+
+
+def test_steering_settling_and_skew_of_known_waves(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    tau = 1.2e-9
+    steering_waves(tmp_path, tau, binary_lag=30e-12)
+    analysis.steering(tmp_path)
+    found = figures(capsys)
+    assert found["settle_ns"] == pytest.approx(tau * math.log(255 / 0.5) * 1e9, rel=0.02)
+    assert found["edge_skew_ps"] == pytest.approx(30, abs=1)
+    assert found["segment_spread_ps"] < 1
+
+
+def test_steering_without_a_running_loop_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    steering_waves(tmp_path, 1e-9, scale=0.3)
+    with pytest.raises(MeasureError, match="not a running loop"):
+        analysis.steering(tmp_path)

@@ -284,3 +284,12 @@ def test_garbled_table_fails(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_table(tmp_path / "absent.txt", 2)
+
+
+def test_first_crossing_of_a_ramp():
+    time = np.linspace(0, 10e-9, 101)
+    ramp = time / 10e-9
+    assert measure.first_crossing(time, ramp, 0.25, 0.0, True) == pytest.approx(2.5e-9)
+    assert measure.first_crossing(time, 1 - ramp, 0.25, 1e-9, False) == pytest.approx(7.5e-9)
+    with pytest.raises(measure.MeasureError, match="no falling crossing"):
+        measure.first_crossing(time, ramp, 0.25, 0.0, False)
