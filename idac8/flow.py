@@ -12,10 +12,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "idac8_logic" / "config.mk"
+SDC = ROOT / "flow" / "idac8_logic" / "constraint.sdc"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "idac8_logic"
 CORNERS = ("slow", "fast")
 SLACKS = ("setup_slack_ns", "hold_slack_ns")
+INPUT_SLACKS = ("d_setup_slack_ns", "d_hold_slack_ns")
 METRICS = {"setup_slack_ns": "finish__timing__setup__ws", "hold_slack_ns": "finish__timing__hold__ws"}
 ROUTE_METRIC = "detailedroute__route__drc_errors"
 THREADS = 2
@@ -43,11 +45,11 @@ def _number(text, where):
 
 # Corner report
 
-def read_corner_slack(path):
-    """Read the slack of each corner from the report written by corner_slack.tcl.
+def read_corner_slack(path, names=SLACKS):
+    """Read the slack of each corner from a report written by corner_slack.tcl.
 
     Each line holds a corner, a figure name and a value in ns. Returns
-    {corner: {figure: value}} for CORNERS; any other, repeated or missing line is an error.
+    {corner: {figure: value}} for CORNERS and names; any other, repeated or missing line is an error.
     """
     path = Path(path)
     if not path.is_file():
@@ -61,13 +63,13 @@ def read_corner_slack(path):
         if len(words) != 3:
             raise FlowError(f"{where}: '{line}' is not 'corner figure value'")
         corner, name, text = words
-        if corner not in CORNERS or name not in SLACKS:
+        if corner not in CORNERS or name not in names:
             raise FlowError(f"{where}: unknown corner or figure in '{line}'")
         if name in slacks.setdefault(corner, {}):
             raise FlowError(f"{where}: {corner} {name} is given twice")
         slacks[corner][name] = _number(text, where)
     for corner in CORNERS:
-        for name in SLACKS:
+        for name in names:
             if name not in slacks.get(corner, {}):
                 raise FlowError(f"{path} gives no {name} for the {corner} corner")
     return slacks
@@ -77,6 +79,40 @@ def worst(slacks, name):
     """Return the smallest slack of one figure over CORNERS, and its corner."""
     corner = min(CORNERS, key=lambda corner: slacks[corner][name])
     return slacks[corner][name], corner
+
+
+# Setup and hold at the d pins
+
+_PERIOD = re.compile(r"^set clk_period\s+(\S+)\s*$", re.M)
+_INPUT_DELAY = re.compile(r"^set_input_delay -(max|min) (\S+) -clock clk \$data_inputs\s*$", re.M)
+
+
+def input_constraints(path=SDC):
+    """The clock period and the largest and smallest input delay of d[*] in the SDC, in ns."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path} is missing")
+    text = path.read_text()
+    periods = _PERIOD.findall(text)
+    delays = dict(_INPUT_DELAY.findall(text))
+    if len(periods) != 1 or set(delays) != {"max", "min"} or len(_INPUT_DELAY.findall(text)) != 2:
+        raise FlowError(f"{path} does not give one clock period and one -max and one -min input delay of d[*]")
+    return (_number(periods[0], f"{path} clock period"), _number(delays["max"], f"{path} input delay"),
+            _number(delays["min"], f"{path} input delay"))
+
+
+def pin_times(reports, sdc=SDC):
+    """Setup and hold time that d[*] need at the pins against clk, for each corner, in ns.
+
+    Data that arrives at the pin the input delay after the launching edge leaves the path's slack, so
+    the latest arrival that meets setup is the input delay plus the setup slack before the next edge,
+    and the earliest change that meets hold is the input delay less the hold slack after the edge.
+    """
+    period, latest, earliest = input_constraints(sdc)
+    slacks = read_corner_slack(Path(reports) / "6_input_slack.rpt", INPUT_SLACKS)
+    return {corner: {"setup_ns": period - latest - found["d_setup_slack_ns"],
+                     "hold_ns": earliest - found["d_hold_slack_ns"]}
+            for corner, found in slacks.items()}
 
 
 # Flow metrics
@@ -167,7 +203,8 @@ def run(work):
         raise FlowError(f"make exited with status {status}")
 
     variant = Path(PLATFORM) / DESIGN / "base"
-    return figures(work / "reports" / variant, work / "logs" / variant)
+    slacks, result = figures(work / "reports" / variant, work / "logs" / variant)
+    return slacks, result, pin_times(work / "reports" / variant)
 
 
 def main():
@@ -176,7 +213,7 @@ def main():
         print("flow: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        slacks, result = run(Path(folder).resolve() / "orfs")
+        slacks, result, pins = run(Path(folder).resolve() / "orfs")
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -187,6 +224,9 @@ def main():
     print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
     print(f"route_violations = {result['route_violations']}")
+    for corner in CORNERS:
+        print(f"d_setup_{corner}_ns = {pins[corner]['setup_ns']:.4f}")
+        print(f"d_hold_{corner}_ns = {pins[corner]['hold_ns']:.4f}")
     return 0
 
 

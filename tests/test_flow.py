@@ -128,3 +128,36 @@ def test_unset_signoff_dir_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert flow.main() == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# setup and hold at the d pins
+
+def test_pin_times_from_the_input_slack_and_the_constraints():
+    pins = flow.pin_times(CASES / "slow_setup")
+    assert flow.input_constraints() == (20.0, 6.0, 0.5)
+    assert pins["slow"]["setup_ns"] == pytest.approx(20.0 - 6.0 - 13.279)
+    assert pins["slow"]["hold_ns"] == pytest.approx(0.5 - 0.2084)
+    assert pins["fast"]["setup_ns"] == pytest.approx(20.0 - 6.0 - 13.6616)
+    assert pins["fast"]["hold_ns"] == pytest.approx(0.5 - 0.325)
+
+
+def test_pin_times_need_the_input_slack_report():
+    with pytest.raises(flow.FlowError, match="6_input_slack.rpt was not written"):
+        flow.pin_times(CASES / "fast_setup")
+
+
+def test_input_slack_report_takes_only_its_own_figures(tmp_path):
+    report = tmp_path / "6_input_slack.rpt"
+    report.write_text((CASES / "slow_setup" / "6_input_slack.rpt").read_text() + "slow setup_slack_ns 5.0\n")
+    with pytest.raises(flow.FlowError, match="unknown corner or figure"):
+        flow.pin_times(tmp_path)
+
+
+@pytest.mark.parametrize("change", [("set_input_delay -min 0.5", "set_input_delay -min x"),
+                                    ("set clk_period 20.0", "set period 20.0"),
+                                    ("set_input_delay -max 6.0 -clock clk $data_inputs\n", "")])
+def test_constraints_without_their_input_delays_raise(tmp_path, change):
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text(flow.SDC.read_text().replace(*change))
+    with pytest.raises(flow.FlowError):
+        flow.input_constraints(sdc)
