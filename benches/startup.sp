@@ -57,7 +57,8 @@ set wr_vecnames
 * vectors, each list named once and used by save and wrdata
 set point = ( i(vmeas) v(xdut.c7) v(xdut.xcore.dr) v(xdut.xcore.kickb) v(vdd) i(vgmeter) )
 set course = ( i(vmeas) v(xdut.xcore.kickb) v(vdd) i(vgmeter) )
-save $point $course
+set supply = ( i(vsupply) )
+save $point $course $supply
 
 * reference: loop running, same corner, seed and trim
 op
@@ -82,6 +83,7 @@ alterparam enlow=1
 reset
 tran 10n 23u 0 100n
 wrdata startup_enable_low.txt $course
+wrdata startup_enable_low_supply.txt $supply
 
 * supply ramp over 10 us with en high
 * The ramp starts from a discharged part, so every node starts at 0 V without an operating point,

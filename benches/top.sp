@@ -28,8 +28,12 @@ set wr_singlescale
 set wr_vecnames
 * vectors, each list named once and used by save and wrdata
 set top_vectors = ( v(clk) v(ioutp) v(ioutn) v(xdut.vg) v(xdut.xanalog.c0) v(xdut.xanalog.c1) v(xdut.xanalog.c2) v(xdut.xanalog.c3) v(xdut.xanalog.c4) v(xdut.xanalog.c5) v(xdut.xanalog.c6) v(xdut.xanalog.c7) v(xdut.xanalog.c8) v(xdut.xanalog.c9) v(xdut.xanalog.c10) v(xdut.xanalog.c11) v(xdut.xanalog.c12) v(xdut.xanalog.c13) v(xdut.xanalog.c14) v(xdut.xanalog.c15) v(xdut.xanalog.c16) v(xdut.xanalog.c17) v(xdut.xanalog.c18) )
-save $top_vectors
+set vdd_vectors = ( i(vdd) )
+set vddd_vectors = ( i(vddd) )
+save $top_vectors $vdd_vectors $vddd_vectors
 tran 0.1n 660n 0 1n
 wrdata top.txt $top_vectors
+wrdata top_vdd.txt $vdd_vectors
+wrdata top_vddd.txt $vddd_vectors
 .endc
 .end

@@ -417,3 +417,20 @@ the matrix close to singular at -40 C is a guess that has not been checked.
 No fix has been found; the samples
 without a figure are listed in ``doc/crossings.rst``. The full start-up bench
 converges at its four corners without mismatch.
+
+En-low supply current read from the start of its stretch
+--------------------------------------------------------
+
+The first en-low vdd current of the start-up bench, averaged over the whole
+2 us before en rises, read 195 nA at tt. The bench's ``.ic v(vg)=0``, which
+sets its first case, holds in every transient of the deck, so the en-low case
+also starts with vg at 0 V. Its operating point draws 215 uA, and the current
+then falls for microseconds while en pulls the vg mesh up to vdd: 452 nA over
+the first 0.5 us and 104 nA over the last. The figure is now the mean over the
+last 0.5 us before en rises, printed with its fall between the two halves of
+that window (2.0 % at tt). While that fall is positive the figure is an upper
+bound of the settled current. It is not settled at every corner: at ss_cold the
+current dips below zero near 0.5 us and is still rising at 2 us (3.2 nA over
+the last 0.5 us, 3.4 nA over its last quarter), so there the figure is below
+the settled current. A settled en-low current needs a longer en-low stretch
+that starts from the en-low state, which this bench does not have.

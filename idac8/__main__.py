@@ -14,7 +14,8 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="action", required=True)
     sub.add_parser("stimulus", help="write the PWL stimulus files")
     post = sub.add_parser("post", help="figures from a deck's output in $SIGNOFF_DIR")
-    post.add_argument("bench", choices=["top", "static", "loop", "bias", "vsw", "startup", "core", "startup_mismatch", "trim_change"])
+    post.add_argument("bench", choices=["top", "static", "loop", "bias", "vsw", "startup", "core", "startup_mismatch", "trim_change",
+                                            "inputs", "standby"])
     guide = sub.add_parser("guide", help="write benches/guide.txt from the top bench's run folders, one for each corner")
     guide.add_argument("runs")
     run = sub.add_parser("run", help="a command bench")

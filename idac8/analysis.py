@@ -133,6 +133,23 @@ def top(folder):
     _report("full_scale_ua", full_scale * 1e6)
 
 
+def _mean_drawn(path, column, start, stop):
+    """Mean current in A that a supply source delivers over a window, which must be positive."""
+    table = _columns(path, ["time", column])
+    drawn = -measure.window_mean(table[:, 0], table[:, 1], start, stop)
+    if drawn <= 0:
+        raise MeasureError(f"{path.name}: {column} delivers {drawn:.4g} A on average, no current into the macro")
+    return drawn
+
+
+def top_supply(folder):
+    """Mean current of vdd and vddd while the codes step, after the start periods to the last period's end."""
+    start = stimulus.edge_time(stimulus.START_PERIODS)
+    stop = stimulus.edge_time(len(stimulus.top_codes()))
+    for name in ("vdd", "vddd"):
+        _report(f"run_{name}_ua", _mean_drawn(Path(folder, f"top_{name}.txt"), f"i({name})", start, stop) * 1e6)
+
+
 # sine bench
 
 def sine_columns():
@@ -282,6 +299,77 @@ def startup(folder, cases=tuple(stimulus_startup)):
     _report("pull_na", max(currents.values()) * 1e9)
     _report("fs_held_pct", abs(final - held[1]) / held[1] * 100)
 
+
+
+# supply current with en low
+
+ENABLE_RISE = 2e-6
+ENABLE_LOW_WINDOW = 0.5e-6
+
+
+def enable_low_supply(folder):
+    """Mean vdd current over the last 0.5 us before en rises in the start-up bench's en-low case.
+
+    The case starts with vg held at 0 V by the deck's .ic, and the current then falls for
+    microseconds while en pulls the vg mesh up to vdd, so the stretch's start is left out. The fall
+    between the window's two halves is printed too: the figure is an upper bound while it is positive.
+    """
+    path = Path(folder, "startup_enable_low_supply.txt")
+    start, middle = ENABLE_RISE - ENABLE_LOW_WINDOW, ENABLE_RISE - ENABLE_LOW_WINDOW / 2
+    mean = _mean_drawn(path, "i(vsupply)", start, ENABLE_RISE)
+    first, second = (_mean_drawn(path, "i(vsupply)", *window) for window in ((start, middle), (middle, ENABLE_RISE)))
+    _report("enlow_vdd_na", mean * 1e9)
+    _report("enlow_vdd_fall_pct", (first - second) / mean * 100)
+
+
+STANDBY_PERIODS = 10
+
+
+def standby(folder):
+    """Mean vddd current of the logic with en low, over the top bench's full-scale steps and major carries."""
+    path = Path(folder, "standby.txt")
+    start = stimulus.edge_time(stimulus.START_PERIODS)
+    stop = stimulus.edge_time(stimulus.START_PERIODS + STANDBY_PERIODS)
+    _report("enlow_vddd_ua", _mean_drawn(path, "i(vddd)", start, stop) * 1e6)
+
+
+# input levels
+
+INPUT_STAGES = {"en": ("en_inverter", "en_reset"), "trim": ("trim_tb", "trim_tl")}
+STAGE_HIGH, STAGE_LOW = 0.9, 0.1
+
+
+def stage_levels(pin, output, vdd):
+    """Pin voltages at which an inverting stage's output leaves 90 %, crosses 50 % and last reaches 10 % of vdd."""
+    share = output / vdd
+    if share[0] < STAGE_HIGH or share[-1] > STAGE_LOW:
+        raise MeasureError(f"the stage goes from {share[0]:.2f} to {share[-1]:.2f} of vdd, not from high to low")
+
+    def crossing(level, last=False):
+        above = share > level
+        falls = np.nonzero(above[:-1] & ~above[1:])[0]
+        k = falls[-1] if last else falls[0]
+        return float(pin[k] + (share[k] - level) / (share[k] - share[k + 1]) * (pin[k + 1] - pin[k]))
+
+    return crossing(STAGE_HIGH), crossing(0.5), crossing(STAGE_LOW, last=True)
+
+
+def inputs(folder):
+    """VIL and VIH of each input: below VIL every first stage of the pin reads 0, above VIH every one reads 1."""
+    names = ["v-sweep", "v(pin)", "v(vdd)"] + [f"v({stage})" for stages in INPUT_STAGES.values() for stage in stages]
+    table = _columns(Path(folder, "inputs.txt"), names)
+    pin, vdd = table[:, 1], table[:, 2]
+    column = 3
+    for name, stages in INPUT_STAGES.items():
+        lows, highs = [], []
+        for stage in stages:
+            low, middle, high = stage_levels(pin, table[:, column], vdd)
+            column += 1
+            _report(f"{stage}_switch_v", middle)
+            lows.append(low)
+            highs.append(high)
+        _report(f"{name}_vil_v", min(lows))
+        _report(f"{name}_vih_v", max(highs))
 
 
 # drawn core alone, one DC sweep over the codes

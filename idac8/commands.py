@@ -13,6 +13,8 @@ from idac8.spice import (SimulationError, analog_deck, code_inputs, control, env
 COMPLIANCE_VOLTS = 0.32
 COMPLIANCE_STEP = 0.01
 DRIFT_TEMPS = (-40.0, 85.0)
+VREF = 0.6
+VREF_LEVELS = (0.57, 0.63)
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 SUPPLY_LEVELS = (1.08, 1.32)
@@ -135,6 +137,12 @@ def drift(folder):
         lines = [f"option temp={temp:g}"]
         for number, level in enumerate(levels):
             lines += [f"alter vsupply dc={level:g}", "op", f"wrdata drift{index}_{number}.txt i(vmeas)"]
+
+        # vref below and above 0.6 V at 27 C and 1.2 V
+        if temp == TRIM_TEMP:
+            lines.append(f"alter vsupply dc={TRIM_VDD:g}")
+            for level in VREF_LEVELS:
+                lines += [f"alter vref dc={level:g}", "op", f"wrdata vref_{level:g}.txt i(vmeas)"]
         body = "\n".join([code_inputs(255), fixed_trim(result.code), loads(), control(lines)])
         simulate(folder, f"drift{index}", analog_deck(f"Trimmed full scale at {temp:g} C against supply", body,
                                                       TRIM_VDD, 255, result.code, temp))
@@ -143,13 +151,24 @@ def drift(folder):
             if table.shape[0] != 1:
                 raise MeasureError(f"drift{index}_{number}: one operating point expected, {table.shape[0]} found")
             full[(temp, level)] = table[0, 1] * 1e6
+    vref_full = {}
+    for level in VREF_LEVELS:
+        names, table = measure.read_table(Path(folder, f"vref_{level:g}.txt"), 2)
+        if table.shape[0] != 1:
+            raise MeasureError(f"vref_{level:g}: one operating point expected, {table.shape[0]} found")
+        vref_full[level] = table[0, 1] * 1e6
     base = full[(TRIM_TEMP, TRIM_VDD)]
     drift_pct = max(abs(full[(temp, TRIM_VDD)] - base) / base * 100 for temp in DRIFT_TEMPS)
     supply_pct = max(abs(full[(temp, level)] - full[(temp, TRIM_VDD)]) / full[(temp, TRIM_VDD)] * 100
                      for temp in temps for level in SUPPLY_LEVELS)
     for (temp, level), value in sorted(full.items()):
         print(f"full scale {value:.3f} uA at {temp:g} C and {level:g} V")
+    low, high = VREF_LEVELS
+    slope = (vref_full[high] - vref_full[low]) / base / ((high - low) / VREF)
+    for level, value in vref_full.items():
+        print(f"full scale {value:.3f} uA at vref {level:g} V, 27 C and {TRIM_VDD:g} V")
     print(f"trim_code = {result.code}")
+    print(f"fs_vref_slope = {slope:.6g}")
     print(f"fs_drift_pct = {drift_pct:.6g}")
     print(f"fs_supply_pct = {supply_pct:.6g}")
 
@@ -167,10 +186,13 @@ SHIPPED_CODES = {"startup": 255}
 LOOP_RUNS = {255: 1, 127: 0}
 UPPER_PARAMETER = re.compile(r"^\.param\s+upper\s*=\s*\S+[ \t]*$", re.I | re.M)
 SHIPPED_OUTPUTS = {
-    "top": ["top_op0.txt", "top_op255.txt", "top.txt"],
+    "top": ["top_op0.txt", "top_op255.txt", "top.txt", "top_vdd.txt", "top_vddd.txt"],
     "loop": ["loop255_v.txt", "loop255_i.txt", "loop127_v.txt", "loop127_i.txt"],
-    "startup": ["startup_ref.txt", "startup_enable_high.txt", "startup_enable_low.txt", "startup_supply.txt"],
+    "startup": ["startup_ref.txt", "startup_enable_high.txt", "startup_enable_low.txt", "startup_supply.txt",
+                "startup_enable_low_supply.txt"],
 }
+# supply currents that a shipped bench prints after its own figures
+SHIPPED_SUPPLY = {"top": analysis.top_supply, "startup": analysis.enable_low_supply}
 
 
 def shipped_deck(text, code, header, netlist, source, guide=()):
@@ -273,4 +295,6 @@ def shipped(folder, bench):
         analysis.loop(folder, ["loop255", "loop127"])
     else:
         getattr(analysis, bench)(folder)
+    if bench in SHIPPED_SUPPLY:
+        SHIPPED_SUPPLY[bench](folder)
     print(f"trim_code = {result.code}")

@@ -397,3 +397,72 @@ def test_core_needs_every_code(tmp_path):
     write_table(tmp_path / "core.txt", ["v-sweep", "v(ioutp)", "v(ioutn)"], core_sweep(0.0, last=254))
     with pytest.raises(MeasureError):
         analysis.core(tmp_path)
+
+
+# supply currents
+
+def test_top_supply_is_the_mean_over_the_stepping_periods(tmp_path, capsys):
+    time = np.linspace(0, 660e-9, 13201)
+    stepping = time >= stimulus.edge_time(stimulus.START_PERIODS)
+    write_table(tmp_path / "top_vdd.txt", ["time", "i(vdd)"], [time, np.where(stepping, -900e-6, -5e-3)])
+    write_table(tmp_path / "top_vddd.txt", ["time", "i(vddd)"], [time, -60e-6 + 0 * time])
+    analysis.top_supply(tmp_path)
+    found = figures(capsys)
+    assert found["run_vdd_ua"] == pytest.approx(900, rel=1e-3)
+    assert found["run_vddd_ua"] == pytest.approx(60)
+
+
+def test_a_supply_that_delivers_no_current_fails(tmp_path):
+    time = np.linspace(0, 660e-9, 661)
+    write_table(tmp_path / "top_vdd.txt", ["time", "i(vdd)"], [time, 1e-6 + 0 * time])
+    write_table(tmp_path / "top_vddd.txt", ["time", "i(vddd)"], [time, -60e-6 + 0 * time])
+    with pytest.raises(MeasureError, match="no current into the macro"):
+        analysis.top_supply(tmp_path)
+
+
+def test_enable_low_current_leaves_out_the_start_of_the_stretch(tmp_path, capsys):
+    time = np.linspace(0, 23e-6, 2301)
+    current = -(100e-9 + 200e-6 * np.exp(-time / 50e-9))
+    current[time > 2e-6] = -600e-6
+    write_table(tmp_path / "startup_enable_low_supply.txt", ["time", "i(vsupply)"], [time, current])
+    analysis.enable_low_supply(tmp_path)
+    found = figures(capsys)
+    assert found["enlow_vdd_na"] == pytest.approx(100, rel=1e-3)
+    assert found["enlow_vdd_fall_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_standby_current_of_the_logic(tmp_path, capsys):
+    time = np.linspace(0, 340e-9, 3401)
+    write_table(tmp_path / "standby.txt", ["time", "i(vddd)"], [time, -20e-6 + 0 * time])
+    analysis.standby(tmp_path)
+    assert figures(capsys)["enlow_vddd_ua"] == pytest.approx(20)
+
+
+# input levels
+
+def inverter(pin, vdd, threshold, width=0.05):
+    return vdd / (1 + np.exp((pin - threshold) / width * 4))
+
+
+def test_input_levels_take_the_outermost_stage_of_each_pin(tmp_path, capsys):
+    share = np.linspace(0, 1, 1001)
+    vdd = 1.2
+    pin = share * vdd
+    stages = [inverter(pin, vdd, 0.58), inverter(pin, vdd, 0.6), inverter(pin, vdd, 0.69), inverter(pin, vdd, 0.43)]
+    names = ["v-sweep", "v(pin)", "v(vdd)", "v(en_inverter)", "v(en_reset)", "v(trim_tb)", "v(trim_tl)"]
+    write_table(tmp_path / "inputs.txt", names, [share, pin, vdd + 0 * pin, *stages])
+    analysis.inputs(tmp_path)
+    found = figures(capsys)
+    assert found["en_inverter_switch_v"] == pytest.approx(0.58, abs=1e-3)
+    assert found["trim_tl_switch_v"] == pytest.approx(0.43, abs=1e-3)
+    spread = 0.05 / 4 * math.log(9)
+    assert found["en_vil_v"] == pytest.approx(0.58 - spread, abs=1e-3)
+    assert found["en_vih_v"] == pytest.approx(0.6 + spread, abs=1e-3)
+    assert found["trim_vil_v"] == pytest.approx(0.43 - spread, abs=1e-3)
+    assert found["trim_vih_v"] == pytest.approx(0.69 + spread, abs=1e-3)
+
+
+def test_a_stage_that_does_not_switch_fails():
+    pin = np.linspace(0, 1.2, 101)
+    with pytest.raises(MeasureError, match="not from high to low"):
+        analysis.stage_levels(pin, 1.2 - pin / 2, 1.2 + 0 * pin)
