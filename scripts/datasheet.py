@@ -22,21 +22,49 @@ import numpy as np
 from idac8 import analysis, measure, model, stimulus
 from idac8.measure import MeasureError
 
-CONFIGURATIONS = ("idac8", "idac8_core")
+CONFIGURATIONS = ("idac8", "idac8_core", "idac8_bias", "idac8_steering")
 DATASHEET = Path("doc/datasheet.md")
 PENDING = Path("signoff/pending")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("layout", "schematic", "configured")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^([a-z_]\w*) = ({NUMBER})\s*$", re.M)
-BLOCKS = ("run", "rows", "model", "plots")
+BLOCKS = ("run", "rows", "integrator", "model", "plots")
 EMPTY = "Not generated yet."
 PLOT_DPI = 90
 PLOT_LIMIT_BYTES = 100_000
 RUN_FIRST = "; run signoff run on its configuration first"
 
 MODEL = "model (parameters from block simulations at the same corner)"
-EXTRACTED = "extracted core, other blocks schematic"
+
+# Blocks of the macro that a bench can simulate, each from its schematic or its extracted layout
+MACRO_BLOCKS = ("idac8_bias", "idac8_core", "idac8_steering", "idac8_logic", "idac8_driver", "idac8_switch")
+LAYOUT_LOGS = Path("build/layout")
+
+# Rows of the integrator's table: the row, its label, and which value of the run is shown (min or
+# max for the worst one, range for both ends, or the flow's Liberty corner of a one-corner row).
+INTEGRATOR_ROWS = (
+    ("en_vil", "en, highest level read as low (VIL)", "min"),
+    ("en_vih", "en, lowest level read as high (VIH)", "max"),
+    ("trim_vil", "trim0 to trim5, highest level read as low (VIL)", "min"),
+    ("trim_vih", "trim0 to trim5, lowest level read as high (VIH)", "max"),
+    ("run_vdd", "vdd current, codes stepping at 50 MS/s", "max"),
+    ("run_vddd", "vddd current, codes stepping at 50 MS/s", "max"),
+    ("enlow_vdd", "vdd current with en low, last 0.5 us of a 2 us stretch, not settled", "max"),
+    ("enlow_vddd", "vddd current with en low, clock and codes running", "max"),
+    ("d_setup_slow", "setup time of d0 to d7 against clk at the pins", "slow"),
+    ("d_hold_slow", "hold time of d0 to d7 against clk at the pins", "slow"),
+    ("d_setup_fast", "setup time of d0 to d7 against clk at the pins", "fast"),
+    ("d_hold_fast", "hold time of d0 to d7 against clk at the pins", "fast"),
+    ("fs_vref", "full scale against vref, percent for each percent of vref", "range"),
+)
+
+# The trim wait comes from a transient outside CI (`make trim-change`), recorded in the crossings
+# document, so its row is given here with that run.
+TRIM_WAIT = ("wait after a trim change, to within 0.1 % of the new full scale",
+             "2 us (longest run 1.82 us)", "ss_hot (runs at tt and ss_hot)",
+             "extracted idac8_core, other blocks schematic",
+             "make trim-change on commit 5785798, steps 32 to 31, 15 and 47")
 
 MODEL_PARAMETERS = (
     ("unit_ua", "unit current", "uA"),
@@ -300,31 +328,49 @@ def status(row, values, pending):
     return f"{word} (stretch)" if row.stretch else word
 
 
-def holds_drawn_cell(root, settings, bench):
-    """True when the bench simulates a cell that the configuration gives a layout."""
-    drawn = [cell["name"] for cell in settings["cell"] if "layout" in cell]
-    entry = next((entry for entry in settings["bench"] if entry.get("name") == bench), None)
-    if entry is None or not drawn:
-        return False
-    if "cell" in entry:
-        return any(name in drawn for name in entry["cell"])
-    if "deck" not in entry:
-        return False
+def drawn_blocks(settings):
+    """Cells that the configuration simulates from their extracted layout: those whose layout key names a file."""
+    return sorted(cell["name"] for cell in settings["cell"] if cell.get("layout"))
 
-    # follow the deck's includes, since a deck may reach the core through cells/idac8.spice
+
+def bench_blocks(root, settings, bench):
+    """The macro's blocks that a bench simulates, from its cell list or from its deck and what the deck includes."""
+    entry = next((entry for entry in settings["bench"] if entry.get("name") == bench), None)
+    if entry is None:
+        return set()
+    if "cell" in entry:
+        return {name for name in entry["cell"] if name in MACRO_BLOCKS}
+    if "deck" not in entry:
+        return set()
+
+    # follow the deck's includes, since a deck may reach the blocks through cells/idac8.spice
     text, queue, seen = "", [root / entry["deck"]], set()
     while queue:
         path = queue.pop().resolve()
         if path in seen or not path.is_file():
             continue
         seen.add(path)
-        body = path.read_text(errors="replace")
-        text += body
+        body = "\n".join(line for line in path.read_text(errors="replace").splitlines()
+                         if not line.lstrip().startswith("*"))
+        text += body + "\n"
         queue += [path.parent / name for name in re.findall(r"(?im)^\.include\s+['\"]?([^'\"\s]+)", body)]
-    return any(re.search(rf"\b{name}\b", text) for name in drawn)
+    return {name for name in MACRO_BLOCKS if re.search(rf"\b{name}\b", text)}
 
 
-def source(row, values, drawn):
+def simulated(root, settings, bench, netlists=()):
+    """Which of a bench's blocks were simulated from their extracted layout, as the source column gives it."""
+    used = bench_blocks(root, settings, bench)
+    drawn = [name for name in drawn_blocks(settings) if name in used]
+    if drawn:
+        rest = ", other blocks schematic" if used - set(drawn) else ""
+        return f"extracted {', '.join(drawn)}{rest}"
+    if "layout" in netlists:
+        raise DatasheetError(f"bench {bench} ran on a layout, but simulates no block that its configuration draws")
+    return "schematic"
+
+
+def source(row, blocks):
+    """The source column: the kind of run, or for a circuit simulation the blocks' netlists."""
     if row.figure.startswith("model."):
         return MODEL
     if row.figure == "sine.sfdr_gap_db":
@@ -333,12 +379,10 @@ def source(row, values, drawn):
         return "RTL and gate netlist"
     if row.bench == "flow":
         return "routed logic"
-    if any(found.netlist == "layout" for found in values) or drawn:
-        return EXTRACTED
-    return "schematic"
+    return blocks
 
 
-def row_cells(row, values, pending, drawn):
+def row_cells(row, values, pending, blocks):
     unit = f" {row.unit}" if row.unit else ""
     if not values:
         value, where = literal("not measured"), literal("")
@@ -353,12 +397,20 @@ def row_cells(row, values, pending, drawn):
         else:
             value, where = numeric("{} to {}" + unit, low.value, high.value), literal(f"{low.where} to {high.where}")
     return [literal(row.name), literal(row.about), literal(row.limit_text()), value, where,
-            literal(source(row, values, drawn)), literal(status(row, values, pending))]
+            literal(source(row, blocks)), literal(status(row, values, pending))]
 
 
-def rows_table(root, runs):
-    pending = read_pending(root / PENDING)
-    table = Table(["Row", "What it is", "Limit", "Value", "Worst corner", "Source", "Status"], [])
+@dataclass
+class Run:
+    """One configuration's settings, rows and the values of its sign-off run."""
+    name: str
+    settings: dict
+    rows: list
+    values: dict
+
+
+def read_runs(root, runs):
+    found = {}
     for name in CONFIGURATIONS:
         settings = configuration(root, name)
         path = runs / name / "spec" / "values.csv"
@@ -368,10 +420,94 @@ def rows_table(root, runs):
         unknown = sorted(set(values) - {row.name for row in rows})
         if unknown:
             raise DatasheetError(f"{path} holds rows that signoff/{name}.toml does not define: {', '.join(unknown)}")
-        for row in rows:
-            found = values.get(row.name, [])
-            drawn = holds_drawn_cell(root, settings, row.bench)
-            table.rows.append(row_cells(row, found, pending, drawn))
+        found[name] = Run(name, settings, rows, values)
+    return found
+
+
+def row_blocks(root, run, row):
+    netlists = {found.netlist for found in run.values.get(row.name, [])}
+    return simulated(root, run.settings, row.bench, netlists)
+
+
+def rows_table(root, runs, read):
+    pending = read_pending(root / PENDING)
+    shown_apart = {name for name, _, _ in INTEGRATOR_ROWS}
+    table = Table(["Row", "What it is", "Limit", "Value", "Worst corner", "Source", "Status"], [])
+    for run in read.values():
+        for row in run.rows:
+            if run.name == "idac8" and row.name in shown_apart:
+                continue
+            table.rows.append(row_cells(row, run.values.get(row.name, []), pending, row_blocks(root, run, row)))
+    return table
+
+
+# integrator table
+
+def block_size(root, name, layout):
+    """Width and height of a drawn block in um, from `make layout`'s line or else from its GDS, and where from."""
+    log = root / LAYOUT_LOGS / f"{name}.log"
+    if log.is_file():
+        found = re.findall(rf"^{re.escape(name)}: ({NUMBER}) x ({NUMBER}) um\s*$", log.read_text(errors="replace"), re.M)
+        if len(found) == 1:
+            return float(found[0][0]), float(found[0][1]), f"make layout, {LAYOUT_LOGS / (name + '.log')}"
+    gds = root / layout
+    if not gds.is_file():
+        raise DatasheetError(f"the size of {name} cannot be read: {log} gives no line '{name}: W x H um' "
+                             f"and {gds} is missing")
+    try:
+        import klayout.db
+    except ImportError:
+        raise DatasheetError(f"the size of {name} cannot be read: no size line in {log}, and no klayout module "
+                             f"to read {gds}") from None
+    drawing = klayout.db.Layout()
+    try:
+        drawing.read(str(gds))
+    except RuntimeError as error:
+        raise DatasheetError(f"{gds} cannot be read: {error}") from None
+    cell = drawing.cell(name)
+    if cell is None:
+        raise DatasheetError(f"{gds} holds no cell {name}")
+    box = cell.dbbox()
+    if box.empty():
+        raise DatasheetError(f"{gds}: cell {name} is empty")
+    return box.width(), box.height(), f"bounding box of {layout}"
+
+
+def integrator_table(root, read):
+    table = Table(["Figure", "Value", "Corner", "Source", "Run"], [])
+    run = read["idac8"]
+    rows = {row.name: row for row in run.rows}
+    for name, label, pick in INTEGRATOR_ROWS:
+        if name not in rows:
+            raise DatasheetError(f"signoff/idac8.toml defines no row {name}")
+        row, values = rows[name], run.values.get(name, [])
+        unit = f" {row.unit}" if row.unit else ""
+        if not values:
+            value, where = literal("not measured"), literal("")
+        elif pick == "range" and len({found.value for found in values}) > 1:
+            low = min(values, key=lambda found: found.value)
+            high = max(values, key=lambda found: found.value)
+            value, where = numeric("{} to {}" + unit, low.value, high.value), literal(f"{low.where} to {high.where}")
+        else:
+            chosen = (min if pick == "min" else max)(values, key=lambda found: found.value)
+            shown = f"{pick} Liberty corner" if pick in ("slow", "fast") else chosen.where
+            value, where = numeric("{}" + unit, chosen.value), literal(shown)
+        count = len(values)
+        table.rows.append([literal(label + (f", {pick} corner" if pick in ("slow", "fast") else "")), value, where,
+                           literal(source(row, row_blocks(root, run, row))),
+                           literal(f"{row.bench} bench of the idac8 run, {count} run{'' if count == 1 else 's'}")])
+    table.rows.append([literal(text) for text in TRIM_WAIT])
+
+    # size of every drawn block, from any configuration
+    layouts = {}
+    for each in read.values():
+        for cell in each.settings["cell"]:
+            if cell.get("layout"):
+                layouts.setdefault(cell["name"], cell["layout"])
+    for name, layout in sorted(layouts.items()):
+        width, height, origin = block_size(root, name, layout)
+        table.rows.append([literal(f"size of {name}"), numeric("{} x {} um", width, height), literal(""),
+                           literal("drawn layout"), literal(origin)])
     return table
 
 
@@ -555,33 +691,36 @@ def top_steps(folder, out, label):
     save(figure, out)
 
 
+# captions, each with the netlists of the bench that it names
 PLOTS = (
-    ("static_inl.png", "Transfer curve and INL of both outputs, static bench at tt, extracted core and schematic "
-                       "switches, drivers and bias, no mismatch"),
-    ("model_linearity.png", "Worst INL and DNL of the model's 10,000 mismatch arrays at ss_cold, with the 0.5 LSB "
-                            "limit"),
-    ("sine_spectra.png", "Spectrum of the test sine at tt, transistors (extracted core) and the model beside them"),
-    ("top_steps.png", "Full-scale steps of the whole circuit at tt, extracted core"),
+    ("static_inl.png", "static", "Transfer curve and INL of both outputs, static bench at tt, {}, no mismatch"),
+    ("model_linearity.png", "model", "Worst INL and DNL of the model's 10,000 mismatch arrays at ss_cold, with the "
+                                     "0.5 LSB limit"),
+    ("sine_spectra.png", "sine", "Spectrum of the test sine at tt, transistors ({}) and the model beside them"),
+    ("top_steps.png", "top", "Full-scale steps of the whole circuit at tt, {}"),
 )
 
 
 def make_plots(root, runs):
     bench = runs / "idac8" / "spec"
-    tt_vdd = next(corner["vdd"] for corner in configuration(root, "idac8")["corner"] if corner["name"] == "tt")
+    settings = configuration(root, "idac8")
+    tt_vdd = next(corner["vdd"] for corner in settings["corner"] if corner["name"] == "tt")
     doc = root / "doc"
     try:
-        static_inl(bench / "static" / "tt", doc / PLOTS[0][0], f"tt, {EXTRACTED}")
+        static_inl(bench / "static" / "tt", doc / PLOTS[0][0], f"tt, {simulated(root, settings, 'static')}")
         model_linearity(bench / "model" / "ss_cold" / "model_arrays.txt", doc / PLOTS[1][0], "ss_cold")
         sine_spectra(bench / "sine" / "tt", bench / "sine" / "tt" / "model_sine.txt", tt_vdd, doc / PLOTS[2][0],
                      "tt")
-        top_steps(bench / "top" / "tt", doc / PLOTS[3][0], f"tt, {EXTRACTED}")
+        top_steps(bench / "top" / "tt", doc / PLOTS[3][0], f"tt, {simulated(root, settings, 'top')}")
     except MeasureError as error:
         raise DatasheetError(str(error)) from None
 
 
-def plots_text(tree):
+def plots_text(root, tree):
+    settings = configuration(root, "idac8")
     lines = [f"The plots were drawn from the same run, in a source tree at commit {tree}."]
-    for name, caption in PLOTS:
+    for name, bench, caption in PLOTS:
+        caption = caption.format(simulated(root, settings, bench))
         lines += ["", f"![{caption}]({name})", "", f"*{caption}.*"]
     return "\n".join(lines)
 
@@ -617,7 +756,9 @@ def replace_blocks(text, contents):
 
 
 def expected(root, runs):
-    return {"run": [run_table(runs)], "rows": [rows_table(root, runs)], "model": model_tables(root, runs)}
+    read = read_runs(root, runs)
+    return {"run": [run_table(runs)], "rows": [rows_table(root, runs, read)],
+            "integrator": [integrator_table(root, read)], "model": model_tables(root, runs)}
 
 
 def contents(root, runs, tree):
@@ -628,8 +769,9 @@ def contents(root, runs, tree):
         "run": (f"Generated by scripts/datasheet.py from the sign-off runs in {shown}, in a source tree at "
                 f"commit {tree}.\n\n" + render_table(tables["run"][0])),
         "rows": render_table(tables["rows"][0]),
+        "integrator": render_table(tables["integrator"][0]),
         "model": "\n\n".join(render_table(table) for table in tables["model"]),
-        "plots": plots_text(tree),
+        "plots": plots_text(root, tree),
     }
 
 

@@ -30,17 +30,32 @@ spec = [
 """
 
 CORE = ["idac8_bias", "idac8_core"]
+EXTRACTED = "extracted idac8_core, other blocks schematic"
+INTEGRATOR_FIGURES = {
+    "en_vil": "inputs.en_vil_v", "en_vih": "inputs.en_vih_v", "trim_vil": "inputs.trim_vil_v",
+    "trim_vih": "inputs.trim_vih_v", "run_vdd": "top.run_vdd_ua", "run_vddd": "top.run_vddd_ua",
+    "enlow_vdd": "startup.enlow_vdd_na", "enlow_vddd": "standby.enlow_vddd_ua", "d_setup_slow": "flow.d_setup_slow_ns",
+    "d_hold_slow": "flow.d_hold_slow_ns", "d_setup_fast": "flow.d_setup_fast_ns", "d_hold_fast": "flow.d_hold_fast_ns",
+    "fs_vref": "drift.fs_vref_slope",
+}
+INTEGRATOR_SPEC = "".join(f'    {{name = "{name}", figure = "{figure}", stretch = true, unit = "u", about = "{name}"}},\n'
+                          for name, figure in INTEGRATOR_FIGURES.items())
 CONFIGURATION = f"""
 include = "signoff/idac8.limits.toml"
-cell = [{{name = "idac8_core", layout = "build/layout/idac8_core.gds"}}]
+cell = [{{name = "idac8_core", layout = "build/layout/idac8_core.gds"}}, {{name = "idac8_bias", layout = ""}}]
 bench = [
     {{name = "top", cell = {CORE}}},
     {{name = "loop", cell = {CORE}}},
     {{name = "bias", deck = "benches/bias.sp"}},
     {{name = "trim", cell = {CORE}}},
     {{name = "drift", cell = {CORE}}},
+    {{name = "startup", cell = {CORE}}},
+    {{name = "inputs", deck = "benches/inputs.sp"}},
+    {{name = "standby", deck = "benches/standby.sp"}},
 ]
-spec = [{{name = "fs_supply", figure = "drift.fs_supply_pct", max = 0.2, unit = "%", about = "full scale against supply"}}]
+spec = [
+    {{name = "fs_supply", figure = "drift.fs_supply_pct", max = 0.2, unit = "%", about = "full scale against supply"}},
+{INTEGRATOR_SPEC}]
 """
 
 CORE_LIMITS = """
@@ -49,6 +64,30 @@ kit = "ihp-sg13g2"
 corner = [{name = "tt", process = "tt", vdd = 1.2, temp = 27}]
 spec = [{name = "core_inl", figure = "core.inl_lsb", max = 0.25, unit = "LSB", about = "static INL of the extracted core"}]
 """
+
+CORE_CONFIGURATION = """
+include = "signoff/idac8_core.limits.toml"
+cell = [{name = "idac8_core", layout = "build/layout/idac8_core.gds"}]
+bench = [{name = "core", deck = "benches/core.sp"}]
+"""
+
+BLOCK_LIMITS = """
+kind = "analog"
+kit = "ihp-sg13g2"
+corner = [{{name = "tt", process = "tt", vdd = 1.2, temp = 27}}]
+spec = [{{name = "{row}", figure = "{bench}.{figure}", {limit}, unit = "{unit}", about = "{row} of the block alone"}}]
+"""
+
+BLOCK_CONFIGURATION = """
+include = "signoff/{name}.limits.toml"
+cell = [{{name = "{name}", layout = "{layout}"}}]
+bench = [{{name = "{bench}", deck = "benches/{bench}.sp"}}]
+"""
+
+BLOCKS = {
+    "idac8_bias": ("bias_loop", "bias", "phase_margin_deg", "min = 45", "deg"),
+    "idac8_steering": ("steering_settling", "steering", "settle_ns", "max = 15", "ns"),
+}
 
 VALUES = """row,where,value,unit,netlist
 settling,tt,8.1,ns,schematic
@@ -62,6 +101,23 @@ untrimmed_fs,tt vdd=1.2 temp=27 sample 2,15.6,%,schematic
 linearity_yield,ss_cold,97.5,%,schematic
 model_agreement,tt,1.4,dB,schematic
 logic_bench,tt,0,,configured
+en_vil,tt,0.5455,u,schematic
+en_vil,ss_cold,0.5125,u,schematic
+en_vih,tt,0.6204,u,schematic
+en_vih,ss_cold,0.6512,u,schematic
+trim_vil,tt,0.386,u,schematic
+trim_vih,tt,0.7439,u,schematic
+run_vdd,tt,905.5,u,schematic
+run_vdd,ss_cold,880.25,u,schematic
+run_vddd,tt,61.5,u,schematic
+enlow_vdd,tt,3.25,u,schematic
+enlow_vddd,tt,20.2,u,schematic
+d_setup_slow,tt,0.6881,u,configured
+d_hold_slow,tt,0.2419,u,configured
+d_setup_fast,tt,0.3371,u,configured
+d_hold_fast,tt,0.1605,u,configured
+fs_vref,tt,0.9925,u,schematic
+fs_vref,ss_cold,1.0131,u,schematic
 """
 
 CORE_VALUES = """row,where,value,unit,netlist
@@ -71,6 +127,7 @@ core_inl,tt,0.00909829,LSB,layout
 PENDING = """# Open items
 idac8:spec:linearity_yield    needs more arrays; the model is still being tuned
 idac8:spec:fs_supply          the drift bench is not run yet
+idac8_steering:spec:steering_settling   the column's bench is not built yet
 model                         a project row without a check
 """
 
@@ -106,14 +163,25 @@ def project(tmp_path):
     write(root / "signoff" / "idac8.limits.toml", LIMITS)
     write(root / "signoff" / "idac8.toml", CONFIGURATION)
     write(root / "signoff" / "idac8_core.limits.toml", CORE_LIMITS)
-    write(root / "signoff" / "idac8_core.toml", 'include = "signoff/idac8_core.limits.toml"\n')
+    write(root / "signoff" / "idac8_core.toml", CORE_CONFIGURATION)
+    for name, (row, bench, figure, limit, unit) in BLOCKS.items():
+        write(root / "signoff" / f"{name}.limits.toml",
+              BLOCK_LIMITS.format(row=row, bench=bench, figure=figure, limit=limit, unit=unit))
+        write(root / "signoff" / f"{name}.toml", BLOCK_CONFIGURATION.format(name=name, layout="", bench=bench))
     write(root / "signoff" / "pending", PENDING)
-    write(root / "benches" / "bias.sp", "* bias testbench\n.include ../cells/idac8_bias.spice\n")
+    write(root / "benches" / "bias.sp", "* bias testbench\n.include ../cells/idac8_bias.spice\nxbias a b idac8_bias\n")
+    write(root / "benches" / "steering.sp", "* steering testbench\nxsteer a b idac8_steering\n")
+    write(root / "benches" / "core.sp", "* core testbench\n.include ../cells/idac8_bias.spice\nxcore a idac8_core\n")
+    write(root / "benches" / "inputs.sp", "* input stages copied from idac8_bias and idac8_core\nvdd vdd 0 1.2\n")
+    write(root / "benches" / "standby.sp", "* logic with en low\nxlogic a b idac8_logic\n")
     write(root / "cells" / "idac8_bias.spice", ".subckt idac8_bias a b\n.ends\n")
+    write(root / "build" / "layout" / "idac8_core.log", "idac8_core: drawing\nidac8_core: 131.4 x 408.6 um\n")
     runs = root / "build" / "signoff"
     write(runs / "idac8" / "spec" / "values.csv", VALUES)
     write(runs / "idac8_core" / "spec" / "values.csv", CORE_VALUES)
-    for name in ("idac8", "idac8_core"):
+    write(runs / "idac8_bias" / "spec" / "values.csv", "row,where,value,unit,netlist\nbias_loop,tt,69.7,deg,schematic\n")
+    write(runs / "idac8_steering" / "spec" / "values.csv", "row,where,value,unit,netlist\n")
+    for name in datasheet.CONFIGURATIONS:
         write(runs / name / "report.json", json.dumps({"version": "1", "name": name, "verdict": "OPEN"}))
     for corner in ("tt", "ss_cold"):
         write(runs / "idac8" / "spec" / "model" / corner / "command.log", MODEL_LOG)
@@ -178,17 +246,38 @@ def test_status_of_each_kind_of_row():
 
 
 def test_source_follows_the_figure_and_the_netlist():
-    def source(figure, netlist, drawn=False):
+    def source(figure, blocks="schematic"):
         row = datasheet.Row("idac8", "row", figure, "", "")
-        return datasheet.source(row, [datasheet.Value("tt", 1.0, netlist)], drawn)
+        return datasheet.source(row, blocks)
 
-    assert source("model.yield_pct", "schematic") == datasheet.MODEL
-    assert source("sine.sfdr_gap_db", "schematic") == "model against transistors"
-    assert source("core.inl_lsb", "layout") == datasheet.EXTRACTED
-    assert source("top.settle_ns", "schematic", drawn=True) == datasheet.EXTRACTED
-    assert source("bias.phase_margin_deg", "schematic") == "schematic"
-    assert source("logic.failures", "configured") == "RTL and gate netlist"
-    assert source("flow.hold_slack_ns", "configured") == "routed logic"
+    assert source("model.yield_pct") == datasheet.MODEL
+    assert source("sine.sfdr_gap_db") == "model against transistors"
+    assert source("top.settle_ns", EXTRACTED) == EXTRACTED
+    assert source("bias.phase_margin_deg") == "schematic"
+    assert source("logic.failures") == "RTL and gate netlist"
+    assert source("flow.hold_slack_ns") == "routed logic"
+
+
+def test_simulated_names_the_drawn_blocks_of_each_bench(project):
+    root, _ = project
+    settings = datasheet.configuration(root, "idac8")
+    assert datasheet.simulated(root, settings, "top") == EXTRACTED
+    assert datasheet.simulated(root, settings, "bias") == "schematic"
+    assert datasheet.simulated(root, settings, "inputs") == "schematic"
+    assert datasheet.simulated(root, settings, "standby") == "schematic"
+    with pytest.raises(datasheet.DatasheetError, match="ran on a layout"):
+        datasheet.simulated(root, settings, "bias", {"layout"})
+
+
+def test_simulated_names_every_block_once_all_are_drawn(project):
+    root, _ = project
+    text = (root / "signoff" / "idac8.toml").read_text().replace(
+        '{name = "idac8_bias", layout = ""}',
+        '{name = "idac8_bias", layout = "build/layout/idac8_bias.gds"}')
+    (root / "signoff" / "idac8.toml").write_text(text)
+    settings = datasheet.configuration(root, "idac8")
+    assert datasheet.simulated(root, settings, "top") == "extracted idac8_bias, idac8_core"
+    assert datasheet.simulated(root, settings, "bias") == "extracted idac8_bias"
 
 
 # generated tables
@@ -198,14 +287,14 @@ def test_table_gives_every_row_with_its_worst_corner(project, capsys):
     path = generated(root, runs)
     names = [line.split("|")[1].strip() for line in path.read_text().splitlines() if line.startswith("| ")]
     assert names.index("settling") < names.index("fs_supply") < names.index("core_inl")
-    assert cells(path, "settling")[3:7] == ["9.25 ns", "ss_cold", datasheet.EXTRACTED, "met"]
+    assert cells(path, "settling")[3:7] == ["9.25 ns", "ss_cold", EXTRACTED, "met"]
     assert cells(path, "loop_stability")[3:5] == ["62.25 deg", "ss_cold"]
     assert cells(path, "bias_stability")[3:7] == ["44 deg", "tt", "schematic", "missed"]
     assert cells(path, "untrimmed_fs")[3:5] == ["-13.6 to 15.6 %", "tt vdd=1.2 temp=27 sample 1 to tt vdd=1.2 temp=27 sample 2"]
     assert cells(path, "untrimmed_fs")[6] == "reported"
     assert cells(path, "linearity_yield")[5:7] == [datasheet.MODEL, "open: needs more arrays"]
-    assert cells(path, "fs_supply")[3:7] == ["not measured", "", datasheet.EXTRACTED, "open: the drift bench is not run yet"]
-    assert cells(path, "core_inl")[3:7] == ["0.009098 LSB", "tt", datasheet.EXTRACTED, "met"]
+    assert cells(path, "fs_supply")[3:7] == ["not measured", "", EXTRACTED, "open: the drift bench is not run yet"]
+    assert cells(path, "core_inl")[3:7] == ["0.009098 LSB", "tt", EXTRACTED, "met"]
     assert cells(path, "unit sigma/mean, 40 mismatch runs")[2:] == ["0.7533", "0.7533"]
     assert cells(path, "unit output resistance at its drain")[2:] == ["not measured", "not measured"]
     assert cells(path, "bin 39, quantization")[1] == "-60.12 dBc at 171.3 deg"
@@ -229,13 +318,17 @@ def test_check_allows_the_printed_rounding(project, capsys):
     assert check(root, runs) == 0
 
 
-def test_check_fails_on_a_changed_value(project, capsys):
+@pytest.mark.parametrize("printed, changed, message", [
+    ("| 9.25 ns |", "| 9.5 ns |", "settling, Value: the datasheet says 9.5, the run gives 9.25"),
+    ("| 905.5 u |", "| 950 u |", "vdd current, codes stepping at 50 MS/s, Value: the datasheet says 950"),
+])
+def test_check_fails_on_a_changed_value(project, capsys, printed, changed, message):
     root, runs = project
     path = generated(root, runs)
-    path.write_text(path.read_text().replace("| 9.25 ns |", "| 9.5 ns |"))
+    path.write_text(path.read_text().replace(printed, changed))
     assert check(root, runs) == 1
     out = capsys.readouterr().out
-    assert "settling, Value: the datasheet says 9.5, the run gives 9.25" in out
+    assert message in out
     assert "rows checked, 1 differ" in out
 
 
@@ -324,3 +417,70 @@ def test_check_fails_on_a_report_without_a_verdict(project, capsys):
     (runs / "idac8" / "report.json").write_text('{"version": "1", "name": "idac8"')
     assert check(root, runs) == 1
     assert "holds no verdict" in capsys.readouterr().err
+
+
+# integrator table
+
+def test_integrator_table_gives_each_figure_at_its_worst_corner(project):
+    root, runs = project
+    path = generated(root, runs)
+    assert cells(path, "en, highest level read as low (VIL)")[1:3] == ["0.5125 u", "ss_cold"]
+    assert cells(path, "en, lowest level read as high (VIH)")[1:3] == ["0.6512 u", "ss_cold"]
+    assert cells(path, "vdd current, codes stepping at 50 MS/s")[1:5] == [
+        "905.5 u", "tt", EXTRACTED, "top bench of the idac8 run, 2 runs"]
+    assert cells(path, "vddd current with en low, clock and codes running")[3] == "schematic"
+    assert cells(path, "setup time of d0 to d7 against clk at the pins, slow corner")[1:4] == [
+        "0.6881 u", "slow Liberty corner", "routed logic"]
+    assert cells(path, "full scale against vref, percent for each percent of vref")[1:3] == [
+        "0.9925 to 1.013 u", "tt to ss_cold"]
+    assert cells(path, datasheet.TRIM_WAIT[0])[1] == "2 us (longest run 1.82 us)"
+    assert cells(path, "size of idac8_core")[1:] == ["131.4 x 408.6 um", "", "drawn layout",
+                                                      "make layout, build/layout/idac8_core.log"]
+
+
+def test_integrator_rows_stay_out_of_the_rows_table(project):
+    root, runs = project
+    read = datasheet.read_runs(root, runs)
+    names = [row[0].text() for row in datasheet.rows_table(root, runs, read).rows]
+    assert "settling" in names and "steering_settling" in names and "bias_loop" in names
+    assert not set(names) & {name for name, _, _ in datasheet.INTEGRATOR_ROWS}
+
+
+def test_integrator_table_accepts_all_three_blocks_drawn(project):
+    root, runs = project
+    for name, size in (("idac8_bias", "120.5 x 80.25"), ("idac8_steering", "40 x 410.5")):
+        config = root / "signoff" / f"{name}.toml"
+        config.write_text(config.read_text().replace('layout = ""', f'layout = "build/layout/{name}.gds"'))
+        write(root / "build" / "layout" / f"{name}.log", f"{name}: {size} um\n")
+    path = generated(root, runs)
+    assert cells(path, "size of idac8_bias")[1] == "120.5 x 80.25 um"
+    assert cells(path, "size of idac8_steering")[1] == "40 x 410.5 um"
+    assert cells(path, "bias_loop")[5] == "extracted idac8_bias"
+    assert check(root, runs) == 0
+
+
+def test_block_size_from_the_gds_and_a_block_without_a_size(project):
+    import klayout.db
+
+    root, runs = project
+    (root / "build" / "layout" / "idac8_core.log").write_text("idac8_core: drawing\n")
+    drawing = klayout.db.Layout()
+    drawing.dbu = 0.001
+    layer = drawing.layer(1, 0)
+    drawing.create_cell("idac8_core").shapes(layer).insert(klayout.db.DBox(0, 0, 100.5, 200.25))
+    drawing.write(str(root / "build" / "layout" / "idac8_core.gds"))
+    assert datasheet.block_size(root, "idac8_core", "build/layout/idac8_core.gds") == (
+        pytest.approx(100.5), pytest.approx(200.25), "bounding box of build/layout/idac8_core.gds")
+
+    (root / "build" / "layout" / "idac8_core.gds").unlink()
+    assert check(root, runs) == 1
+
+
+
+def test_integrator_table_needs_its_rows(project, capsys):
+    root, runs = project
+    config = root / "signoff" / "idac8.toml"
+    config.write_text(config.read_text().replace('name = "en_vil"', 'name = "en_low"'))
+    (runs / "idac8" / "spec" / "values.csv").write_text(VALUES.replace("en_vil,", "en_low,"))
+    assert check(root, runs) == 1
+    assert "defines no row en_vil" in capsys.readouterr().err

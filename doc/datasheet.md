@@ -40,13 +40,13 @@ The bias starts once en is asserted and vdd is up. Wait for the start-up time of
 
 ## Results
 
-Every row of the specification is listed below, with the project row fs_supply and the drawn core's row core_inl. Each row gives its value at the corner where it is worst, that is the largest value of a row with an upper limit and the smallest of a row with a lower limit. A row without a limit is reported with its range. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case passives at the fast one. Rows with a trim code or mismatch samples name the sample in the corner column.
+Every row of the specification is listed below, with the project's own rows and the rows of the drawn blocks (core_inl, bias_loop and steering_settling). Each row gives its value at the corner where it is worst, that is the largest value of a row with an upper limit and the smallest of a row with a lower limit. A row without a limit is reported with its range. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case passives at the fast one. Rows with a trim code or mismatch samples name the sample in the corner column.
 
 The source column tells you what was simulated:
 
 | Source | Meaning |
 |---|---|
-| extracted core, other blocks schematic | idac8_core from its extracted layout (capacitance only), the bias, drivers, switches and logic from their schematics |
+| extracted idac8_core, other blocks schematic | the named blocks from their extracted layout (capacitance only), the other blocks of the testbench from their schematics |
 | schematic | every block of the testbench from its schematic |
 | model (parameters from block simulations at the same corner) | the Python error model, with its parameters taken from block simulations at the same corner in the same run |
 | model against transistors | the model's SFDR against the transistor sine, both at tt in one run |
@@ -105,6 +105,24 @@ core_inl simulates the drawn core alone from its extracted layout into the schem
 ### Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient run. The noise figures below are therefore estimates from a .noise analysis at one held code, and they are not a measurement of the clocked circuit.
+
+## For the integrator
+
+Connect vdd and vddd to the same 1.2 V supply, and vss and vssd to the same ground. The macro has no level shifters. The drivers on vdd take their inputs from the logic on vddd, so a logic high reaches them at the level of vddd, and en drives the bias, the core and its loop amplifier on vdd as well as the logic's synchroniser on vddd. Every testbench drives vdd and vddd from one voltage, and no difference between them has been simulated, so no tolerated difference is given.
+
+en and trim0 to trim5 are CMOS inputs referred to vdd. A pin reads as 1 when it is pulled up to vdd and as 0 when it is pulled down to vss. The levels below come from DC sweeps of copies of each pin's first stages at the four corners (the inputs bench). Below VIL every first stage of the pin still holds its output above 90 % of vdd, and above VIH every one has brought its output below 10 %. The two stages of a trim bit switch at different levels on purpose, so that the bit breaks before it makes, and a trim pin must not be held between VIL and VIH.
+
+The vdd current while running includes the 637.5 uA of full scale that leaves through ioutp and ioutn. The current with en low comes from transients. The vdd figure is the mean over the last 0.5 us of the 2 us that en is held low in the start-up bench, whose en-low case starts with vg at 0 V. The current has not settled by then (it still falls at tt, ss_hot and ff_cold and still rises at ss_cold), so take the figure as the order of the current with en low, not as a settled value. The vddd figure comes from the logic alone with en low while the clock and codes of the top bench run.
+
+The setup and hold times of d0 to d7 come from the routed logic's worst slack on the paths from those pins, taken against the input delays of its constraints (at most 6 ns and at least 0.5 ns after the rising edge of clk), with the flow's 5 % derate and 0.1 ns of clock uncertainty. A code must be stable at the pins from the setup time before a rising edge of clk until the hold time after it.
+
+After the tester changes the trim code, wait 2 us before you measure the full scale again. The wait was measured with the trim pins moving in 10 ns and in 1 us, and it covers edges of up to 1 us.
+
+The full scale at nominal trim is 255 x 2.5 uA x vref / 0.6 V, so it follows vref in proportion. A slope of 1 means that a change of 1 % in vref moves the full scale by 1 %.
+
+<!-- begin generated integrator: written by scripts/datasheet.py from a sign-off run, do not edit by hand -->
+Not generated yet.
+<!-- end generated integrator -->
 
 ## Error model
 
@@ -197,12 +215,17 @@ The layout of the drawn core, drawn by `scripts/plot_core_layout.py` from the GD
 
 ## Regenerating this datasheet
 
-The tables and plots above are written by `scripts/datasheet.py` from the outputs of a sign-off run. To regenerate them, run both configurations and then the script:
+The tables and plots above are written by `scripts/datasheet.py` from the outputs of a sign-off run and from the layout. To regenerate them, draw the blocks, run every configuration and then the script:
 
 ```
+make layout
 signoff run signoff/idac8.toml
 signoff run signoff/idac8_core.toml
+signoff run signoff/idac8_bias.toml
+signoff run signoff/idac8_steering.toml
 make datasheet
 ```
+
+The size of each drawn block is taken from the line that `make layout` prints for it, or else from the bounding box of its GDS, and the script stops when neither can be read.
 
 To compare the committed tables with the run without writing anything, use `make datasheet-check`. It exits non-zero and prints every difference if a value differs from the run by more than its printed rounding or 1 %, if a row of the run is missing, or if an input is missing or garbled.
