@@ -230,22 +230,26 @@ A code taken on a rising clock edge drives the outputs from that edge until the 
 | Bench | Circuit | Rows | Runs | CPU-minutes on a23fbcf | CPU-minutes on 411ad42 |
 |---|---|---|---|---|---|
 | sine | command: whole circuit, 8 warm-up periods and 128 periods of the test sine, then the error model's block simulations and its SFDR of the same sine | sfdr, power, model_agreement | tt | 24.6 | 23.0 (20.3 the transistor sine, 2.6 the model's block simulations) |
-| top | command: trim search, operating points of the analog part at codes 0 and 255, then the whole circuit: six periods of code 0, full-scale steps, the major carries and the binary steps 1, 3, 7, 15 and 16 | function_typical, function, settling | 4 corners | 27.9 (13.4 at ss_cold) | 23.0 (5.6 at tt, 5.9 at ss_cold) |
+| top | command: trim search, operating points of the analog part at codes 0 and 255, then the whole circuit: six periods of code 0, full-scale steps, the major carries and the binary steps 1, 3, 7, 15 and 16, with the mean vdd and vddd currents over the stepping periods | function_typical, function, settling, run_vdd, run_vddd | 4 corners | 27.9 (13.4 at ss_cold) | 23.0 (5.6 at tt, 5.9 at ss_cold) |
 | static | analog part, 256 codes held 35 ns each, driver inputs with 100 ps edges | inl | 4 corners | 38.7 | 20.3 |
 | model | command: the error model's block simulations at the corner, then 10,000 arrays and the spectra | linearity_yield, monotonic, sfdr_model | 4 corners | 13.2 | 10.3 |
 | trim | command: tester trim procedure on the analog part | trimmed_fs, untrimmed_fs | 3 corners, 10 seeds | 7.5 | 4.4 |
-| startup | command: trim search, then the analog part at code 255: en high with vg at 0 V, en rising at 2 us, 10 us supply ramp, with the release checks | startup, startup_kickb, startup_pull, startup_release | 4 corners | 6.0 | 5.2 |
+| startup | command: trim search, then the analog part at code 255: en high with vg at 0 V, en rising at 2 us, 10 us supply ramp, with the release checks and the vdd current before en rises | startup, startup_kickb, startup_pull, startup_release, enlow_vdd | 4 corners | 6.0 | 5.2 |
 | loop | command: trim search, then the analog part with the monitoring loop broken between vgo and vg, codes 255 and 127 | loop_stability | 4 corners | 5.7 | 3.2 (about 1.5 with one run for each code, after this run) |
-| drift | command: trim search, then -40, 27 and 85 C at 1.08, 1.2 and 1.32 V | fs_drift, fs_supply | 3 corners | 2.1 | 2.9 |
+| drift | command: trim search, then -40, 27 and 85 C at 1.08, 1.2 and 1.32 V, and vref at 0.57 and 0.63 V at 27 C and 1.2 V | fs_drift, fs_supply, fs_vref | 3 corners | 2.1 | 2.9 |
 | vsw | idac8_bias with the drivers on vsw, regulator broken between xy and xg, idle and with 83 uA | vsw_stability | 4 corners | 1.0 | 1.0 |
 | compliance | command: trim search, then ioutp forced from 0 to 0.32 V | fs_regulation | ss_hot | 0.3 | 0.4 |
 | bias | idac8_bias, V-to-I loop broken between bvo and bvg | bias_stability | 4 corners | under 0.1 | 0.1 |
 | unit | one unit against a 64-unit reference | unit_sigma | ss_cold, 40 seeds | under 0.1 | 0.4 |
-| logic, flow | commands: logic bench and reset test, OpenROAD flow | logic and flow rows | once | about 1 | about 1 |
+| logic, flow | commands: logic bench and reset test, OpenROAD flow, with the setup and hold times at the d pins | logic and flow rows, d_setup_slow, d_hold_slow, d_setup_fast, d_hold_fast | once | about 1 | about 1 |
+| inputs | copies of the first stages of en and of a trim pin, one DC sweep from 0 V to vdd | en_vil, en_vih, trim_vil, trim_vih | 4 corners | | under 0.1 |
+| standby | idac8_logic with en low, the top bench's clock and codes for 340 ns | enlow_vddd | 4 corners | | 1.4 |
 | core (idac8_core.toml) | extracted core, schematic bias at trim 32, switches and loads, one DC sweep over the 256 codes | core_inl | 4 corners | 1.4 | 1.4 |
 | planted faults | no_vg_startup (startup at 4 corners), unit_m1_slip (model at ss_cold), logic_decoder_slip, core_unit_slip | | | 9.1 | 7.7 (no_vg_startup 5.2, unit_m1_slip 2.5) |
 
 The last column is the span of each bench's ngspice runs (from each deck file to its log) in `signoff run signoff/idac8.toml` on commit 411ad42, with a few single-bench runs beside it on this 8-core machine; each run is one thread, so the span is close to its CPU time. The core row is from `signoff run signoff/idac8_core.toml` on a23fbcf, whose core and deck have not changed since. The column before it was sampled from the process table on commit a23fbcf while another worker's runs shared the machine. The whole `signoff run signoff/idac8.toml` on 411ad42 took 31.1 minutes of wall time and 103.6 CPU-minutes (user time of signoff and its children), against 37.8 minutes and 163.7 CPU-minutes on a23fbcf. CI's own total is printed by `.ci/run`; the fresh-clone CI runs are listed below the lever table.
+
+The integrator's figures were added after that run and measured with single-bench runs (`signoff sim ... -j 1`) on this machine. The inputs bench takes about 2 s a corner and the standby bench about 22 s. The top bench at tt took 294.7 s of user time before its supply currents were saved and 319.1 s after, with the same figures; the second run shared the machine with four other ngspice runs, which raise CPU time by about 9 % (see the fresh-clone CI runs below), so the two saved currents cost at most that. The start-up bench at tt took 68.3 s before and 68.2 s after its en-low current was saved. The drift bench's two vref operating points took 2.8 s together at tt, and the flow's search of the paths from d0 to d7 took 4 ms in OpenROAD. CI grows by about 2 CPU-minutes, most of it the standby bench at its four corners.
 
 Each lever was measured on one bench at one corner before it was taken (CPU time of the ngspice run):
 
