@@ -340,7 +340,12 @@ Findings of the review of the drawn core and the cost of CI
      - An integrator cannot tell the input levels, supply currents, current
        with en low, input timing or how the full scale follows vref.
      - The datasheet gives them, each from a named run.
-     - Open. The datasheet does not give them yet.
+     - The datasheet's table for the integrator, generated from the sign-off
+       reports: input levels (inputs bench), vdd and vddd current running
+       (top) and with en low (start-up bench and standby deck), setup and
+       hold at the d pins (flow), full scale against vref (drift), the trim
+       wait (trim-change run) and the drawn blocks' sizes. The en-low vdd
+       current is not settled at the end of its stretch (``doc/failures.rst``).
    * - R25
      - high
      - A DC sweep in place of the static bench would not see capacitive
@@ -381,3 +386,13 @@ Findings of the review of the drawn core and the cost of CI
      - Each layout script computes its supply table from what it draws and
        exits non-zero over the limits, so ``make layout`` fails.
      - ``make layout`` in CI, ``tests/test_layout_supply.py``.
+   * - R30
+     - medium
+     - Binary slices whose drivers scale with the weight switch 41 to 125 ps
+       away from the segments, because the register's stage drives a
+       segment's input harder and each driver node has a part that does not
+       scale.
+     - Every slice has the segment's driver, and a binary slice's gates carry
+       a dummy switch pair on its own c that makes up the 16 units.
+     - steering bench (``steering_edge_skew``, at most 10 ps): 4.2 to 10.8 ps
+       on the schematic column, still open at ss_cold (``signoff/pending``).

@@ -131,8 +131,9 @@ The limits files are byte-equal copies of the locked limits and are never edited
 | Cell | File | Contents |
 |---|---|---|
 | idac8 | `cells/idac8.spice` | top level: `idac8_logic` and `idac8_analog`, with both loops closed |
-| idac8_analog | `cells/idac8.spice` | bias, core, 19 drivers and 19 switches with estimated wire loads (`cparasitic`) on the nets between blocks; vgo/vg and bvo/bvg are separate ports so that benches can break the loops |
+| idac8_analog | `cells/idac8.spice` | bias, core and steering column with estimated wire loads (`cparasitic`) on the nets between blocks; vgo/vg and bvo/bvg are separate ports so that benches can break the loops |
 | idac8_logic | `rtl/idac8_logic.sv` | decoder and 19-bit retiming register; `make` synthesises it onto sg13g2_stdcell and writes `build/logic/idac8_logic.spice` |
+| idac8_steering | `cells/idac8_steering.spice` | the 19 drivers and switch pairs; every slice has the segment's driver, and each binary slice's gates also carry a dummy switch pair on its own c that makes up the 16 units, so every gate has the same load and edge |
 | idac8_driver | `cells/idac8_driver.spice` | complementary gate drive from 0 V to vsw that makes before it breaks |
 | idac8_switch | `cells/idac8_switch.spice` | PMOS pair per segment, one 1 um finger per unit, bulk on c |
 | idac8_unit | `cells/idac8_unit.spice` | M1 source 4.6u/2.3u, M2 cascode 6u/0.4u |
@@ -244,6 +245,7 @@ A code taken on a rising clock edge drives the outputs from that edge until the 
 | logic, flow | commands: logic bench and reset test, OpenROAD flow, with the setup and hold times at the d pins | logic and flow rows, d_setup_slow, d_hold_slow, d_setup_fast, d_hold_fast | once | about 1 | about 1 |
 | inputs | copies of the first stages of en and of a trim pin, one DC sweep from 0 V to vdd | en_vil, en_vih, trim_vil, trim_vih | 4 corners | | under 0.1 |
 | standby | idac8_logic with en low, the top bench's clock and codes for 340 ns | enlow_vddd | 4 corners | | 1.4 |
+| steering (idac8_steering.toml) | steering column, schematic core with the drawn core's wiring on vg and the c lines (`benches/core_wiring.inc`, written by `make core-wiring`), schematic bias, loads; inputs through copies of the register's output stage; operating points at codes 0 and 255, then steps 0 to 255 to 0 | steering_settling, steering_edge_skew | 4 corners | | about 1.4 at tt |
 | core (idac8_core.toml) | extracted core, schematic bias at trim 32, switches and loads, one DC sweep over the 256 codes | core_inl | 4 corners | 1.4 | 1.4 |
 | planted faults | no_vg_startup (startup at 4 corners), unit_m1_slip (model at ss_cold), logic_decoder_slip, core_unit_slip | | | 9.1 | 7.7 (no_vg_startup 5.2, unit_m1_slip 2.5) |
 
