@@ -121,6 +121,14 @@ def compliance(folder):
     print(f"fs_change_pct = {change:.6g}")
 
 
+def _point_ua(folder, name):
+    """The output current in uA of the one operating point that name.txt holds."""
+    _, table = measure.read_table(Path(folder, f"{name}.txt"), 2)
+    if table.shape[0] != 1:
+        raise MeasureError(f"{name}: one operating point expected, {table.shape[0]} found")
+    return table[0, 1] * 1e6
+
+
 def drift(folder):
     """One trim at 27 C and 1.2 V, then full scale at the temperature ends and the supply ends.
 
@@ -147,16 +155,8 @@ def drift(folder):
         simulate(folder, f"drift{index}", analog_deck(f"Trimmed full scale at {temp:g} C against supply", body,
                                                       TRIM_VDD, 255, result.code, temp))
         for number, level in enumerate(levels):
-            names, table = measure.read_table(Path(folder, f"drift{index}_{number}.txt"), 2)
-            if table.shape[0] != 1:
-                raise MeasureError(f"drift{index}_{number}: one operating point expected, {table.shape[0]} found")
-            full[(temp, level)] = table[0, 1] * 1e6
-    vref_full = {}
-    for level in VREF_LEVELS:
-        names, table = measure.read_table(Path(folder, f"vref_{level:g}.txt"), 2)
-        if table.shape[0] != 1:
-            raise MeasureError(f"vref_{level:g}: one operating point expected, {table.shape[0]} found")
-        vref_full[level] = table[0, 1] * 1e6
+            full[(temp, level)] = _point_ua(folder, f"drift{index}_{number}")
+    vref_full = {level: _point_ua(folder, f"vref_{level:g}") for level in VREF_LEVELS}
     base = full[(TRIM_TEMP, TRIM_VDD)]
     drift_pct = max(abs(full[(temp, TRIM_VDD)] - base) / base * 100 for temp in DRIFT_TEMPS)
     supply_pct = max(abs(full[(temp, level)] - full[(temp, TRIM_VDD)]) / full[(temp, TRIM_VDD)] * 100
