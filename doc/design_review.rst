@@ -396,3 +396,10 @@ Findings of the review of the drawn core and the cost of CI
        a dummy switch pair on its own c that makes up the 16 units.
      - steering bench (``steering_edge_skew``, at most 10 ps): 4.2 to 10.8 ps
        on the schematic column, still open at ss_cold (``signoff/pending``).
+   * - R31
+     - medium
+     - Four claims held under fewer conditions than stated: en's VIH, the
+       en-low vdd current, fs_drift under mismatch, and code error and SFDR on
+       one output.
+     - The datasheet and README narrow each claim.
+     - documents only, no run.

@@ -34,22 +34,22 @@ All figures below come from `signoff run signoff/idac8.toml` on commit 411ad42 a
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical (code error, whole circuit) | at most 0.5 LSB | 0.029 LSB | tt | extracted core | met |
-| function (code error, whole circuit) | at most 0.5 LSB | 0.030 LSB | worst of 4 corners (ss_hot) | extracted core | met |
+| function_typical (code error of ioutp - ioutn, whole circuit) | at most 0.5 LSB | 0.029 LSB | tt | extracted core | met |
+| function (code error of ioutp - ioutn, whole circuit) | at most 0.5 LSB | 0.030 LSB | worst of 4 corners (ss_hot) | extracted core | met |
 | settling (full-scale step) | at most 15 ns | 8.39 ns | worst of 4 corners (ss_hot) | extracted core | met |
 | inl (static, no mismatch) | at most 0.25 LSB | 0.029 LSB | worst of 4 corners (ff_cold) | extracted core | met |
 | core_inl (drawn core alone) | at most 0.25 LSB | 0.0016 LSB | worst of 4 corners (ff_cold) | extracted core | met |
 | linearity_yield (INL and DNL within 0.5 LSB, 10,000 arrays) | at least 99 % | 100 % | ss_cold | model | met |
 | monotonic (10,000 arrays) | 100 % | 100 % | ss_cold | model | met |
 | fs_regulation (0 to 0.32 V, after trim) | at most 0.05 % | 0.00002 % | ss_hot | extracted core | met |
-| sfdr (13 cycles in 128 samples) | at least 50 dB | 57.9 dB | tt | extracted core | met |
+| sfdr (of ioutp - ioutn, 13 cycles in 128 samples) | at least 50 dB | 57.9 dB | tt | extracted core | met |
 | sfdr_model (the same sine) | at least 50 dB | 56.5 dB | worst of 4 corners (ss_hot) | model | met |
 | model_agreement (model against transistor SFDR) | at most 3 dB | 1.40 dB | tt | model and extracted core | met |
 | power (50 MS/s sine) | at most 2.4 mW | 0.94 mW | tt | extracted core | met |
 | trimmed_fs (10 seeds per process) | at most 1 % | 0.46 % | worst of tt, ss_cold, ff_cold at 27 C, 1.2 V (ff_cold) | extracted core | met |
 | untrimmed_fs (reported) | none | -11.1 to +17.1 % | tt, ss_cold, ff_cold, 10 seeds each | extracted core | reported |
 | unit_sigma (40 seeds) | none | 0.75 % | ss_cold | schematic unit | reported |
-| fs_drift (after one trim at 27 C) | at most 2 % | 0.80 % | worst of tt, ss_cold, ff_cold (ss_cold) | extracted core | stretch, met |
+| fs_drift (after one trim at 27 C, without mismatch) | at most 2 % | 0.80 % | worst of tt, ss_cold, ff_cold (ss_cold) | extracted core | stretch, met |
 | fs_supply (project row, trimmed full scale against supply) | at most 0.2 % | 0.13 % | worst of tt, ss_cold, ff_cold (ss_cold) | extracted core | met |
 | loop_stability (monitoring loop) | at least 45 deg | 66.4 deg | worst of 4 corners (ss_cold) | extracted core | met |
 | bias_stability (V-to-I loop) | at least 45 deg | 69.7 deg | worst of 4 corners (ss_cold) | schematic bias | met |
