@@ -117,7 +117,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 Connect vdd and vddd to the same 1.2 V supply, and vss and vssd to the same ground. The macro has no level shifters. The drivers on vdd take their inputs from the logic on vddd, so a logic high reaches them at the level of vddd, and en drives the bias, the core and its loop amplifier on vdd as well as the logic's synchroniser on vddd. Every testbench drives vdd and vddd from one voltage, and no difference between them has been simulated, so no tolerated difference is given.
 
-en and trim0 to trim5 are CMOS inputs referred to vdd. A pin reads as 1 when it is pulled up to vdd and as 0 when it is pulled down to vss. en must be driven to vdd when it is high, because the PMOS clamps of the bias (on bvg and btrim) and of the core (on vg) take en on their gates. A high level below vdd lets them conduct and lowers the full scale, and at the VIH given for en the outputs lose part or all of their current. The VIH of en in the table below is therefore the switching level of en's first logic stages, not a level at which the macro keeps its full scale. The levels below come from DC sweeps of copies of each pin's first stages at the four corners (the inputs bench). Below VIL every first stage of the pin still holds its output above 90 % of vdd, and above VIH every one has brought its output below 10 %. The two stages of a trim bit switch at different levels on purpose, so that the bit breaks before it makes, and a trim pin must not be held between VIL and VIH.
+en and trim0 to trim5 are CMOS inputs referred to vdd. A pin reads as 1 when it is pulled up to vdd and as 0 when it is pulled down to vss. en must be driven to vdd when it is high, because the PMOS clamps of the bias (on bvg and btrim) and of the core (on vg) take en on their gates. A high level below vdd lets them conduct and lowers the full scale, and at the VIH given for en the outputs lose part or all of their current. The VIH of en in the table below is the switching level of en's first logic stages, not a level at which the macro keeps its full scale. The levels below come from DC sweeps of copies of each pin's first stages at the four corners (the inputs bench). Below VIL every first stage of the pin still holds its output above 90 % of vdd, and above VIH every one has brought its output below 10 %. The two stages of a trim bit switch at different levels on purpose, so that the bit breaks before it makes, and a trim pin must not be held between VIL and VIH.
 
 The vdd current while running includes the 637.5 uA of full scale that leaves through ioutp and ioutn. The current with en low comes from transients. The vdd figure is the mean over the last 0.5 us of the 2 us that en is held low in the start-up bench, whose en-low case starts with vg at 0 V. The current has not settled by then (it still falls at tt, ss_hot and ff_cold and still rises at ss_cold), so take the figure as the order of the current with en low at those four corners, not as a settled value. None of the four corners has fast devices at 85 C, where leakage makes the vdd current with en low much larger, so the figure must not be used as a standby budget at high temperature. The vddd figure comes from the logic alone with en low while the clock and codes of the top bench run.
 
